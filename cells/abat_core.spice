@@ -1,10 +1,9 @@
-* abat_core: stage 1 and the trim DAC, the block that gets drawn (architecture: Blocks,
-* Layout). The DAC injects into the fold nodes; its gm replica senses the pair's common
-* mode from xp and xn and shares the tail line vtn.
+* abat_core: stage 1 and the trim DAC, drawn as one cell
 .subckt abat_core xp xn o1a o1b vcmfb vbp vpc vbn vnc vtn ibtr trim6 trim5 trim4 trim3 trim2 trim1 trim0 avdd avss
-xs1 xp xn o1a o1b fa fb vcmfb vbp vpc vbn vnc vtn avdd avss abat_stage1
-xdac fa fb xp xn vtn ibtr trim6 trim5 trim4 trim3 trim2 trim1 trim0 avdd avss abat_trimdac
-* --- estimated wire loads (until drawn): 10 fF on each net between blocks ---
+xs1 xp xn o1a o1b fa fb tail vcmfb vbp vpc vbn vnc vtn avdd avss abat_stage1
+xdac fa fb tail vbp vtn ibtr trim6 trim5 trim4 trim3 trim2 trim1 trim0 avdd avss abat_trimdac
+
+* estimated wire loads
 xw1 fa avss cparasitic c=10f
 xw2 fb avss cparasitic c=10f
 .ends abat_core

@@ -1,16 +1,17 @@
 * trimdac_tb: block bench of abat_trimdac (ABAT architecture, "The technique: a trim step
 * that tracks gm1 (DR5)", abat_trimdac row of the blocks table, "Budgets").
 *
-* The DAC is loaded by its next stage as the lead fixed it for stage 1: the fold nodes
+* The DAC is loaded as stage 1 loads it: the fold nodes
 * fa/fb are voltage sources at the fold level of the supply (0.78 / 0.88 / 1.0 V at avdd
 * 1.08 / 1.2 / 1.32 V, following avdd) through which the injected current is measured;
-* xp/xn at 0.75 V; vtn from a diode-connected tail unit fed by an ideal 5 uA; 2 uA from
-* avdd into ibtr; the trim pins at avss or avdd. A replica of stage 1's NMOS pair
-* (w=72u l=0.6u ng=12 a side, tail 6 units on vtn, gates at 0.75 V, drains on their own
-* fold-level sources) gives gm1 in the same run.
+* vtn from a diode-connected tail unit fed by an ideal 5 uA, vbp from a PMOS unit diode fed
+* by an ideal 5 uA; 2 uA from avdd into ibtr; the trim pins at avss or avdd. A replica of
+* stage 1's NMOS pair (w=96u l=0.6u ng=16 a side, tail 9 units on vtn, gates at 0.75 V,
+* drains on their own fold-level sources) gives gm1 in the same run, and its tail node is
+* the DAC's tail pin.
 *
-* Run with the kit's .spiceinit in the working folder and PDK=ihp-sg13g2 (the include
-* below is relative to this file's folder):
+* Run with the kit's .spiceinit in the working folder and PDK_ROOT, PDK=ihp-sg13g2 set (its
+* sourcepath finds the model libraries; the include below is relative to this file's folder):
 *   ngspice -b path/to/benches/blocks/trimdac_tb.sp
 * Other process corners are the same deck with the three .lib sections changed:
 *   ss: mos_ss res_wcs cap_wcs        ff: mos_ff res_bcs cap_bcs
@@ -20,13 +21,13 @@
 * fails the bench in the deck; the caller must also fail the run when ngspice's log holds
 * "Transient op" (ngspice's silent fallback) or "Error".
 *
-* Figures (OTA-input step = I_lsb/gm1, target 127 uV; buffer input = twice that):
+* Figures (OTA-input step = I_lsb/gm1; buffer input = twice that):
 *  per point of -10/27/70 C x 1.08/1.2/1.32 V: gm1, I_lsb and step on each side, bit
 *  weights and the worst DNL from them (all from the difference fa - fb: the unselected
 *  bits' halves go to both sides), difference at codes 0 and 64, change of the
 *  common-mode draw (half the sum) from code 0 to full code on either side (bit 0's
 *  unit, which dumps to avdd), supply current (into avdd, plus the 2 uA of ibtr),
-*  DC current the sense resistors take from xp/xn;
+*  DC current drawn from the xp/xn sources (the pair's gates);
 *  spread of the step over V and T against the 27 C 1.2 V value;
 *  all 128 codes at 27 C 1.2 V: I_lsb, full scale, DNL, INL (endpoint line);
 *  full code at -10/27/70 C, 1.2 V: gate-line filter corner (ac from ibtr) and the trim
@@ -34,9 +35,9 @@
 *  start-up at full code: avdd, ibtr and vtn ramp in 10 us; time at which the injected
 *  current last leaves 1% and 10% of its final value (40 = never settled).
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 .include ../../cells/abat_trimdac.spice
 
 .option method=gear reltol=1e-4
@@ -50,6 +51,12 @@ vavss avss 0 0
 ivtn 0 vtn dc 5u pwl(0 0 10u 5u 100u 5u)
 xmvtn vtn vtn avss avss sg13_lv_nmos w=4u l=3u
 cvtn vtn 0 1
+* vbp: PMOS unit diode fed by 5 uA, quiet in .noise like vtn; its own supply copy keeps
+* its current out of the DAC's supply figure
+bavddb avddb 0 v = v(avdd)
+ivbp vbp 0 dc 5u pwl(0 0 10u 5u 100u 5u)
+xmvbp vbp vbp avddb avddb sg13_lv_pmos w=10u l=4u
+cvbp vbp 0 1
 * reference current into ibtr (ac 1 for the filter corner)
 iibtr avdd ibtr dc 2u ac 1 pwl(0 0 10u 2u 100u 2u)
 * the OTA's input nodes at the virtual-ground level
@@ -78,15 +85,15 @@ bt5 trim5 0 v = v(avdd)*v(c5)
 bt6 trim6 0 v = v(avdd)*v(c6)
 
 * ---- stage-1 pair replica for gm1 (drains on their own fold-level source) ---------------
-xmpa pa xp tail avss sg13_lv_nmos w=72u l=0.6u ng=12
-xmpb pa xn tail avss sg13_lv_nmos w=72u l=0.6u ng=12
-xmtl tail vtn avss avss sg13_lv_nmos w=4u l=3u m=6
+xmpa pa xp tail avss sg13_lv_nmos w=96u l=0.6u ng=16
+xmpb pa xn tail avss sg13_lv_nmos w=96u l=0.6u ng=16
+xmtl tail vtn avss avss sg13_lv_nmos w=4u l=3u m=9
 bpa pa 0 v = max(0, 0.78 + (v(avdd) - 1.08)*0.9167)
 
 * ---- noise read-out: v(nout) = current drawn out of fa, 1 V/A ----------------------------
 hnout nout 0 vfa -1
 
-xdut fa fb xp xn vtn ibtr trim6 trim5 trim4 trim3 trim2 trim1 trim0 avdd avss
+xdut fa fb tail vbp vtn ibtr trim6 trim5 trim4 trim3 trim2 trim1 trim0 avdd avss
 + abat_trimdac
 
 .control
