@@ -2,20 +2,31 @@
 * review's late-input case)
 * Per trim code 0 and 127: an op at full supply (the settled DC point, startup_op_c*.raw),
 * then avdd ramps from 0 to vdd in 10 us with iref present, 40 us recorded
-* (startup_c*.raw). Then the late-input case: avdd ramps up with the inputs at 0 V, and the
-* inputs rise to 0.9 V from 15 us to 16 us, 55 us recorded (startup_late_c*.raw): the
-* buffer must recover from the state in which the pair is off. Post script
-* benches/startup_post.py prints t_start_us and t_start_late_us.
+* (startup_c*.raw). At code 0 two more ops at +-0.1 V differential give the DC gain
+* (startup_op_gain_pos.raw, startup_op_gain_neg.raw) by which the post script refers the
+* code-127 shift to the input (L2). Then the late-input case: avdd ramps up with the
+* inputs at 0 V, and the inputs rise to 0.9 V from 15 us to 16 us, 55 us recorded
+* (startup_late_c*.raw): the buffer must recover from the state in which the pair is off.
+* Post script benches/startup_post.py prints t_start_us and t_start_late_us.
 .include fixture.sp
 .include cells.inc
-.param late=0
-vsp sp 0 pwl(0 {0.9*(1-late)} 15u {0.9*(1-late)} 16u 0.9)
-vsn sn 0 pwl(0 {0.9*(1-late)} 15u {0.9*(1-late)} 16u 0.9)
+.param late=0 vid=0
+vsp sp 0 pwl(0 {(0.9+vid/2)*(1-late)} 15u {(0.9+vid/2)*(1-late)} 16u {0.9+vid/2})
+vsn sn 0 pwl(0 {(0.9-vid/2)*(1-late)} 15u {(0.9-vid/2)*(1-late)} 16u {0.9-vid/2})
 .control
-save time v(avdd) v(sp) v(lp) v(ln)
+save time v(avdd) v(sp) v(inp) v(inn) v(lp) v(ln)
 * code 0
 op
 write startup_op_c0.raw v(lp) v(ln)
+alterparam vid=0.1
+reset
+op
+write startup_op_gain_pos.raw v(inp) v(inn) v(lp) v(ln)
+alterparam vid=-0.1
+reset
+op
+write startup_op_gain_neg.raw v(inp) v(inn) v(lp) v(ln)
+alterparam vid=0
 alterparam ramp=1
 reset
 tran 20n 40u 0 50n

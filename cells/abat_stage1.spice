@@ -19,9 +19,9 @@ xmpfa fa vbp avdd avdd sg13_lv_pmos w=60u l=4u ng=12
 xmpfb fb vbp avdd avdd sg13_lv_pmos w=60u l=4u ng=12
 
 * PMOS sources, CMFB-steered share
-* 27u/2u against the CMFB's 20u/2u diode: 27 uA, the pair's half tail plus the DAC's draw
-xmpsa fa vcmfb avdd avdd sg13_lv_pmos w=27u l=2u ng=5
-xmpsb fb vcmfb avdd avdd sg13_lv_pmos w=27u l=2u ng=5
+* 28u/2u against the CMFB's 20u/2u diode: 28 uA, the pair's half tail plus the DAC's draw
+xmpsa fa vcmfb avdd avdd sg13_lv_pmos w=28u l=2u ng=5
+xmpsb fb vcmfb avdd avdd sg13_lv_pmos w=28u l=2u ng=5
 
 * PMOS cascodes
 * 35 uA; short L for a high fold-node pole

@@ -11,8 +11,8 @@ xmg g1 g1 tail avss sg13_lv_nmos w=24u l=0.6u ng=4
 xpg g1 vbp avdd avdd sg13_lv_pmos w=10u l=4u
 
 * V_R
-* 1.08 uA through 38 kohm: 41 mV, from the sensed level down to g2
-xrv g1 g2 avss rppd w=1u l=146.8u
+* 1.08 uA through 46 kohm: 50 mV, from the sensed level down to g2
+xrv g1 g2 avss rppd w=1u l=176.6u
 * ibtr diode as two copy units: a narrow copy of a wide diode drifts with temperature
 xnb ibtr ibtr avss avss sg13_lv_nmos w=2u l=8u m=2
 xnv1 pv ibtr avss avss sg13_lv_nmos w=2u l=8u
@@ -51,13 +51,14 @@ xrf nref ng avss rppd w=0.5u l=487u
 * unit 0.5u/20u: 1.8% current sigma; bit k is 2^k separate units, as drawn in the array
 * bits 1 to 5 split into interleaved halves: unselected, one half to each fold (common
 * mode), so the DAC draws 62 or 63 units at every code; bit 0 dumps to avdd
-* PMOS steering, the folds being too high for NMOS switches; l=1u sum switches for leakage
+* PMOS steering, the folds being too high for NMOS switches; switch widths follow the
+* bit's current so that a fold at 0.69 V (ss, -10 C, low rppd) still turns them on
 
 * bit 0: 1 unit
 xs0_00 c0 ng avss avss sg13_lv_nmos w=0.5u l=20u
 xc0 n0 x c0 avss sg13_lv_nmos w=0.5u l=6u m=1
 xd0 n0 trim0 avdd avdd sg13_lv_pmos w=0.5u l=0.5u
-xt0 n0 t0b sum avdd sg13_lv_pmos w=0.5u l=1u
+xt0 n0 t0b sum avdd sg13_lv_pmos w=0.5u l=0.5u
 
 * bit 1: 2 units
 xs1_00 c1a ng avss avss sg13_lv_nmos w=0.5u l=20u
@@ -66,8 +67,8 @@ xc1a n1a x c1a avss sg13_lv_nmos w=0.5u l=6u m=1
 xc1b n1b x c1b avss sg13_lv_nmos w=0.5u l=6u m=1
 xd1a n1a trim1 fa avdd sg13_lv_pmos w=0.5u l=0.5u
 xd1b n1b trim1 fb avdd sg13_lv_pmos w=0.5u l=0.5u
-xt1a n1a t1b sum avdd sg13_lv_pmos w=0.5u l=1u
-xt1b n1b t1b sum avdd sg13_lv_pmos w=0.5u l=1u
+xt1a n1a t1b sum avdd sg13_lv_pmos w=0.5u l=0.5u
+xt1b n1b t1b sum avdd sg13_lv_pmos w=0.5u l=0.5u
 
 * bit 2: 4 units
 xs2_00 c2a ng avss avss sg13_lv_nmos w=0.5u l=20u
@@ -78,8 +79,8 @@ xc2a n2a x c2a avss sg13_lv_nmos w=0.5u l=6u m=2
 xc2b n2b x c2b avss sg13_lv_nmos w=0.5u l=6u m=2
 xd2a n2a trim2 fa avdd sg13_lv_pmos w=0.5u l=0.5u
 xd2b n2b trim2 fb avdd sg13_lv_pmos w=0.5u l=0.5u
-xt2a n2a t2b sum avdd sg13_lv_pmos w=0.5u l=1u
-xt2b n2b t2b sum avdd sg13_lv_pmos w=0.5u l=1u
+xt2a n2a t2b sum avdd sg13_lv_pmos w=0.5u l=0.5u
+xt2b n2b t2b sum avdd sg13_lv_pmos w=0.5u l=0.5u
 
 * bit 3: 8 units
 xs3_00 c3a ng avss avss sg13_lv_nmos w=0.5u l=20u
@@ -92,10 +93,10 @@ xs3_06 c3a ng avss avss sg13_lv_nmos w=0.5u l=20u
 xs3_07 c3b ng avss avss sg13_lv_nmos w=0.5u l=20u
 xc3a n3a x c3a avss sg13_lv_nmos w=0.5u l=6u m=4
 xc3b n3b x c3b avss sg13_lv_nmos w=0.5u l=6u m=4
-xd3a n3a trim3 fa avdd sg13_lv_pmos w=0.5u l=0.5u
-xd3b n3b trim3 fb avdd sg13_lv_pmos w=0.5u l=0.5u
-xt3a n3a t3b sum avdd sg13_lv_pmos w=0.5u l=1u
-xt3b n3b t3b sum avdd sg13_lv_pmos w=0.5u l=1u
+xd3a n3a trim3 fa avdd sg13_lv_pmos w=1u l=0.5u
+xd3b n3b trim3 fb avdd sg13_lv_pmos w=1u l=0.5u
+xt3a n3a t3b sum avdd sg13_lv_pmos w=1u l=0.5u
+xt3b n3b t3b sum avdd sg13_lv_pmos w=1u l=0.5u
 
 * bit 4: 16 units
 xs4_00 c4a ng avss avss sg13_lv_nmos w=0.5u l=20u
@@ -116,10 +117,10 @@ xs4_14 c4a ng avss avss sg13_lv_nmos w=0.5u l=20u
 xs4_15 c4b ng avss avss sg13_lv_nmos w=0.5u l=20u
 xc4a n4a x c4a avss sg13_lv_nmos w=0.5u l=6u m=8
 xc4b n4b x c4b avss sg13_lv_nmos w=0.5u l=6u m=8
-xd4a n4a trim4 fa avdd sg13_lv_pmos w=0.5u l=0.5u
-xd4b n4b trim4 fb avdd sg13_lv_pmos w=0.5u l=0.5u
-xt4a n4a t4b sum avdd sg13_lv_pmos w=0.5u l=1u
-xt4b n4b t4b sum avdd sg13_lv_pmos w=0.5u l=1u
+xd4a n4a trim4 fa avdd sg13_lv_pmos w=2u l=0.5u
+xd4b n4b trim4 fb avdd sg13_lv_pmos w=2u l=0.5u
+xt4a n4a t4b sum avdd sg13_lv_pmos w=2u l=0.5u
+xt4b n4b t4b sum avdd sg13_lv_pmos w=2u l=0.5u
 
 * bit 5: 32 units
 xs5_00 c5a ng avss avss sg13_lv_nmos w=0.5u l=20u
@@ -156,14 +157,14 @@ xs5_30 c5a ng avss avss sg13_lv_nmos w=0.5u l=20u
 xs5_31 c5b ng avss avss sg13_lv_nmos w=0.5u l=20u
 xc5a n5a x c5a avss sg13_lv_nmos w=0.5u l=6u m=16
 xc5b n5b x c5b avss sg13_lv_nmos w=0.5u l=6u m=16
-xd5a n5a trim5 fa avdd sg13_lv_pmos w=1u l=0.5u
-xd5b n5b trim5 fb avdd sg13_lv_pmos w=1u l=0.5u
-xt5a n5a t5b sum avdd sg13_lv_pmos w=1u l=1u
-xt5b n5b t5b sum avdd sg13_lv_pmos w=1u l=1u
+xd5a n5a trim5 fa avdd sg13_lv_pmos w=4u l=0.5u
+xd5b n5b trim5 fb avdd sg13_lv_pmos w=4u l=0.5u
+xt5a n5a t5b sum avdd sg13_lv_pmos w=4u l=0.5u
+xt5b n5b t5b sum avdd sg13_lv_pmos w=4u l=0.5u
 
-* sign: sum to fa when trim6 = 1, to fb when trim6 = 0; 2u for up to 6 uA
-xsa sum t6b fa avdd sg13_lv_pmos w=2u l=0.5u
-xsb sum trim6 fb avdd sg13_lv_pmos w=2u l=0.5u
+* sign: sum to fa when trim6 = 1, to fb when trim6 = 0; 8u for up to 6 uA
+xsa sum t6b fa avdd sg13_lv_pmos w=8u l=0.5u
+xsb sum trim6 fb avdd sg13_lv_pmos w=8u l=0.5u
 
 * pin inverters
 xi0p t0b trim0 avdd avdd sg13_lv_pmos w=0.5u l=0.3u

@@ -152,12 +152,19 @@ def good_diff(settled):
     return lambda x: np.where(x < 10, 0.0, settled * (1 - np.exp(-(x - 10) / 2)))
 
 
-def write_startup(folder, runs, settled, stem="startup_c"):
+def write_startup(folder, runs, settled, stem="startup_c", gain=-0.9995):
+    """The runs, the settled ops of each code, and (with settled ops) the DC gain ops at
+    +-0.1 V from the source, 0.0994 V at the pins."""
     for code, plot in runs.items():
         rawfile.write(folder / f"{stem}{code}.raw", [plot])
     for code, diff in settled.items():
         rawfile.write(folder / f"startup_op_c{code}.raw",
                       [rawfile.operating_point({"v(lp)": 0.6 + diff / 2, "v(ln)": 0.6 - diff / 2})])
+    for name, pins in (("pos", 0.0994), ("neg", -0.0994)) if settled else ():
+        out = gain * pins + 0.2e-3
+        rawfile.write(folder / f"startup_op_gain_{name}.raw",
+                      [rawfile.operating_point({"v(inp)": 0.9 + pins / 2, "v(inn)": 0.9 - pins / 2,
+                                                "v(lp)": 0.6 + out / 2, "v(ln)": 0.6 - out / 2})])
 
 
 SETTLED = {0: 0.1e-3, 127: -16e-3}
@@ -222,6 +229,39 @@ def test_code_0_window_has_a_0p4_mv_floor(tmp_path, run_post, ends_at, reads_40)
     assert (found["t_start_us"] == 40) == reads_40
 
 
+@pytest.mark.parametrize("reach, gain, reads_40", [
+    (8.2e-3, -0.95, False), (-8.2e-3, -0.95, False),   # 7.79 mV at the output: the gain must divide
+    (7.8e-3, -1.05, True), (-7.8e-3, -1.05, True),     # 8.19 mV at the output
+])
+def test_code_127_must_move_the_input_8_mv(tmp_path, run_post, reach, gain, reads_40):
+    """L2: a trim DAC that is dead (or too weak) settles code 127 near code 0, and the
+    start-up, judged against that same settled value, would otherwise pass."""
+    settled = {0: 0.1e-3, 127: 0.1e-3 + reach * abs(gain)}
+    runs = {code: startup_run(good_cm, good_diff(d)) for code, d in settled.items()}
+    write_startup(tmp_path, runs, settled, gain=gain)
+    write_startup(tmp_path, {code: late_run(d) for code, d in settled.items()}, {}, stem="startup_late_c")
+    code, found, stdout, stderr = run_post("startup_post.py", tmp_path)
+    assert code == 0, stderr
+    assert f"{reach * 1e3:.4f} mV at the buffer input" in stdout
+    if reads_40:
+        assert found == {"t_start_us": 40, "t_start_late_us": 40}
+        assert "less than 8 mV" in stdout
+    else:
+        assert found["t_start_us"] == pytest.approx(10 + 2 * math.log(10), abs=0.005)
+        assert found["t_start_late_us"] < 40
+
+
+@pytest.mark.parametrize("gain", [-0.5, 1.0, -1.5])
+def test_a_gain_far_from_minus_1_refers_no_shift_and_reads_40(tmp_path, run_post, gain):
+    settled = {0: 0.1e-3, 127: -16e-3 * abs(gain)}
+    runs = {code: startup_run(good_cm, good_diff(d)) for code, d in settled.items()}
+    write_startup(tmp_path, runs, settled, gain=gain)
+    code, found, stdout, stderr = run_post("startup_post.py", tmp_path)
+    assert code == 0, stderr
+    assert found == {"t_start_us": 40}
+    assert "not -1 within" in stdout
+
+
 def late_run(settled, bump_at=20.5):
     """avdd up from the start; v(sp) rises from 0 at 20 us to 0.9 V in 1 us (5 mV at
     20.005556 us); the outputs jump 50 mV at 20.5 us and decay in 1 us: back within 20 mV
@@ -248,6 +288,8 @@ def test_late_inputs_measured_from_their_rise(tmp_path, run_post):
     ("missing op", "No such file"),
     ("short record", "record spans"),
     ("no op vector", "no vector named v\\(ln\\)"),
+    ("missing gain op", "No such file"),
+    ("gain op without pins", "no vector named v\\(inn\\)"),
 ])
 def test_startup_post_fails_when_no_figure_can_be_computed(tmp_path, run_post, case, message):
     write_startup(tmp_path, good_runs(), SETTLED)
@@ -261,6 +303,11 @@ def test_startup_post_fails_when_no_figure_can_be_computed(tmp_path, run_post, c
         rawfile.write(tmp_path / "startup_c0.raw", [plot])
     elif case == "no op vector":
         rawfile.write(tmp_path / "startup_op_c0.raw", [rawfile.operating_point({"v(lp)": 0.6})])
+    elif case == "missing gain op":
+        (tmp_path / "startup_op_gain_neg.raw").unlink()
+    elif case == "gain op without pins":
+        rawfile.write(tmp_path / "startup_op_gain_pos.raw",
+                      [rawfile.operating_point({"v(inp)": 0.95, "v(lp)": 0.55, "v(ln)": 0.65})])
     code, found, stdout, stderr = run_post("startup_post.py", tmp_path)
     assert code != 0 and not found
     assert re.search(message, stderr), stderr
