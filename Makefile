@@ -1,5 +1,5 @@
 # ABAT: the project's jobs. Each target says what it runs; results land in build/ (not
-# committed) and, for recorded sweeps, in docs/.
+# committed) and, for recorded sweeps, in doc/.
 #
 #   make signoff          the main job: `signoff run` on each configuration in signoff/,
 #                         whole, then its table (build/signoff/abat/spec/table.md)
@@ -7,8 +7,8 @@
 #   make check            what CI runs (.ci/run): the tests, then the whole sign-off
 #   make sim BENCH=step CORNER=tt    one bench at one corner, while designing
 #   make margins          Vds - Vdsat of every device at every corner, DC points 0.4, 0.6 and
-#                         0.8 V per side (DR3, DR8, DR13), recorded in docs/margins.md
-#   make plots            the datasheet's curves from the last runs, docs/*.png
+#                         0.8 V per side (DR3, DR8, DR13), recorded in doc/margins.md
+#   make plots            the datasheet's curves from the last runs, doc/*.png
 
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
@@ -35,7 +35,7 @@ margins:
 	$(PYTHON) benches/margins.py
 
 plots:
-	$(PYTHON) docs/make_plots.py
+	$(PYTHON) doc/make_plots.py
 
 clean:
 	rm -rf build

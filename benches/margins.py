@@ -4,7 +4,7 @@ Writes benches/margins.sp from the cells (every MOS instance of abat, found by w
 subcircuit hierarchy from the fixture's `xdut`), then runs it with
 `signoff sim signoff/abat.toml margins --schematic` at every corner of the configuration,
 and records Vds - Vdsat (mV) of each device at three DC points, outputs at 0.4, 0.6 and
-0.8 V per side (differential input -0.4, 0 and +0.4 V), in docs/margins.md.
+0.8 V per side (differential input -0.4, 0 and +0.4 V), in doc/margins.md.
 The deck reads device parameters (@n...[vds], [vdss]), so it runs only with --schematic:
 it is a make target, not a row of `signoff run`.
 Usage: python3 benches/margins.py [--deck-only]
@@ -114,8 +114,8 @@ def main():
             "means out of saturation (switches, diodes and triode devices by design read low too).", "",
             "Lowest ten: " + "; ".join(f"{name} at {corner}: {low:.0f} mV" for low, name, corner in worst[:10]), "",
             *rows, ""]
-    (ROOT / "docs" / "margins.md").write_text("\n".join(text))
-    print(f"margins: {len(found)} devices at {len(corners)} corners written to docs/margins.md")
+    (ROOT / "doc" / "margins.md").write_text("\n".join(text))
+    print(f"margins: {len(found)} devices at {len(corners)} corners written to doc/margins.md")
     return 0
 
 

@@ -34,13 +34,13 @@ xmnbp vbp vtn avss avss sg13_lv_nmos w=4u l=3u
 xmpbn1 pbn vbp avdd avdd sg13_lv_pmos w=10u l=4u
 xmpbn2 vbn vpc pbn avdd sg13_lv_pmos w=8u l=0.5u
 * (xmbnc sits only 35 mV above its vdss at ff_cold and 31 mV below it at ff_hot at the
-* swing ends, docs/margins.md: DR3, signoff/pending)
+* swing ends, doc/margins.md: DR3, signoff/pending)
 xmbnc vbn vnc nbn avss sg13_lv_nmos w=1.6u l=0.5u
 xmbn1 nbn vbn avss avss sg13_lv_nmos w=2u l=4u
 * NMOS cascode gate: vnc = Vgs of a load unit at 5 uA + 5 uA x 42 kohm (0.21 V). The cascode
 * runs near weak inversion (Vgs ~ Vth), so the loads' Vds ~ Vdsat + 0.05 V, and o1
 * (~0.48 V at 1.08 V) leaves the cascode little: 17 mV above its vdss at ss_hot at the
-* swing ends (docs/margins.md), under DR3's 50 mV (signoff/pending). Fed by a plain PMOS
+* swing ends (doc/margins.md), under DR3's 50 mV (signoff/pending). Fed by a plain PMOS
 * unit: no room for a cascode between avdd and vnc (0.75 V) at 1.08 V, and its value
 * needs no accuracy.
 xmpnc1 vnc vbp avdd avdd sg13_lv_pmos w=10u l=4u

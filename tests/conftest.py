@@ -80,8 +80,9 @@ def spiceinit():
 
 
 def write_spiceinit(folder, *extra):
-    osdi = sorted(Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
-    assert osdi, "the kit's OSDI models are not on this machine"
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    osdi = sorted(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
+    assert osdi, "the kit's OSDI models are not under $PDK_ROOT"
     folder.mkdir(parents=True, exist_ok=True)
     lines = ["set num_threads=1", *(f"osdi {path}" for path in osdi), *extra]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")

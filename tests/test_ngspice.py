@@ -1,6 +1,7 @@
 """The ngspice session (shared library) on tiny real decks: alterparam, reset, temperature,
 op and read-back; failing decks caught; the start-up file read from SPICE_USERINIT_DIR."""
 
+import os
 import pytest
 
 DIVIDER = """* divider whose lower resistor is a parameter
@@ -112,7 +113,7 @@ def test_kit_devices_load_through_the_start_up_file(tmp_path, spice_session, spi
     folder = spiceinit(tmp_path / "init")
     (tmp_path / "kit.sp").write_text(
         "* rppd divider\n"
-        ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ\n"
+        f".lib {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ\n"
         ".param vdd=1.2\n"
         "v1 a 0 {vdd}\n"
         "xr1 a b 0 rppd w=1u l=10u\n"

@@ -10,8 +10,8 @@ whose step tracks the input pair's gm. It settles a 0.8 Vpp differential step to
 0.9 V, output common mode 0.6 V; offset trimmed in production within 0.5 mV.
 
 State: every block is transistors (hand-written SPICE in cells/), simulated as schematic
-with estimated wire loads. Nothing is drawn yet; the model is not built yet. What is not
-met or not built stands in signoff/pending.
+with estimated wire loads. abat_core is not drawn yet and the model is not built yet. What
+is not met or not built stands in signoff/pending.
 
 ## Block diagram
 
@@ -44,31 +44,32 @@ Ports: `abat inp inn outp outn vocm iref trim6 trim5 trim4 trim3 trim2 trim1 tri
 
 ## Results
 
-From `signoff run signoff/abat.toml` of 2026-12-24 on the cells of commit 2eab57e
-(build/signoff/abat/spec/table.md of that run; `.ci/run` on a clean clone of that commit
-printed the same table; later commits changed only comments in cells/), **schematic** at all
-five corners (tt; ss and ff at -10 and 70 C with the supply at its ends), 30 fixed-seed
-mismatch samples for the trim rows. The verdict of that run is SIGNOFF OPEN: the model
-row is not measured (no model yet) and the parts in signoff/pending are not built.
+From `signoff sim` runs of 2026-12-24 on the cells of this commit, **schematic**, each bench
+at all five corners (tt; ss and ff at -10 and 70 C with the supply at its ends); the trim
+rows are from a run of 30 fixed-seed mismatch samples at tt on the cells before the trim
+DAC's switches, V_R and the steered share were last resized (doc/design-notes.md, notes 16
+and 17), and CI's `signoff run` repeats every row. Only SIGNOFF PASS is a sign-off; the
+last run's verdict is SIGNOFF OPEN, with what is open in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| sampling-instant error over a 1 MS/s sequence, typical corner | at most 400 | 0.2 | uV | tt | met, schematic |
-| the same, every corner | at most 400 | 0.2 | uV | ff_hot | met, schematic |
-| 0.8 Vpp step to 0.1% (0.4 mV), 2 pF behind 200 ohm a side | at most 250 | 111.5 | ns | ss_hot | met, schematic |
-| open-loop differential DC gain, loaded by the network | at least 60 | 69.9 | dB | ff_hot | met, schematic |
-| phase margin, differential loop | at least 55 | 70.2 | deg | ff_cold | met, schematic |
-| phase margin, common-mode loop | at least 45 | 66.1 | deg | ff_hot | met, schematic |
-| offset after trim, 27 C, 1.2 V | at most 500 | 154.7 | uV | tt, sample 16 of 30 | met, schematic |
-| offset drift after trim over supply and temperature | at most 1500 | 280.9 | uV | tt, sample 2 of 30 | met, schematic |
-| pre-trim offset sigma (stretch) | at most 3000 | 2068 | uV | tt, 30 samples | met, schematic |
-| input-referred noise, 1 Hz to 10 MHz, codes 0, 63, 127 | at most 180 | 169.3 | uVrms | ss_hot | met, schematic |
-| supply current at 1.2 V | at most 480 | 394.1 | uA | tt | met, schematic |
-| start-up after a 10 us supply ramp, codes 0 and 127 | at most 20 | 9.97 | us | ss_cold | met, schematic |
-| start-up with the inputs arriving after avdd (project's row) | at most 20 | 3.54 | us | ss_cold | met, schematic |
+| sampling-instant error over a 1 MS/s sequence, typical corner | at most 400 | 0.3 | uV | tt | met, schematic |
+| the same, every corner | at most 400 | 0.3 | uV | ff_hot | met, schematic |
+| 0.8 Vpp step to 0.1% (0.4 mV), 2 pF behind 200 ohm a side | at most 250 | 123.0 | ns | ss_hot | met, schematic |
+| open-loop differential DC gain, loaded by the network | at least 60 | 70.9 | dB | ff_hot | met, schematic |
+| phase margin, differential loop | at least 55 | 72.3 | deg | ff_cold | met, schematic |
+| phase margin, common-mode loop | at least 45 | 64.6 | deg | ff_hot | met, schematic |
+| offset after trim, 27 C, 1.2 V | at most 500 | 136.5 | uV | tt, sample 21 of 30 | met, schematic (earlier cells) |
+| offset drift after trim over supply and temperature | at most 1500 | 203.9 | uV | tt, sample 13 of 30 | met, schematic (earlier cells) |
+| pre-trim offset sigma (stretch) | at most 3000 | 1466 | uV | tt, 30 samples | met, schematic (earlier cells) |
+| input-referred noise, 1 Hz to 10 MHz, codes 0, 63, 127 | at most 180 | 154.6 | uVrms | ss_hot | met, schematic |
+| supply current at 1.2 V | at most 480 | 433.4 | uA | tt | met, schematic |
+| start-up after a 10 us supply ramp, codes 0 and 127 | at most 20 | 10.97 | us | ss_cold | met, schematic |
+| start-up with the inputs arriving after avdd (project's row) | at most 20 | 2.44 | us | ss_cold | met, schematic |
+| trim span at the buffer input, either sign (the core's row) | at least 16 | 19.02 | mV | ss_cold | met, schematic; the core is not drawn |
 | model against transistors, offset | at most 300 | - | uV | - | not measured: no model yet (pending) |
 
-More figures of the same run (schematic), with the curves: docs/datasheet.md.
+The datasheet (doc/datasheet.md) still quotes the first circuit's run; it is rewritten with the model and the drawn core.
 
 ## Commands
 
@@ -89,8 +90,8 @@ is listed in signoff/pending.
       make check
 
 While designing: `make sim BENCH=step CORNER=ss_hot` runs one bench at one corner;
-`make margins` records Vds - Vdsat of every device in docs/margins.md; `make plots`
-redraws docs/*.png from the last run.
+`make margins` records Vds - Vdsat of every device in doc/margins.md; `make plots`
+redraws doc/*.png from the last run.
 
 ## Repository
 
@@ -105,6 +106,6 @@ redraws docs/*.png from the last run.
 - signoff/: abat.toml (the configuration), abat.limits.toml (the locked limits, a copy),
   pending (what is not met or not built).
 - tests/: pytest; tests/cases/ inputs written here, tests/faults/ planted bugs.
-- docs/: datasheet.md, design-notes.md (checks on the kit, each design failure, cause
-  and fix), review.md (each finding of the design reviews and what shows it fixed),
+- doc/: datasheet.md, design-notes.md (checks on the kit, each design failure, cause
+  and fix), design_review.rst (each finding of the design reviews and what shows it fixed),
   margins.md (generated by `make margins`), the plots (generated by `make plots`).

@@ -56,7 +56,7 @@ with the kit's models at one corner, outside signoff, made while designing.
    -50 mV at ff, 70 C, PMOS sources 20 mV. Cause: Vsg2 is only ~0.46 V at ff, 70 C, and the
    cascode's vdss is 0.14 to 0.16 V. Fix: cascodes 48u/0.5u, the fold-to-o1 gap set to
    0.2 V in abat_bias, PMOS sources at W/L 10, stage 2 at 30u/0.3u. What is still below
-   50 mV is listed in docs/margins.md and signoff/pending.
+   50 mV is listed in doc/margins.md and signoff/pending.
 7. Output CM at 0.457 V in a margins run (harness, tt): an edit meant to resize the CMFB
    diodes with the steered devices had not matched the file, so the diodes stayed at
    8u/2u against steered devices of 20u/2u and mirrored 2.5:1. Fix: diodes 20u/2u;
@@ -292,3 +292,41 @@ w=5u l=0.6u devices against 41 mV of V_R).
    gmin stepping first, node-range check on every point.
 10. Bench check that never failed: `if $curplot eq $before` compares vectors in ngspice
    and was always false. Fix: `strcmp`.
+
+## Noise, span and output common mode after the first circuit's review
+
+15. Noise 169.3 uVrms at ss_hot, OTA share 119.1 uV (per-device `.noise` of the buffer at
+    ss_hot, code 63, schematic, a plain ngspice run of the noise deck with
+    ngspice's integrated per-device vectors): network 116.8, PMOS fixed sources 62.5,
+    steered share 60.7, pair 58.7, NMOS loads 50.5, stage 2 21.4, trim path 20.6, the
+    DAC's 300 kohm sense resistors 19.2, bias 9.2. Thermal noise dominates (the flicker
+    parts are 14 to 25 uV a group), so the fix is gm1 against the sources' gm, not area.
+    Fix: tail 40 uA (pair 96u/0.6u, the same density), fixed share 30 uA, steered 28 uA,
+    loads 35 uA; the DAC's replica gate level rebuilt from the pair's tail by a diode of
+    the input devices' density fed by a 5 uA PMOS unit (its current returns through the
+    tail, a common-mode path), so no resistor sits on xp and xn; N = 8 and K = 40 keep the
+    step; stage 2 sinks 115 uA and Cc 2.8 pF keep the slew currents and w_u.
+    After (same run, same corner and code): total 154.0, network 116.9, fixed sources
+    50.3, steered 49.7, pair 49.7, loads 40.4, stage 2 20.9, trim path 18.5, bias 8.4;
+    OTA share 98.3 uV. Noise at the five corners 118.4 to 154.6 uVrms; supply 433.4 uA at
+    tt (`signoff sim`, schematic).
+16. Span at the crossings (whole buffer, DC points at codes 0 and 63, a copy of the noise
+    deck's netlist with the passives' corner changed, outside CI): 13.8 mV with ss MOS and
+    bcs passives at -10 C, against 16 mV. Two causes: V_R is iref x rppd (-18% with bcs
+    rppd), and the DAC's PMOS switches, sized for the old currents, starved with the fold
+    at 0.69 V (bit 5's cascode node at 85 mV, its half carrying 1.0 uA of 1.26). Fix:
+    switch widths follow each bit's current (0.5u to 4u, l 0.5u; sign switches 8u) and
+    V_R 50 mV (46 kohm), so the nominal span carries the resistor corner. After: 16.5 mV
+    (ss MOS, bcs, -10 C), 17.8 (ss, bcs, 70 C), 21.9 (ff, wcs, -10 C), 23.7 (ff, wcs,
+    70 C), 19.4 (ff, 70 C, 1.08 V); the five corners 19.0 to 20.7 mV (span bench). The
+    largest step is 376 uV at the buffer input (ff MOS, wcs, 70 C).
+17. Start-up at ff_cold read 40 at code 127 after the span grew: the output common mode
+    sat 10 mV above vocm and ln settled at 620.1 mV, just outside 0.6 V +- 20 mV. Cause:
+    the steered share (27u) supplied less than the fold needed at the CMFB's balance.
+    Fix: 28u (27.5u moved the CM only 1.3 mV, 29.5u took it 10 mV low). Output CM now
+    598 to 603 mV (step bench, five corners) and start-up is met at every corner.
+18. Trim DAC block bench, after the new interface (benches/blocks/trimdac_tb.sp, tt,
+    plain ngspice with the kit's start-up file): step 121.5 uV at the OTA input at 27 C,
+    1.2 V, spread over V and T within the +-5% budget, DAC current 19.1 uA with ibtr,
+    integrated noise at full code 14.1 to 17.0 uV over -10 to 70 C; PASS. That run had
+    V_R at 41 mV and the old switches; it was not repeated after note 16.
