@@ -9,13 +9,16 @@
 #   make margins          Vds - Vdsat of every device at every corner, DC points 0.4, 0.6 and
 #                         0.8 V per side (DR3, DR8, DR13), recorded in doc/margins.md
 #   make plots            the datasheet's curves from the last runs, doc/*.png
+#   make layout           the core's GDS, build/layout/abat_core.gds, by Magic from
+#                         layout/abat_core.tcl
+#   make layout-plot      the picture of the drawn core, doc/abat_core_layout.png
 
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: signoff test check pending sim margins plots clean
+.PHONY: signoff test check pending sim margins plots layout layout-plot clean
 
 signoff:
 	@set -e; for c in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$c; done
@@ -36,6 +39,24 @@ margins:
 
 plots:
 	$(PYTHON) doc/make_plots.py
+
+# Magic writes its generated cells beside the script's output, so it runs in a folder of
+# its own under build/; HOME points there too, away from any user's .magicrc.
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/abat_core.gds
+
+build/layout/abat_core.gds: layout/abat_core.tcl layout/extblock.py
+	rm -rf build/layout/work
+	mkdir -p build/layout/work
+	cd build/layout/work && HOME=$$PWD magic -dnull -noconsole -rcfile $(MAGICRC) \
+		$(CURDIR)/layout/abat_core.tcl < /dev/null > magic.log 2>&1
+	@if grep -q "^Error" build/layout/work/magic.log || [ ! -s build/layout/work/abat_core.gds ]; then \
+		tail -20 build/layout/work/magic.log; exit 1; fi
+	klayout -zz -r layout/extblock.py -rd source=build/layout/work/abat_core.gds -rd target=$@
+
+layout-plot: build/layout/abat_core.gds
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/abat_core_layout.png
 
 clean:
 	rm -rf build

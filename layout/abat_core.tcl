@@ -1,0 +1,881 @@
+# abat_core: stage 1 and the trim DAC on the kit's device generators, placed in rows
+# and wired on a fixed scheme: metal2 risers, metal3 tracks, metal4 trunks
+
+# devices: instance, kind, total w, l, fingers, copies, drain, gate, source
+set devices {
+    xs1.xm1a    nmos  96   0.6  16  1   fa     xp     tail
+    xs1.xm1b    nmos  96   0.6  16  1   fb     xn     tail
+    xs1.xmt     nmos  4    3    1   9   tailu  vtn    avss
+    xs1.xmpfa   pmos  60   4    12  1   fa     vbp    avdd
+    xs1.xmpfb   pmos  60   4    12  1   fb     vbp    avdd
+    xs1.xmpsa   pmos  28   2    5   1   fa     vcmfb  avdd
+    xs1.xmpsb   pmos  28   2    5   1   fb     vcmfb  avdd
+    xs1.xmca    pmos  56   0.5  10  1   o1a    vpc    fa
+    xs1.xmcb    pmos  56   0.5  10  1   o1b    vpc    fb
+    xs1.xmnca   nmos  12   0.5  2   1   o1a    vnc    na
+    xs1.xmncb   nmos  12   0.5  2   1   o1b    vnc    nb
+    xs1.xmna    nmos  14   4    7   1   na     vbn    avss
+    xs1.xmnb    nmos  14   4    7   1   nb     vbn    avss
+    xdac.xmg    nmos  24   0.6  4   1   g1     g1     tail
+    xdac.xpg    pmos  10   4    1   1   g1     vbp    avdd
+    xdac.xnb    nmos  2    8    1   2   ibtr   ibtr   avss
+    xdac.xnv1   nmos  2    8    1   1   pv     ibtr   avss
+    xdac.xnv2   nmos  2    8    1   1   g2     ibtr   avss
+    xdac.xpv    pmos  8    8    1   1   pv     pv     avdd
+    xdac.xpv2   pmos  8    8    1   1   g1     pv     avdd
+    xdac.xm1    nmos  12   0.6  2   1   d1     g1     ts
+    xdac.xm2    nmos  12   0.6  2   1   d2     g2     ts
+    xdac.xmt    nmos  4    3    1   1   ts     vtn    avss
+    xdac.xp1    pmos  30   3    5   1   d1     d1     avdd
+    xdac.xp2    pmos  12   3    2   1   d2     d2     avdd
+    xdac.xp1c   pmos  15   3    5   1   x      d1     avdd
+    xdac.xp2c   pmos  6    3    1   1   q      d2     avdd
+    xdac.xnqc   nmos  0.5  6    1   14  q      q      qm
+    xdac.xnq    nmos  0.5  20   1   14  qm     qm     avss
+    xdac.xnqc2  nmos  0.5  6    1   14  x      q      qo
+    xdac.xnq2   nmos  0.5  20   1   14  qo     qm     avss
+    xdac.xnrc   nmos  0.5  6    1   20  x      x      nref
+    xdac.xnr    nmos  0.5  20   1   20  nref   nref   avss
+    xdac.xsa    pmos  8    0.5  1   1   sum    t6b    fa
+    xdac.xsb    pmos  8    0.5  1   1   sum    trim6  fb
+    xdac.xd0    pmos  0.5  0.5  1   1   n0     trim0  avdd
+    xdac.xt0    pmos  0.5  0.5  1   1   n0     t0b    sum
+    xdac.xs0    nmos  0.5  20   1   1   c0     ng     avss
+    xdac.xc0    nmos  0.5  6    1   1   n0     x      c0
+}
+
+# sink bits 1 to 5, halves a and b: sink units (one instance each in the cell), their
+# cascode, side switch and sum switch; switch width by bit
+foreach k {1 2 3 4 5} ws {0.5 0.5 1 2 4} {
+    set half [expr {1 << ($k - 1)}]
+    foreach h {a b} fold {fa fb} {
+        lappend devices \
+            xdac.xs$k$h nmos 0.5 20  1 $half c$k$h ng      avss \
+            xdac.xc$k$h nmos 0.5 6   1 $half n$k$h x       c$k$h \
+            xdac.xd$k$h pmos $ws 0.5 1 1     n$k$h trim$k  $fold \
+            xdac.xt$k$h pmos $ws 0.5 1 1     n$k$h t${k}b  sum
+    }
+}
+
+# pin inverters
+foreach k {0 1 2 3 4 5 6} {
+    lappend devices \
+        xdac.xi${k}p pmos 0.5 0.3 1 1 t${k}b trim$k avdd \
+        xdac.xi${k}n nmos 0.3 0.3 1 1 t${k}b trim$k avss
+}
+
+# resistors: instance, w, l, straight segments in series, ends
+set resistors {
+    xs1.xrt    1    12.6   1   tail  tailu
+    xdac.xrv   1    176.6  8   g1    g2
+    xdac.xrf   0.5  487    20  nref  ng
+}
+
+set ports {xp xn o1a o1b vcmfb vbp vpc vbn vnc vtn ibtr trim6 trim5 trim4 trim3 trim2 trim1 trim0 avdd avss}
+
+# drawing rules of the scheme (um)
+set pitch_track 0.6
+set wire 0.3
+set stripe 0.6
+set gap_cell 1.0
+
+foreach {name kind w l nf m d g s} $devices {
+    dict set dev $name [dict create kind $kind w $w l $l nf $nf m $m d $d g $g s $s]
+    dict set used $name 0
+}
+foreach {name w l n a b} $resistors {
+    dict set res $name [dict create w $w l $l n $n a $a b $b]
+}
+
+proc snap {v} {
+    return [format %.3f [expr {round($v / 0.005) * 0.005}]]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [snap $x0] [snap $y0] [snap $x1] [snap $y1]
+    paint $layer
+}
+
+proc cut {layer x y {wx 0.3} {wy 0.3}} {
+    rect $layer [expr {$x - $wx / 2}] [expr {$y - $wy / 2}] [expr {$x + $wx / 2}] [expr {$y + $wy / 2}]
+}
+
+# generated cells
+# Each cell is drawn once by the kit's generator and its contacts and gate contacts are
+# read back from the saved .mag, so the wiring follows the generator's own geometry.
+proc readmag {cell} {
+    set file [open $cell.mag]
+    set section ""
+    set diffc {}
+    set polyc {}
+    while {[gets $file line] >= 0} {
+        if {[regexp {^<< (\S+) >>} $line -> section]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1]} {
+            set r [list [expr {$x0 * 0.005}] [expr {$y0 * 0.005}] [expr {$x1 * 0.005}] [expr {$y1 * 0.005}]]
+            if {$section in {ndiffc pdiffc}} {lappend diffc $r}
+            if {$section eq "polycont"} {lappend polyc $r}
+        }
+    }
+    close $file
+    return [list $diffc $polyc]
+}
+
+proc gencell {type params} {
+    global cells
+    set name [string map {. p} "${type}_[join [dict values $params] _]"]
+    if {[info exists cells($name)]} {return $name}
+    load $name -silent
+    box values 0 0 0 0
+    sg13g2::${type}_draw [dict merge [sg13g2::${type}_defaults] $params]
+    save $name
+    select top cell
+    set bbox [box values]
+    lassign [readmag $name] diffc polyc
+    lassign $bbox llx lly urx ury
+    set shift {}
+    foreach group {diffc polyc} {
+        set moved {}
+        foreach r [set $group] {
+            lassign $r x0 y0 x1 y1
+            lappend moved [list [expr {$x0 - $llx}] [expr {$y0 - $lly}] [expr {$x1 - $llx}] [expr {$y1 - $lly}]]
+        }
+        set $group [lsort -real -index 0 $moved]
+    }
+    set cells($name) [dict create w [expr {$urx - $llx}] h [expr {$ury - $lly}] diffc $diffc polyc $polyc]
+    return $name
+}
+
+# Narrow or short devices get their gate contact 0.1 um further out: at the kit's own
+# distance its pads come within 0.16 um of the drain and source contacts (M1.b, M2.b).
+proc mos {kind wf l nf} {
+    set params [dict create w $wf l $l nf $nf guard 0 topc 0 botc 1]
+    if {$wf < 0.5 || $l < 0.4} {dict set params gate_to_polycont 0.32}
+    return [gencell sg13_lv_$kind $params]
+}
+
+proc column {l m} {
+    return [gencell sg13_lv_nmos [dict create w 0.5 l $l nf 1 m $m guard 0 poverlap 1 viagate 0 topc 1 botc 1]]
+}
+
+proc bar {w l} {
+    return [gencell rppd [dict create w $w l $l guard 0 bar 0]]
+}
+
+# strips: fingers on one diffusion
+# A strip is a list of finger owners, led by @net to name its first contact; neighbours
+# share a contact, so each finger turns to meet the last one's net. "dum" is a dummy
+# whose contacts and gate all take the shared net, so that LVS drops it as shorted.
+proc strip {fingers} {
+    global dev used
+    set left ""
+    if {[string index [lindex $fingers 0] 0] eq "@"} {
+        set left [string range [lindex $fingers 0] 1 end]
+        set fingers [lrange $fingers 1 end]
+    }
+    set real [lsearch -all -inline -not -exact $fingers dum]
+    set first [lindex $real 0]
+    set next [lindex $real 1]
+    set d [dict get $dev $first d]
+    set s [dict get $dev $first s]
+    if {$left ne ""} {
+    } elseif {$next ne "" && $s ni [list [dict get $dev $next d] [dict get $dev $next s]]} {
+        set left $s
+    } else {
+        set left $d
+    }
+    set contacts {}
+    set gates {}
+    set pending 0
+    set spec ""
+    foreach f $fingers {
+        if {$f eq "dum"} {
+            incr pending
+            continue
+        }
+        set d [dict get $dev $f d]
+        set s [dict get $dev $f s]
+        if {$contacts eq ""} {
+            for {set i 0} {$i <= $pending} {incr i} {lappend contacts $left}
+            for {set i 0} {$i < $pending} {incr i} {lappend gates $left}
+            set pending 0
+        } elseif {$pending > 0} {
+            error "dummy inside strip at $f"
+        }
+        set here [lindex $contacts end]
+        if {$here eq $d} {
+            lappend contacts $s
+        } elseif {$here eq $s} {
+            lappend contacts $d
+        } else {
+            error "strip break: $here against $f ($d $s)"
+        }
+        lappend gates [dict get $dev $f g]
+        dict incr used $f
+        set this [list [dict get $dev $f kind] [snap [expr {double([dict get $dev $f w]) / [dict get $dev $f nf]}]] [dict get $dev $f l]]
+        if {$spec ne "" && $spec ne $this} {error "strip of mixed devices at $f"}
+        set spec $this
+    }
+    for {set i 0} {$i < $pending} {incr i} {
+        lappend contacts [lindex $contacts end]
+        lappend gates [lindex $contacts end]
+    }
+    lassign $spec kind wf l
+    set cell [mos $kind $wf $l [llength $gates]]
+    return [list $cell $contacts $gates]
+}
+
+# rows
+# A row is a rail stripe, a band of gate tracks, the devices, a band of drain and source
+# tracks and the next rail stripe. Risers reach the band's track of their net, or the
+# stripe when the net is the rail.
+set rows {}
+proc row {stack name items} {
+    global rows rowdef
+    lappend rows $name
+    dict set rowdef $name [dict create stack $stack items $items]
+}
+
+proc pattern {letters map} {
+    set fingers {}
+    foreach c [split $letters ""] {lappend fingers [dict get $map $c]}
+    return $fingers
+}
+
+set pair {A xs1.xm1a B xs1.xm1b G xdac.xmg}
+set quad1 [pattern AABBBBAAGGAABBBBAA $pair]
+set quad2 [pattern BBAAAABBGGBBAAAABB $pair]
+set fixed {A xs1.xmpfa B xs1.xmpfb}
+set steered {A xs1.xmpsa B xs1.xmpsb}
+set loads {A xs1.xmna B xs1.xmnb}
+
+proc times {n f} {return [lrepeat $n $f]}
+
+# stack n: stage 1's NMOS and the DAC's NMOS bias
+row n quad1 [list \
+    [list strip dum xdac.xm1 dum] [list strip @tail dum {*}$quad1 dum] [list strip dum xdac.xm2 dum]]
+row n quad2 [list \
+    [list strip dum xdac.xm2 dum] [list strip @tail dum {*}$quad2 dum] [list strip dum xdac.xm1 dum]]
+row n tail [list \
+    [list strip dum xdac.xmt {*}[times 9 xs1.xmt] dum] \
+    [list strip xs1.xmnca xs1.xmnca] [list strip xs1.xmncb xs1.xmncb]]
+row n loads1 [list [list strip dum {*}[pattern ABBAABB $loads] dum] \
+    [list strip xdac.xnv1 xdac.xnb xdac.xnb xdac.xnv2]]
+row n loads2 [list [list strip dum {*}[pattern BAABBAA $loads] dum] \
+    [list strip xdac.xi0n xdac.xi1n] [list strip xdac.xi2n xdac.xi3n] \
+    [list strip xdac.xi4n xdac.xi5n] [list strip xdac.xi6n]]
+
+# stack a: the sink array, then the resistors
+row a array {}
+row a res [list [list res xdac.xrf] [list res xdac.xrv] [list res xs1.xrt]]
+
+# stack p: every PMOS
+row p fixed1 [list [list strip @avdd dum {*}[pattern AABBBBAAAABB $fixed] dum]]
+row p fixed2 [list [list strip @avdd dum {*}[pattern BBAAAABBBBAA $fixed] dum]]
+row p steered [list [list strip dum {*}[pattern ABBAABBAAB $steered] dum] \
+    [list strip {*}[times 10 xs1.xmca]] [list strip {*}[times 10 xs1.xmcb]]]
+row p replica [list \
+    [list strip dum {*}[times 5 xdac.xp1] {*}[times 2 xdac.xp2] xdac.xp2c dum] \
+    [list strip dum {*}[times 5 xdac.xp1c] dum]]
+set switches [list [list strip xdac.xpv xdac.xpv2] [list strip xdac.xpg] \
+    [list strip xdac.xsa xdac.xsb] [list strip xdac.xd0 xdac.xt0]]
+foreach k {1 2 3 4 5} {
+    lappend switches [list strip xdac.xd${k}a xdac.xt${k}a xdac.xt${k}b xdac.xd${k}b]
+}
+row p switches $switches
+row p inverters [list [list strip xdac.xi0p xdac.xi1p] [list strip xdac.xi2p xdac.xi3p] \
+    [list strip xdac.xi4p xdac.xi5p] [list strip xdac.xi6p]]
+
+# stacks, bottom up, each as wide as the widest: rail, tap and well
+set stacks {a n p}
+set stackdef {
+    a {rail avss tap psd tapc psc well {}}
+    n {rail avss tap psd tapc psc well {}}
+    p {rail avdd tap nsd tapc nsc well nwell}
+}
+
+# sink array
+# Two sink columns, mirrored about a central substrate tie, each with its cascode column
+# beyond a channel of metal3 trunks. Bits are split a to the left and b to the right and
+# laid out from the middle of each column outwards, so every bit's centroid sits on the
+# array's centre. Cascode units sit half a pitch off the sinks so that the jumpers of
+# the two sides of a channel never meet.
+proc centroid {side} {
+    set half {}
+    foreach k {5 4 5 3 5 4 5 2 5 4 5 3 5 4 5} {lappend half c$k$side}
+    set ends [expr {$side eq "a" ? {c1a c0} : {c1b dum}}]
+    return [concat [list [lindex $ends 1]] [lreverse $half] $half [list [lindex $ends 0]]]
+}
+
+proc sinkname {net} {
+    if {$net eq "c0"} {return xdac.xs0}
+    return xdac.xs[string range $net 1 end]
+}
+
+proc arrayplan {} {
+    global dev
+    foreach side {a b} {
+        set q {}
+        for {set i 0} {$i < 7} {incr i} {lappend q xdac.xnq xdac.xnq2}
+        set ng {}
+        foreach net [centroid $side] {
+            lappend ng [expr {$net eq "dum" ? "dum" : [sinkname $net]}]
+        }
+        set sinks [list [list qm [list dum {*}$q dum]] \
+            [list ng [list dum {*}$ng dum]] \
+            [list nref [list dum {*}[lrepeat 10 xdac.xnr] dum]]]
+        set casc {}
+        foreach k {5 4 3 2 1} {
+            lappend casc {*}[lrepeat [expr {1 << ($k - 1)}] xdac.xc$k$side]
+        }
+        if {$side eq "a"} {lappend casc xdac.xc0}
+        lappend casc {*}[lrepeat 10 xdac.xnrc]
+        set qc {}
+        for {set i 0} {$i < 7} {incr i} {lappend qc xdac.xnqc xdac.xnqc2}
+        dict set plan $side sinks $sinks
+        dict set plan $side casc [list [list x $casc] [list q $qc]]
+    }
+    return $plan
+}
+
+# units of one column, each as its left and right net; left names the terminal drawn left
+proc unitlist {segments left} {
+    global dev used
+    set out {}
+    foreach segment $segments {
+        lassign $segment gate list
+        set nets {}
+        foreach u $list {
+            if {$u eq "dum"} {
+                lappend nets [list avss avss]
+                continue
+            }
+            dict incr used $u
+            set d [dict get $dev $u d]
+            set s [dict get $dev $u s]
+            if {[dict get $dev $u g] ne $gate} {error "$u gate is not $gate"}
+            lappend nets [expr {$left eq "d" ? [list $d $s] : [list $s $d]}]
+        }
+        lappend out [list $gate $nets]
+    }
+    return $out
+}
+
+proc sides {columns index} {
+    set nets {}
+    foreach segments $columns {
+        foreach segment $segments {
+            foreach pair [lindex $segment 1] {lappend nets [lindex $pair $index]}
+        }
+    }
+    return [lsort -unique $nets]
+}
+
+proc channel {x nets} {
+    global chantrunk
+    set i 0
+    foreach net $nets {
+        dict set chantrunk $net [expr {$x + 0.2 + $i * 0.5}]
+        incr i
+    }
+    return [expr {$x + [llength $nets] * 0.5 + 0.4}]
+}
+
+# one column of segments at x; phase 0 for sinks, half a pitch for cascodes
+# Dummies are cells of their own with the gate on avss, a free pitch from their segment.
+proc drawcolumn {r x l segments phase channels} {
+    global cells draws arrayitems
+    set pitch 0.94
+    set pieces {}
+    foreach segment $segments {
+        lassign $segment gate nets
+        set core {}
+        foreach pair $nets {
+            if {$pair eq {avss avss}} {
+                if {$core ne ""} {lappend pieces [list $gate $core]; set core {}}
+                lappend pieces [list avss [list $pair]]
+            } else {
+                lappend core $pair
+            }
+        }
+        if {$core ne ""} {lappend pieces [list $gate $core]}
+    }
+    set k 0
+    set top 0
+    set n [llength $pieces]
+    set j 0
+    foreach piece $pieces {
+        lassign $piece gate nets
+        set offset [expr {($j - ($n - 1) / 2.0) * ($l > 10 ? 2.0 : 0.8)}]
+        incr j
+        set cell [column $l [llength $nets]]
+        set info $cells($cell)
+        set diffc [lsort -real -index 1 [dict get $info diffc]]
+        set first [expr {([lindex $diffc 0 1] + [lindex $diffc 0 3]) / 2}]
+        set y [expr {0.6 + $phase + $k * $pitch - $first}]
+        lappend draws [list $cell $x $r $y]
+        set i 0
+        foreach pair $nets {
+            set units [lsort -real -index 0 [lrange $diffc [expr {2 * $i}] [expr {2 * $i + 1}]]]
+            foreach c $units net $pair chan $channels {
+                lassign $c cx0 cy0 cx1 cy1
+                set cx [expr {$x + ($cx0 + $cx1) / 2}]
+                set cy [expr {$y + ($cy0 + $cy1) / 2}]
+                if {$chan eq "strap"} {
+                    if {$net ne "avss"} {error "array: $net on the tie side"}
+                    lappend arrayitems [list strap $cx]
+                } else {
+                    lappend arrayitems [list jumper $net $cx $cy [dict get $chan $net]]
+                }
+            }
+            incr i
+        }
+        set bar [lindex [lsort -real -index 1 [dict get $info polyc]] end]
+        lassign $bar bx0 by0 bx1 by1
+        set rx [expr {$x + ($bx0 + $bx1) / 2 + $offset}]
+        set ry [expr {$y + ($by0 + $by1) / 2}]
+        lappend arrayitems [list gatevia $rx $ry]
+        conn $gate $r.s $rx $r [expr {$ry - 0.15}] up
+        set top [expr {max($top, $y + [dict get $info h])}]
+        incr k [expr {[llength $nets] + 1}]
+    }
+    return $top
+}
+
+proc arrayrow {r x0} {
+    global cells chantrunk arrayitems
+    set plan [arrayplan]
+    set sinka [unitlist [dict get $plan a sinks] d]
+    set sinkb [unitlist [dict get $plan b sinks] s]
+    set casa [unitlist [dict get $plan a casc] d]
+    set casb [unitlist [dict get $plan b casc] s]
+    set ws [dict get $cells([column 20 1]) w]
+    set wc [dict get $cells([column 6 1]) w]
+    set chantrunk {}
+
+    set x $x0
+    set x [channel $x [sides [list $casa] 0]]
+    set chna $chantrunk
+    set xca $x
+    set x [expr {$x + $wc + 0.4}]
+    set chantrunk {}
+    set x [channel $x [sides [list $casa $sinka] 1]]
+    set cha $chantrunk
+    set xsa $x
+    set x [expr {$x + $ws + 0.9}]
+    set xmid $x
+    set x [expr {$x + 0.9}]
+    set xsb $x
+    set x [expr {$x + $ws + 0.4}]
+    set chantrunk {}
+    set x [channel $x [lsort -unique [concat [sides [list $sinkb] 1] [sides [list $casb] 0]]]]
+    set chb $chantrunk
+    set xcb $x
+    set x [expr {$x + $wc + 0.4}]
+    set chantrunk {}
+    set x [channel $x [sides [list $casb] 1]]
+    set chnb $chantrunk
+
+    set top 0
+    set top [expr {max($top, [drawcolumn $r $xca 6 $casa 0.47 [list $chna $cha]])}]
+    set top [expr {max($top, [drawcolumn $r $xsa 20 $sinka 0 [list $cha strap]])}]
+    set top [expr {max($top, [drawcolumn $r $xsb 20 $sinkb 0 [list strap $chb]])}]
+    set top [expr {max($top, [drawcolumn $r $xcb 6 $casb 0.47 [list $chb $chnb]])}]
+    lappend arrayitems [list mid $xmid]
+    foreach chan [list $chna $cha $chb $chnb] {
+        dict for {net tx} $chan {lappend arrayitems [list trunk $net $tx]}
+    }
+    return [list [expr {$x - $x0}] [expr {$top + 0.3}]]
+}
+
+# x placement
+set conns {}
+proc conn {net band x row y dir} {
+    global conns
+    lappend conns [list $net $band $x $row $y $dir]
+}
+
+set blockw 0
+set draws {}
+set arrayitems {}
+set extras {}
+foreach r $rows {
+    set stack [dict get $rowdef $r stack]
+    set rail [dict get $stackdef $stack rail]
+    set x0 [expr {$stripe + 0.8}]
+    set x $x0
+    set h 0
+    if {$r eq "array"} {
+        lassign [arrayrow $r $x0] wa h
+        set x [expr {$x0 + $wa + $gap_cell}]
+    }
+    foreach item [dict get $rowdef $r items] {
+        set kind [lindex $item 0]
+        if {$kind eq "strip"} {
+            lassign [strip [lrange $item 1 end]] cell contacts gates
+            set info $cells($cell)
+            if {[llength [dict get $info diffc]] != [llength $contacts] || [llength [dict get $info polyc]] != [llength $gates]} {
+                error "$cell: contacts or gates differ from the strip"
+            }
+            foreach c [dict get $info diffc] net $contacts {
+                lassign $c cx0 cy0 cx1 cy1
+                conn $net $r.s [expr {$x + ($cx0 + $cx1) / 2}] $r [expr {max($cy0, $cy1 - 0.45)}] up
+                if {$cy1 - $cy0 < 0.4} {
+                    lappend extras [list metal1 [expr {$x + ($cx0 + $cx1) / 2}] $cy1 $r]
+                }
+            }
+            foreach c [dict get $info polyc] net $gates {
+                lassign $c cx0 cy0 cx1 cy1
+                conn $net $r.g [expr {$x + ($cx0 + $cx1) / 2}] $r [expr {($cy0 + $cy1) / 2}] down
+            }
+            lappend draws [list $cell $x $r 0]
+            set h [expr {max($h, [dict get $info h])}]
+            set x [expr {$x + [dict get $info w] + $gap_cell}]
+        } elseif {$kind eq "res"} {
+            set name [lindex $item 1]
+            set n [dict get $res $name n]
+            set seg [expr {double([dict get $res $name l]) / $n}]
+            if {abs($seg - [snap $seg]) > 1e-6} {error "$name: segment length $seg is off grid"}
+            set cell [bar [dict get $res $name w] [snap $seg]]
+            set info $cells($cell)
+            set ends [lsort -real -index 1 [dict get $info polyc]]
+            set prev [dict get $res $name a]
+            for {set i 0} {$i < $n} {incr i} {
+                set next [expr {$i == $n - 1 ? [dict get $res $name b] : "$name.$i"}]
+                lassign [expr {$i % 2 ? [list $next $prev] : [list $prev $next]}] bottom top
+                foreach c $ends net [list $bottom $top] band [list $r.g $r.s] dir {down up} {
+                    lassign $c cx0 cy0 cx1 cy1
+                    conn $net $band [expr {$x + ($cx0 + $cx1) / 2}] $r [expr {($cy0 + $cy1) / 2}] $dir
+                }
+                lappend draws [list $cell $x $r 0]
+                set x [expr {$x + [dict get $info w] + 0.6}]
+                set prev $next
+            }
+            dict incr used $name
+            set h [expr {max($h, [dict get $info h])}]
+            set x [expr {$x - 0.6 + $gap_cell}]
+        }
+    }
+    dict set rowdef $r h $h
+    set width [expr {$x - $gap_cell + 0.8 + $stripe}]
+    puts "row $r: [format %.1f $width] um"
+    set blockw [expr {max($blockw, $width)}]
+}
+
+# every device drawn as often as the cells say
+foreach name [dict keys $dev] {
+    set want [expr {[dict get $dev $name nf] * [dict get $dev $name m]}]
+    if {[dict get $used $name] != $want} {
+        error "$name: [dict get $used $name] fingers drawn, $want in the cell"
+    }
+}
+foreach name [dict keys $res] {
+    if {![dict exists $used $name]} {error "$name not drawn"}
+}
+
+# trunks
+# A channel trunk of the array leaves it on metal4 when its net is wired elsewhere too;
+# any other net found in two bands, or a port, gets a metal4 trunk near its risers.
+proc railof {r} {
+    global rowdef stackdef
+    return [dict get $stackdef [dict get $rowdef $r stack] rail]
+}
+
+set bands {}
+foreach c $conns {
+    lassign $c net band x r y dir
+    if {$net eq [railof $r]} continue
+    dict lappend bands $band $net $x
+}
+proc bandsof {net} {
+    global bands
+    set out {}
+    dict for {band pairs} $bands {
+        if {[dict exists $pairs $net] || $net in [dict keys $pairs]} {lappend out $band}
+    }
+    return $out
+}
+
+set chancount {}
+foreach item $arrayitems {
+    if {[lindex $item 0] eq "trunk"} {dict incr chancount [lindex $item 1]}
+}
+set trunks {}
+set taken {}
+foreach item $arrayitems {
+    lassign $item kind net x
+    if {$kind ne "trunk" || $net eq "avss"} continue
+    if {[bandsof $net] ne "" || [dict get $chancount $net] > 1 || $net in $ports} {
+        dict lappend trunks $net [list $x chan]
+        lappend taken $x
+        if {"array.s" ni [bandsof $net]} {
+            dict lappend bands array.s $net $x
+        }
+    }
+}
+foreach net [lsort [dict keys [dict create {*}[concat {*}[dict values $bands]]]]] {
+    if {[dict exists $trunks $net]} continue
+    set in [bandsof $net]
+    if {[llength $in] < 2 && $net ni $ports} continue
+    set xs {}
+    dict for {band pairs} $bands {
+        foreach {n x} $pairs {if {$n eq $net} {lappend xs $x}}
+    }
+    set mean [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2}]
+    for {set i 0} {1} {incr i} {
+        set x [expr {round($mean / 0.6 + ($i % 2 ? ($i + 1) / 2 : -$i / 2)) * 0.6}]
+        set free 1
+        foreach t $taken {if {abs($t - $x) < 0.55} {set free 0}}
+        if {$free} break
+    }
+    dict lappend trunks $net [list $x auto]
+    lappend taken $x
+}
+
+# tracks: greedy slots per band, each net spanning its risers and its trunks
+set tracks {}
+set slots {}
+dict for {band pairs} $bands {
+    set spans {}
+    foreach net [lsort -unique [dict keys [dict create {*}$pairs]]] {
+        set xs {}
+        foreach {n x} $pairs {if {$n eq $net} {lappend xs $x}}
+        if {[dict exists $trunks $net]} {
+            foreach t [dict get $trunks $net] {lappend xs [lindex $t 0]}
+        }
+        set lo [tcl::mathfunc::min {*}$xs]
+        set hi [expr {max([tcl::mathfunc::max {*}$xs], $lo + 0.3)}]
+        lappend spans [list $net $lo $hi]
+    }
+    set ends {}
+    foreach span [lsort -real -index 1 $spans] {
+        lassign $span net lo hi
+        set slot 0
+        while {$slot < [llength $ends] && [lindex $ends $slot] + 0.65 > $lo} {incr slot}
+        if {$slot == [llength $ends]} {lappend ends $hi} else {lset ends $slot $hi}
+        dict set tracks $band $net [list $slot $lo $hi]
+    }
+    dict set slots $band [llength $ends]
+}
+
+# y placement
+proc bandheight {band} {
+    global slots pitch_track
+    if {![dict exists $slots $band]} {return 0.3}
+    return [expr {0.9 + ([dict get $slots $band] - 1) * $pitch_track}]
+}
+
+set stacktop {}
+set y 0
+foreach stack $stacks {
+    # a stack on the same rail shares the last one's stripe; a well keeps 2 um clear
+    set below [lindex $stacks [expr {[lsearch $stacks $stack] - 1}]]
+    if {$below ne "" && [dict get $stackdef $below rail] ne [dict get $stackdef $stack rail]} {
+        set y [expr {$y + $stripe + 2.0}]
+    }
+    dict set stackdef $stack y $y
+    foreach r $rows {
+        if {[dict get $rowdef $r stack] ne $stack} continue
+        set yd [expr {$y + $stripe + [bandheight $r.g] + 0.3}]
+        set ytop [expr {$yd + [dict get $rowdef $r h] + [bandheight $r.s]}]
+        dict set rowdef $r yb $y
+        dict set rowdef $r yd $yd
+        dict set rowdef $r yt $ytop
+        puts "row $r: y [format %.2f $y] to [format %.2f $ytop]"
+        set y $ytop
+    }
+    dict set stacktop $stack $y
+}
+
+proc tracky {band net} {
+    global tracks rowdef pitch_track stripe
+    lassign [split $band .] r side
+    set slot [lindex [dict get $tracks $band $net] 0]
+    if {$side eq "g"} {
+        return [expr {[dict get $rowdef $r yb] + $stripe + 0.45 + $slot * $pitch_track}]
+    }
+    return [expr {[dict get $rowdef $r yd] + [dict get $rowdef $r h] + 0.45 + $slot * $pitch_track}]
+}
+
+# drawing
+load abat_core -silent
+box values 0 0 0 0
+foreach d $draws {
+    lassign $d cell x r y
+    box position [snap $x] [snap [expr {[dict get $rowdef $r yd] + $y}]]
+    getcell $cell
+}
+
+# short contacts: metal1 grown upwards to the minimum area
+foreach e $extras {
+    lassign $e layer x ytop r
+    set y [expr {[dict get $rowdef $r yd] + $ytop}]
+    rect $layer [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+# risers
+foreach c $conns {
+    lassign $c net band x r y dir
+    set y [expr {[dict get $rowdef $r yd] + $y}]
+    set h 0.1
+    if {$net eq [railof $r]} {
+        set ys [expr {($dir eq "up" ? [dict get $rowdef $r yt] : [dict get $rowdef $r yb]) + $stripe / 2}]
+        cut via1 $x $ys
+    } else {
+        set ys [tracky $band $net]
+        cut via2 $x $ys
+    }
+    if {$dir eq "up"} {
+        rect metal2 [expr {$x - $h}] $y [expr {$x + $h}] [expr {$ys + $h}]
+    } else {
+        rect metal2 [expr {$x - $h}] [expr {$ys - $h}] [expr {$x + $h}] $y
+    }
+}
+
+# tracks
+dict for {band nets} $tracks {
+    dict for {net span} $nets {
+        lassign $span slot lo hi
+        set y [tracky $band $net]
+        rect metal3 [expr {$lo - $wire / 2}] [expr {$y - $wire / 2}] [expr {$hi + $wire / 2}] [expr {$y + $wire / 2}]
+    }
+}
+
+# array: jumpers, channel trunks, ties
+set arow [dict get $rowdef array]
+set ayd [dict get $arow yd]
+set atop [expr {$ayd + [dict get $arow h] - 0.2}]
+set chanlow {}
+set chanhigh {}
+foreach item $arrayitems {
+    switch [lindex $item 0] {
+        jumper {
+            lassign $item - net cx cy tx
+            set cy [expr {$ayd + $cy}]
+            rect metal2 [expr {min($cx, $tx) - 0.15}] [expr {$cy - 0.1}] [expr {max($cx, $tx) + 0.15}] [expr {$cy + 0.1}]
+            cut via2 $tx $cy 0.2 0.2
+            if {![dict exists $chanlow $tx] || [dict get $chanlow $tx] > $cy} {dict set chanlow $tx $cy}
+            if {![dict exists $chanhigh $tx] || [dict get $chanhigh $tx] < $cy} {dict set chanhigh $tx $cy}
+        }
+        gatevia {
+            lassign $item - x y
+            set y [expr {$ayd + $y}]
+            rect metal1 [expr {$x - 0.15}] [expr {$y - 0.13}] [expr {$x + 0.15}] [expr {$y + 0.13}]
+            cut via1 $x $y 0.2 0.2
+        }
+        strap {
+            lassign $item - x
+            rect metal2 [expr {$x - 0.1}] [expr {[dict get $arow yb] + 0.15}] [expr {$x + 0.1}] [expr {[dict get $arow yt] + $stripe - 0.15}]
+            cut via1 $x [expr {[dict get $arow yb] + $stripe / 2}] 0.2 0.3
+            cut via1 $x [expr {[dict get $arow yt] + $stripe / 2}] 0.2 0.3
+        }
+        mid {
+            lassign $item - x
+            set tap [dict get $stackdef a tap]
+            rect $tap [expr {$x - 0.3}] [dict get $arow yb] [expr {$x + 0.3}] [expr {[dict get $arow yt] + $stripe}]
+            rect [dict get $stackdef a tapc] [expr {$x - 0.15}] [expr {[dict get $arow yb] + 0.15}] [expr {$x + 0.15}] [expr {[dict get $arow yt] + $stripe - 0.15}]
+            rect metal1 [expr {$x - 0.3}] [dict get $arow yb] [expr {$x + 0.3}] [expr {[dict get $arow yt] + $stripe}]
+        }
+    }
+}
+foreach item $arrayitems {
+    lassign $item kind net x
+    if {$kind ne "trunk"} continue
+    set lo [expr {[dict get $chanlow $x] - 0.15}]
+    if {$net eq "avss"} {
+        set ys [expr {[dict get $arow yb] + $stripe / 2}]
+        rect metal3 [expr {$x - 0.1}] [expr {$ys - 0.15}] [expr {$x + 0.1}] [expr {[dict get $chanhigh $x] + 0.15}]
+        rect metal2 [expr {$x - 0.15}] [expr {$ys - 0.3}] [expr {$x + 0.15}] [expr {$ys + 0.3}]
+        cut via2 $x $ys 0.2 0.2
+        cut via1 $x $ys
+        continue
+    }
+    rect metal3 [expr {$x - 0.1}] $lo [expr {$x + 0.1}] [expr {$atop + 0.05}]
+}
+
+# metal4 trunks
+set labelled {}
+dict for {net list} $trunks {
+    foreach t $list {
+        lassign $t x kind
+        set ys {}
+        if {$kind eq "chan"} {
+            lappend ys [expr {$atop - 0.1}]
+            cut via3 $x [expr {$atop - 0.1}] 0.2 0.2
+        }
+        dict for {band nets} $tracks {
+            if {[dict exists $nets $net]} {
+                set y [tracky $band $net]
+                lappend ys $y
+                cut via3 $x $y 0.2 0.2
+            }
+        }
+        set lo [tcl::mathfunc::min {*}$ys]
+        set hi [tcl::mathfunc::max {*}$ys]
+        rect metal4 [expr {$x - 0.1}] [expr {$lo - 0.2}] [expr {$x + 0.1}] [expr {max($hi, $lo + 0.5) + 0.2}]
+        if {$net in $ports && $net ni $labelled} {
+            box values [snap [expr {$x - 0.1}]] [snap [expr {$hi}]] [snap [expr {$x + 0.1}]] [snap [expr {$hi + 0.2}]]
+            label $net c metal4
+            lappend labelled $net
+        }
+    }
+}
+
+# rail stripes, straps and wells
+foreach stack $stacks {
+    set xa 0
+    set xb $blockw
+    set y0 [dict get $stackdef $stack y]
+    set y1 [expr {[dict get $stacktop $stack] + $stripe}]
+    set tap [dict get $stackdef $stack tap]
+    set tapc [dict get $stackdef $stack tapc]
+    set ys [list $y0]
+    foreach r $rows {
+        if {[dict get $rowdef $r stack] eq $stack} {lappend ys [dict get $rowdef $r yt]}
+    }
+    foreach y $ys {
+        rect $tap $xa $y $xb [expr {$y + $stripe}]
+        rect $tapc [expr {$xa + 0.15}] [expr {$y + 0.15}] [expr {$xb - 0.15}] [expr {$y + $stripe - 0.15}]
+        rect metal1 $xa $y $xb [expr {$y + $stripe}]
+    }
+    foreach x [list $xa [expr {$xb - $stripe}]] {
+        rect $tap $x $y0 [expr {$x + $stripe}] $y1
+        rect $tapc [expr {$x + 0.15}] [expr {$y0 + 0.15}] [expr {$x + $stripe - 0.15}] [expr {$y1 - 0.15}]
+        rect metal1 $x $y0 [expr {$x + $stripe}] $y1
+    }
+    if {[dict get $stackdef $stack well] ne ""} {
+        rect [dict get $stackdef $stack well] [expr {$xa - 0.5}] [expr {$y0 - 0.5}] [expr {$xb + 0.5}] [expr {$y1 + 0.5}]
+    }
+    set rail [dict get $stackdef $stack rail]
+    if {$rail ni $labelled} {
+        box values [snap [expr {$xa + 0.1}]] [snap [expr {$y0 + 0.1}]] [snap [expr {$xa + 0.5}]] [snap [expr {$y0 + 0.5}]]
+        label $rail c metal1
+        lappend labelled $rail
+    }
+}
+
+# ports without a trunk: a label on their track
+foreach net $ports {
+    if {$net in $labelled} continue
+    dict for {band nets} $tracks {
+        if {[dict exists $nets $net]} {
+            lassign [dict get $nets $net] slot lo hi
+            set y [tracky $band $net]
+            box values [snap $lo] [snap [expr {$y - 0.1}]] [snap [expr {$lo + 0.2}]] [snap [expr {$y + 0.1}]]
+            label $net c metal3
+            lappend labelled $net
+            break
+        }
+    }
+    if {$net ni $labelled} {error "port $net not found"}
+}
+set i 1
+foreach net $ports {
+    port $net index $i
+    incr i
+}
+
+select top cell
+puts "abat_core bbox [box values]"
+save abat_core
+gds write abat_core.gds
+quit -noprompt

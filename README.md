@@ -10,8 +10,10 @@ whose step tracks the input pair's gm. It settles a 0.8 Vpp differential step to
 0.9 V, output common mode 0.6 V; offset trimmed in production within 0.5 mV.
 
 State: every block is transistors (hand-written SPICE in cells/), simulated as schematic
-with estimated wire loads. abat_core is not drawn yet and the model is not built yet. What
-is not met or not built stands in signoff/pending.
+with estimated wire loads. A first cut of the core's layout exists (layout/abat_core.tcl,
+`make layout`, picture in doc/abat_core_layout.png) but is not yet checked by signoff's
+configuration, so no figure comes from it; the model is not built yet. What is not met
+or not built stands in signoff/pending.
 
 ## Block diagram
 

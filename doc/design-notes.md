@@ -330,3 +330,24 @@ w=5u l=0.6u devices against 41 mV of V_R).
     1.2 V, spread over V and T within the +-5% budget, DAC current 19.1 uA with ibtr,
     integrated noise at full code 14.1 to 17.0 uV over -10 to 70 C; PASS. That run had
     V_R at 41 mV and the old switches; it was not repeated after note 16.
+
+## Layout of the core (first cut)
+
+layout/abat_core.tcl draws abat_core with the kit's Magic generators: the 63 DAC sink
+units in two mirrored columns either side of a substrate tie with each bit's units spread
+from the middle (the mirrors at the column ends, dummies at both ends of each group), the
+rppd bars, the input pair as a cross-coupled quad (ABBA / BAAB in two-finger units) with
+the level diode at its centre and the gm replica among the end dummies, then the tail units
+and the interdigitated NMOS loads, and every PMOS in one n-well. The kit's rules LU.b and
+the wide-metal spacings are run by the kit's KLayout deck inside signoff's DRC; the project
+writes no script of its own for them. Failures met while drawing (cause, fix):
+
+19. Tracks of one stack crossed the sink array's metal3 channel trunks when stacks sat side
+    by side. Fix: every block stacked in one column.
+20. Tcl's integer division drew rppd segments 24 um instead of 24.35 um and 5 um fingers
+    instead of 5.4 um. Fix: `double()` in every division.
+21. LVS dropped a dummy only with drain, gate and source on one net. Fix: dummy gates on
+    their contact's net; the array's dummies are cells of their own with the gate on avss.
+22. Two avss stacks joined only through the substrate. Fix: stacks on one rail share a
+    stripe.
+23. Vias at wire ends broke the end-cap enclosure rules. Fix: metal 0.05 um past the via.
