@@ -131,7 +131,7 @@ Review of the first circuit
      - Noise met only narrowly; OTA share too large
      - high
      - tail 40 uA in weak inversion (pair 96u/0.6u), sources and loads sized for it, no sense resistor across xp and xn
-     - noise 169.3 to 154.6 uVrms at ss_hot; OTA share 119.1 to 98.3 uV (per-device .noise breakdown in the design notes); supply 433.4 uA at tt
+     - noise 169.3 to 154.6 uVrms at ss_hot; OTA share 119.1 to 98.3 uV (per-device .noise breakdown in the design notes); supply 432.3 uA at tt (CI run of fb496f1)
    * - L4
      - Headroom lost at the resistor-against-MOS crossings
      - high

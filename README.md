@@ -46,12 +46,12 @@ Ports: `abat inp inn outp outn vocm iref trim6 trim5 trim4 trim3 trim2 trim1 tri
 
 ## Results
 
-From `signoff sim` runs of 2026-12-24 on the cells of this commit, **schematic**, each bench
-at all five corners (tt; ss and ff at -10 and 70 C with the supply at its ends); the trim
-rows are from a run of 30 fixed-seed mismatch samples at tt on the cells before the trim
-DAC's switches, V_R and the steered share were last resized (doc/design-notes.md, notes 16
-and 17), and CI's `signoff run` repeats every row. Only SIGNOFF PASS is a sign-off; the
-last run's verdict is SIGNOFF OPEN, with what is open in signoff/pending.
+From `.ci/run` on a clean clone of commit fb496f1 on 2026-12-24 (the cells are the same at
+this commit): `signoff run signoff/abat.toml` and `signoff run signoff/abat_core.toml`,
+**schematic** at all five corners (tt; ss and ff at -10 and 70 C with the supply at its
+ends), 30 fixed-seed mismatch samples at tt for the trim rows (build/signoff/*/spec/table.md
+of that run). Both verdicts are SIGNOFF OPEN, with what is open in signoff/pending; only
+SIGNOFF PASS is a sign-off.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -61,11 +61,11 @@ last run's verdict is SIGNOFF OPEN, with what is open in signoff/pending.
 | open-loop differential DC gain, loaded by the network | at least 60 | 70.9 | dB | ff_hot | met, schematic |
 | phase margin, differential loop | at least 55 | 72.3 | deg | ff_cold | met, schematic |
 | phase margin, common-mode loop | at least 45 | 64.6 | deg | ff_hot | met, schematic |
-| offset after trim, 27 C, 1.2 V | at most 500 | 136.5 | uV | tt, sample 21 of 30 | met, schematic (earlier cells) |
-| offset drift after trim over supply and temperature | at most 1500 | 203.9 | uV | tt, sample 13 of 30 | met, schematic (earlier cells) |
-| pre-trim offset sigma (stretch) | at most 3000 | 1466 | uV | tt, 30 samples | met, schematic (earlier cells) |
+| offset after trim, 27 C, 1.2 V | at most 500 | 157.7 | uV | tt, sample 12 of 30 | met, schematic |
+| offset drift after trim over supply and temperature | at most 1500 | 215.9 | uV | tt, sample 13 of 30 | met, schematic |
+| pre-trim offset sigma (stretch) | at most 3000 | 1468 | uV | tt, 30 samples | met, schematic |
 | input-referred noise, 1 Hz to 10 MHz, codes 0, 63, 127 | at most 180 | 154.6 | uVrms | ss_hot | met, schematic |
-| supply current at 1.2 V | at most 480 | 433.4 | uA | tt | met, schematic |
+| supply current at 1.2 V | at most 480 | 432.3 | uA | tt | met, schematic |
 | start-up after a 10 us supply ramp, codes 0 and 127 | at most 20 | 10.97 | us | ss_cold | met, schematic |
 | start-up with the inputs arriving after avdd (project's row) | at most 20 | 2.44 | us | ss_cold | met, schematic |
 | trim span at the buffer input, either sign (the core's row) | at least 16 | 19.02 | mV | ss_cold | met, schematic; the core is not drawn |

@@ -308,8 +308,8 @@ w=5u l=0.6u devices against 41 mV of V_R).
     step; stage 2 sinks 115 uA and Cc 2.8 pF keep the slew currents and w_u.
     After (same run, same corner and code): total 154.0, network 116.9, fixed sources
     50.3, steered 49.7, pair 49.7, loads 40.4, stage 2 20.9, trim path 18.5, bias 8.4;
-    OTA share 98.3 uV. Noise at the five corners 118.4 to 154.6 uVrms; supply 433.4 uA at
-    tt (`signoff sim`, schematic).
+    OTA share 98.3 uV. Noise at the five corners 118.4 to 154.6 uVrms; supply 432.3 uA at
+    tt (CI run of fb496f1, schematic).
 16. Span at the crossings (whole buffer, DC points at codes 0 and 63, a copy of the noise
     deck's netlist with the passives' corner changed, outside CI): 13.8 mV with ss MOS and
     bcs passives at -10 C, against 16 mV. Two causes: V_R is iref x rppd (-18% with bcs
@@ -351,3 +351,28 @@ writes no script of its own for them. Failures met while drawing (cause, fix):
 22. Two avss stacks joined only through the substrate. Fix: stacks on one rail share a
     stripe.
 23. Vias at wire ends broke the end-cap enclosure rules. Fix: metal 0.05 um past the via.
+
+## Headroom with MOS-referred shifts (attempts on the cells before note 15, not in the cells yet)
+
+Three attempts were made on the bias of the first circuit (stage 1 at 30 uA of tail), each
+run at the five corners and the crossings with a plain ngspice copy of the margins deck.
+The vpc gap came from the stage-2 replica as a diode with a long, wide PMOS (72u/0.5u at
+about 1/30 of the cascode's density, body on source) hanging from it, and vnc from a
+self-cascode (a copy of the NMOS cascode at its density over a 0.5u/1.9u triode device).
+With them each wcs/bcs pair of columns read within 5 mV, so the resistor corner no longer
+moved any margin.
+
+1. Shifts only, cascodes at their sizes: PMOS cascodes 29 mV and sources 15 mV at ff, 70 C;
+   NMOS cascodes 21 mV at ss, 70 C and loads 29 mV; xmbnc -25 mV.
+2. Stage-1 cascodes widened to 96u and 40u with their copies: PMOS 27 and 32 mV at ff,
+   70 C, NMOS cascodes 40 mV and loads 36 mV; the CMFB diodes fell to 12 to 14 mV because
+   their cascode copy kept the old density.
+3. As 2 with the CMFB copy at the new density (64u) and the gap device 72u: PMOS sources 29
+   and cascodes 30 mV at ff, 70 C, NMOS cascodes 40 mV at ss, 70 C, loads 36 to 39 mV at
+   -10 C, xmbnc -18 mV at ff, 70 C; every row met at the corners run.
+
+What remains is stage 2's room: at ff, 70 C the PMOS side has about 59 mV in all against the
+100 mV that two devices at 50 mV need, and at ss, 70 C the NMOS side about 81 mV. No cascode
+on the vbn diode can hold 50 mV at ff, 70 C (the load unit's Vgs - vdss is 157 mV there).
+Closing the rule needs stage 2's Vsg2 or the stage-1 sources and loads to change, and the
+sources sized for noise in note 15 have a higher vdss, which takes more of that room.
