@@ -59,7 +59,7 @@ neighbours), 120.7 uV at the OTA input at 27 C, 1.2 V, within
 
 ## Area
 
-Not drawn yet: no area figure. The layout of abat_core is the next issue.
+Not signed off as drawn yet: the first cut of abat_core's layout measures 79.6 x 248 um (19,885 um2, signoff's abat_core.area_um2 in a working copy); it is not yet checked by the core's configuration.
 
 ## Curves
 

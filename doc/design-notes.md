@@ -118,13 +118,13 @@ the whole-buffer benches of `signoff run`.
 
 ## Trim DAC (abat_trimdac)
 
-First cut by a helper on its own bench (benches/blocks/trimdac_tb.sp), then joined to
+First cut on its own bench (benches/blocks/trimdac_tb.sp), then joined to
 stage 1. At joining, the replica was resized to the pair (w 12u, l 0.6u, ng 2 = 1/6 of the
 72u/0.6u pair at the same current density; its tail one 4u/3u unit on vtn) and the
 reference stack to 27 units (K = 54) for N = 6. The block bench, re-run with those sizes
 (tt, 27 C, 1.2 V; its own start-up file, no optran): step 120.7 uV at the OTA input
 (target 127), spread over -10/27/70 C x 1.08/1.2/1.32 V -4.0/+4.0% (budget +-5% at tt).
-The notes below are the helper's, from the bench with the first interface (replica
+The notes below are from the bench with the first interface (replica
 w 5u, N = 8, K = 40; tail unit 4u/1u); their figures are of that version.
 
 ### How it works
@@ -201,7 +201,7 @@ what remains of the integral. Of the flicker power at 1 Hz (tt, 27 C, full code)
 replica pair gives 59%, the PMOS loads and their copies 24%, the replica's tail unit 14%,
 the V_R chain 2.4%, the mirrors and sinks under 1%. The bench's vtn is quieted with 1 F
 and ibtr is ideal: noise on vtn and on ibtr from abat_bias is not in these figures (see
-"For the lead").
+"Connecting it").
 
 Mismatch (20 samples, seeds 1..20, mos_tt_mismatch and res_typ_mismatch, 27 C 1.2 V,
 full code and single bits on fa; a scratch deck made from the bench):
@@ -220,8 +220,8 @@ w=5u l=0.6u devices against 41 mV of V_R).
 
 - "10 nV/rtHz flat" as a spectral density: below the filter corner the trim path is
   22..28 nV/rtHz at the buffer input. As the share of the flat budget over 10 MHz (the
-  architecture's noise row integrates to 10 MHz), it is 3.1..3.6 nV/rtHz. The lead
-  decides which reading holds.
+  architecture's noise row integrates to 10 MHz), it is 3.1..3.6 nV/rtHz. Which reading holds
+  is still open.
 - Flicker at full code is 18.6 uV at ss, 70 C (estimate) against 20, without abat_bias's
   noise on ibtr and vtn.
 - The DC current from xp/xn is tens of nA (common mode), not "a few pA..nA": it is the
@@ -238,7 +238,7 @@ w=5u l=0.6u devices against 41 mV of V_R).
   of cascodes, 320 um2 of PMOS, about 1000 um2 of rppd bodies (2 x 300k, 250k, 38k) before
   spacing.
 
-### For the lead (connecting it)
+### Connecting it
 
 - fa is the xp device's fold node, fb the xn device's; trim6 = 1 sinks from fa.
   Full scale is up to 4.5 uA (63 x 72 nA at the cold corners): DR9's
@@ -288,7 +288,7 @@ w=5u l=0.6u devices against 41 mV of V_R).
 8. DNL 0.85 LSB in the mismatch run: bits written as m-copies share one draw of width and
    threshold, so the 32-unit bit wandered +-0.4 LSB. Fix: each bit is 2^k separate unit
    instances, as in the drawn array (DNL max 0.29 LSB).
-9. False operating point accepted silently (see "For the lead"). Fix in the bench:
+9. False operating point accepted silently (see "Connecting it"). Fix in the bench:
    gmin stepping first, node-range check on every point.
 10. Bench check that never failed: `if $curplot eq $before` compares vectors in ngspice
    and was always false. Fix: `strcmp`.
