@@ -29,6 +29,7 @@ xmca o1a vpc fa avdd sg13_lv_pmos w=56u l=0.5u ng=10
 xmcb o1b vpc fb avdd sg13_lv_pmos w=56u l=0.5u ng=10
 
 * NMOS cascodes
+* 12u/0.5u at 35 uA: Vdsat about 0.1 V under the loads' 0.2 V
 xmnca o1a vnc na avss sg13_lv_nmos w=12u l=0.5u ng=2
 xmncb o1b vnc nb avss sg13_lv_nmos w=12u l=0.5u ng=2
 

@@ -8,6 +8,9 @@ wire loads, simulated in ngspice 45 by `signoff run signoff/abat.toml` of 2026-1
 the cells of commit 2eab57e (the run behind the README's table; the figures are read
 from each bench's log in build/signoff/abat/spec/ of that run). No
 figure here is from the model (not built yet) or from an extracted layout (not drawn yet).
+These are the first circuit's figures: the present cells (stage 1 at 40 uA of tail, the
+resized trim DAC and stage 2) differ, and their figures stand in the README's table (CI
+run of fb496f1, schematic) until this datasheet is rewritten.
 
 ## Operating conditions
 
