@@ -1,8 +1,9 @@
 # ABAT: the project's jobs. Each target says what it runs; results land in build/ (not
 # committed) and, for recorded sweeps, in doc/.
 #
-#   make signoff          the main job: `signoff run` on each configuration in signoff/,
-#                         whole, then its table (build/signoff/abat/spec/table.md)
+#   make signoff          the main job: the core's GDS (make layout), then `signoff run` on
+#                         each configuration in signoff/, whole (tables in
+#                         build/signoff/NAME/spec/table.md)
 #   make test             the project's tests (pytest)
 #   make check            what CI runs (.ci/run): the tests, then the whole sign-off
 #   make sim BENCH=step CORNER=tt    one bench at one corner, while designing
@@ -20,7 +21,7 @@ CORNER ?= tt
 
 .PHONY: signoff test check pending sim margins plots layout layout-plot clean
 
-signoff:
+signoff: layout
 	@set -e; for c in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$c; done
 
 test:
@@ -31,7 +32,7 @@ check: test pending signoff
 pending:
 	@echo "signoff/pending: what is not met or not built yet"; cat signoff/pending
 
-sim:
+sim: layout
 	signoff sim signoff/abat.toml $(BENCH) --corner $(CORNER)
 
 margins:

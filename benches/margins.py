@@ -2,14 +2,16 @@
 
 Writes benches/margins.sp from the cells (every MOS instance of abat, found by walking the
 subcircuit hierarchy from the fixture's `xdut`), then runs it with
-`signoff sim signoff/abat.toml margins --schematic` at every corner of the configuration,
-and records Vds - Vdsat (mV) of each device at three DC points, outputs at 0.4, 0.6 and
-0.8 V per side (differential input -0.4, 0 and +0.4 V), in doc/margins.md.
+`signoff sim benches/crossings.toml margins --schematic` at the five corners of the sign-off
+configuration and at the crossings that benches/crossings.toml adds, and records
+Vds - Vdsat (mV) of each device at three DC points, outputs at 0.4, 0.6 and 0.8 V per side
+(differential input -0.4, 0 and +0.4 V), in doc/margins.md.
 The deck reads device parameters (@n...[vds], [vdss]), so it runs only with --schematic:
 it is a make target, not a row of `signoff run`.
 Usage: python3 benches/margins.py [--deck-only]
 """
 import datetime
+import fnmatch
 import re
 import subprocess
 import sys
@@ -18,7 +20,27 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
+CONFIG = "benches/crossings.toml"
 POINTS = {"m": -0.4, "z": 0.0, "p": 0.4}  # differential input; outputs at 0.8/0.4, 0.6, 0.4/0.8 V
+HEADROOM = 50  # mV above vdss for every device of the groups below
+
+# the devices that the headroom rule covers, by group
+GROUPS = {
+    "stage-1 PMOS cascodes": ["xcore.xs1.xmca", "xcore.xs1.xmcb"],
+    "stage-1 PMOS sources": ["xcore.xs1.xmpfa", "xcore.xs1.xmpfb", "xcore.xs1.xmpsa", "xcore.xs1.xmpsb"],
+    "stage-1 NMOS cascodes": ["xcore.xs1.xmnca", "xcore.xs1.xmncb"],
+    "stage-1 NMOS loads": ["xcore.xs1.xmna", "xcore.xs1.xmnb"],
+    "input pair's tail": ["xcore.xs1.xmt"],
+    "stage-2 PMOS": ["xs2.xm2n", "xs2.xm2p"],
+    "stage-2 sinks": ["xs2.xm3n", "xs2.xm3p"],
+    "CMFB tail": ["xcm.xmta", "xcm.xmtb"],
+    "CMFB diode cascodes": ["xcm.xmdac", "xcm.xmdbc"],
+    "CMFB diodes under them": ["xcm.xmda", "xcm.xmdb"],
+    "bias cascodes": ["xbias.xmbp2", "xbias.xmpbn2", "xbias.xmbnc", "xbias.xmtr2"],
+    "bias sources and loads under them": ["xbias.xmbp1", "xbias.xmpbn1", "xbias.xmtr1", "xbias.xmbn1"],
+    "trim DAC cascodes": ["xcore.xdac.xnqc2", "xcore.xdac.xc*"],
+    "trim DAC sinks under them": ["xcore.xdac.xnq2", "xcore.xdac.xs*_*"],
+}
 
 
 def subcircuits():
@@ -46,6 +68,28 @@ def devices(cells, cell="abat", path="xdut"):
             yield f"{path}.{instance}", model
         elif model in cells:
             yield from devices(cells, model, f"{path}.{instance}")
+
+
+def corners(config=CONFIG):
+    """Corner names of a configuration, those of its includes first."""
+    data = tomllib.loads((ROOT / config).read_text())
+    included = data.get("include", [])
+    names = []
+    for path in [included] if isinstance(included, str) else included:
+        names += corners(path)
+    return names + [corner["name"] for corner in data.get("corner", [])]
+
+
+def group_members(found, patterns):
+    """Indices of the devices under xdut.xota that match a group's patterns; a pattern that
+    matches nothing stops the run, so that a renamed device cannot leave its group empty."""
+    members = []
+    for pattern in patterns:
+        hits = [n for n, (name, model) in enumerate(found) if fnmatch.fnmatchcase(name, "xdut.xota." + pattern)]
+        if not hits:
+            sys.exit(f"margins: no device matches {pattern}")
+        members += hits
+    return members
 
 
 def cells_version():
@@ -82,40 +126,60 @@ def main():
     (ROOT / "benches" / "margins.sp").write_text(deck(found))
     if "--deck-only" in sys.argv:
         return 0
-    config = tomllib.loads((ROOT / "signoff" / "abat.limits.toml").read_text())
-    corners = [c["name"] for c in config["corner"]]
+    names = corners()
     table = {}
-    for corner in corners:
-        done = subprocess.run(["signoff", "sim", "signoff/abat.toml", "margins", "--corner", corner,
-                               "--schematic"], cwd=ROOT, capture_output=True, text=True)
+    for corner in names:
         # signoff sim shortens its summary to 30 values; the run's own log has them all
-        log = ROOT / "build" / "signoff" / "abat.sim.margins" / "spec" / "margins" / corner / "run.log"
+        log = ROOT / "build" / "signoff" / f"{Path(CONFIG).stem}.sim.margins" / "spec" / "margins" / corner / "run.log"
+        log.unlink(missing_ok=True)
+        done = subprocess.run(["signoff", "sim", CONFIG, "margins", "--corner", corner, "--schematic"],
+                              cwd=ROOT, capture_output=True, text=True)
         text = log.read_text() if log.exists() else ""
         values = dict(re.findall(r"^(m\d+_[mzp]) = (-?[\d.e+-]+)\s*$", text, re.M))
         if done.returncode or len(values) != 3 * len(found):
             sys.stderr.write(done.stdout + done.stderr)
             sys.exit(f"margins: the run at {corner} failed or printed {len(values)} of {3 * len(found)} values")
         table[corner] = {key: float(value) for key, value in values.items()}
-    rows = ["| device | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+        print(f"margins: {corner} done")
+    lowest = {corner: [min(table[corner][f"m{n}_{tag}"] for tag in POINTS) for n in range(len(found))]
+              for corner in names}
+
+    summary = ["| group (lowest) | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
+    short = []
+    for group, patterns in GROUPS.items():
+        members = group_members(found, patterns)
+        cells = []
+        for corner in names:
+            low = min(lowest[corner][n] for n in members)
+            cells.append(f"{low:.0f}")
+            if low < HEADROOM:
+                short.append(f"{group} {low:.0f} mV at {corner}")
+        summary.append(f"| {group} | " + " | ".join(cells) + " |")
+
+    rows = ["| device | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
     worst = []
     for n, (name, model) in enumerate(found):
-        cells = []
-        for corner in corners:
-            low = min(table[corner][f"m{n}_{tag}"] for tag in POINTS)
-            cells.append(f"{low:.0f}")
-            worst.append((low, name, corner))
-        rows.append(f"| {name} ({model[8:]}) | " + " | ".join(cells) + " |")
+        for corner in names:
+            worst.append((lowest[corner][n], name, corner))
+        rows.append(f"| {name} ({model[8:]}) | " + " | ".join(f"{lowest[corner][n]:.0f}" for corner in names) + " |")
     worst.sort()
     text = ["# Saturation margins (schematic)", "",
             f"Run of {datetime.date.today().isoformat()} on {cells_version()}.", "",
-            "Generated by `make margins` (benches/margins.py): `signoff sim signoff/abat.toml margins",
+            f"Generated by `make margins` (benches/margins.py): `signoff sim {CONFIG} margins",
             "--schematic` at each corner, DC points with the outputs at 0.4, 0.6 and 0.8 V per side.",
+            f"The first five columns are the sign-off corners; the others are the crossings of {CONFIG}",
+            "(ss_cold is also the first crossing).",
             "Each cell is the smallest Vds - Vdsat (mV) of the device over the three points; negative",
             "means out of saturation (switches, diodes and triode devices by design read low too).", "",
+            "## Headroom rule", "",
+            f"The lowest margin in each group that the rule covers; each must be at least {HEADROOM} mV.", "",
+            *summary, "",
+            "Below the rule: " + ("; ".join(short) if short else "none") + ".", "",
+            "## Every device", "",
             "Lowest ten: " + "; ".join(f"{name} at {corner}: {low:.0f} mV" for low, name, corner in worst[:10]), "",
             *rows, ""]
     (ROOT / "doc" / "margins.md").write_text("\n".join(text))
-    print(f"margins: {len(found)} devices at {len(corners)} corners written to doc/margins.md")
+    print(f"margins: {len(found)} devices at {len(names)} corners written to doc/margins.md")
     return 0
 
 

@@ -3,7 +3,4 @@
 xs1 xp xn o1a o1b fa fb tail vcmfb vbp vpc vbn vnc vtn avdd avss abat_stage1
 xdac fa fb tail vbp vtn ibtr trim6 trim5 trim4 trim3 trim2 trim1 trim0 avdd avss abat_trimdac
 
-* estimated wire loads
-xw1 fa avss cparasitic c=10f
-xw2 fb avss cparasitic c=10f
 .ends abat_core

@@ -38,9 +38,4 @@ xmncb o1b vnc nb avss sg13_lv_nmos w=12u l=0.5u ng=2
 xmna na vbn avss avss sg13_lv_nmos w=14u l=4u ng=7
 xmnb nb vbn avss avss sg13_lv_nmos w=14u l=4u ng=7
 
-* estimated wire loads
-xw1 tail avss cparasitic c=3f
-xw4 tailu avss cparasitic c=3f
-xw2 na avss cparasitic c=3f
-xw3 nb avss cparasitic c=3f
 .ends abat_stage1

@@ -182,61 +182,4 @@ xi5n t5b trim5 avss avss sg13_lv_nmos w=0.3u l=0.3u
 xi6p t6b trim6 avdd avdd sg13_lv_pmos w=0.5u l=0.3u
 xi6n t6b trim6 avss avss sg13_lv_nmos w=0.3u l=0.3u
 
-* estimated wire loads
-xcpp01 fa avss cparasitic c=10f
-xcpp02 fb avss cparasitic c=10f
-xcpp03 tail avss cparasitic c=10f
-xcpp04 vbp avss cparasitic c=10f
-xcpp05 vtn avss cparasitic c=10f
-xcpp06 ibtr avss cparasitic c=10f
-xcpp07 trim6 avss cparasitic c=10f
-xcpp08 trim5 avss cparasitic c=10f
-xcpp09 trim4 avss cparasitic c=10f
-xcpp10 trim3 avss cparasitic c=10f
-xcpp11 trim2 avss cparasitic c=10f
-xcpp12 trim1 avss cparasitic c=10f
-xcpp13 trim0 avss cparasitic c=10f
-xcpp14 avdd avss cparasitic c=10f
-xcpi01 g1 avss cparasitic c=3f
-xcpi02 q avss cparasitic c=3f
-xcpi03 g2 avss cparasitic c=3f
-xcpi04 pv avss cparasitic c=3f
-xcpi05 ts avss cparasitic c=3f
-xcpi06 d1 avss cparasitic c=3f
-xcpi07 d2 avss cparasitic c=3f
-xcpi08 x avss cparasitic c=3f
-xcpi09 nref avss cparasitic c=3f
-xcpi10 ng avss cparasitic c=3f
-xcpi11 sum avss cparasitic c=3f
-xcpi12 c0 avss cparasitic c=3f
-xcpi13a c1a avss cparasitic c=3f
-xcpi13b c1b avss cparasitic c=3f
-xcpi14a c2a avss cparasitic c=3f
-xcpi14b c2b avss cparasitic c=3f
-xcpi15a c3a avss cparasitic c=3f
-xcpi15b c3b avss cparasitic c=3f
-xcpi16a c4a avss cparasitic c=3f
-xcpi16b c4b avss cparasitic c=3f
-xcpi17a c5a avss cparasitic c=3f
-xcpi17b c5b avss cparasitic c=3f
-xcpi18 n0 avss cparasitic c=3f
-xcpi19a n1a avss cparasitic c=3f
-xcpi19b n1b avss cparasitic c=3f
-xcpi20a n2a avss cparasitic c=3f
-xcpi20b n2b avss cparasitic c=3f
-xcpi21a n3a avss cparasitic c=3f
-xcpi21b n3b avss cparasitic c=3f
-xcpi22a n4a avss cparasitic c=3f
-xcpi22b n4b avss cparasitic c=3f
-xcpi23a n5a avss cparasitic c=3f
-xcpi23b n5b avss cparasitic c=3f
-xcpi24 t0b avss cparasitic c=3f
-xcpi25 t1b avss cparasitic c=3f
-xcpi26 t2b avss cparasitic c=3f
-xcpi27 t3b avss cparasitic c=3f
-xcpi28 t4b avss cparasitic c=3f
-xcpi29 t5b avss cparasitic c=3f
-xcpi30 t6b avss cparasitic c=3f
-xcpi31 qm avss cparasitic c=3f
-xcpi32 qo avss cparasitic c=3f
 .ends abat_trimdac
