@@ -352,6 +352,33 @@ writes no script of its own for them. Failures met while drawing (cause, fix):
     stripe.
 23. Vias at wire ends broke the end-cap enclosure rules. Fix: metal 0.05 um past the via.
 
+## The drawn core in the buffer
+
+The core's configuration and the buffer's list abat_core with its layout (the GDS that
+`make layout` builds), so every row simulates the extracted core (C only, 2,229 fF of
+wiring and junction capacitance in all; 110 fF on each fold node against the 10 fF that
+the cells had estimated). The cells' estimated wire loads on the core went with it.
+Figures of `signoff run signoff/abat.toml --only spec` (2026-12-24, extracted core, the
+other leaves schematic): settling 111.6 ns at ss_hot (123.0 on the schematic with the
+estimated loads), DC gain 70.9 dB, pm_dm 68.6 deg at ff_cold (72.3), pm_cm 63.5 deg,
+noise 154.6 uVrms, supply 432.3 uA, start-up 11.2 us, trimmed offset 155.4 uV, drift
+294.3 uV, pre-trim sigma 2.06 mV over 30 samples (1.47 mV on the schematic). The extracted
+netlist gives every finger its own mismatch draw, so the 30 samples are new draws; a
+30-sample sigma has about 13% of standard error, and the model's spread (with its
+100-sample check) is where this is settled. Trim span 19.14 mV at ss_cold with the
+extracted core (`signoff run signoff/abat_core.toml`).
+
+24. The planted Cc slip (Cc tenfold small, caught by pm_dm) made every stab run of the
+    fault hang on its pseudo-transient operating point: the loop oscillates, and with the
+    extracted core the runs had not finished after 17 minutes (646 s in all on the
+    schematic). Fix: the planted slip is the other decimal slip, Cc tenfold large
+    (l = 432u), which the step bench's settling row catches at once (976.6 ns at tt
+    against 250 ns, a 38 s run); the tenfold-small slip stays a known case that pm_dm
+    fails (2 to 7 deg, note 9) but is not planted in CI.
+25. The layout fault (tests/faults/layout_sign_crossed.patch: the sign switches' fold wires
+    crossed in the script's device table) is caught by LVS in signoff's copy after `make
+    layout` rebuilds the GDS there ("nets wired differently ... fa, fb").
+
 ## Headroom with MOS-referred shifts (attempts on the cells before note 15, not in the cells yet)
 
 Three attempts were made on the bias of the first circuit (stage 1 at 30 uA of tail), each
