@@ -1,5 +1,5 @@
 # abat_core: stage 1 and the trim DAC on the kit's device generators, placed in rows
-# and wired on a fixed scheme: metal2 risers, metal3 tracks, metal4 trunks
+# and wired on a fixed scheme: metal2 risers, metal3 tracks, metal4 trunks, metal5 jogs
 
 # devices: instance, kind, total w, l, fingers, copies, drain, gate, source
 set devices {
@@ -66,9 +66,9 @@ foreach k {0 1 2 3 4 5 6} {
 
 # resistors: instance, w, l, straight segments in series, ends
 set resistors {
-    xs1.xrt    1    12.6   1   tail  tailu
-    xdac.xrv   1    176.6  8   g1    g2
-    xdac.xrf   0.5  487    20  nref  ng
+    xs1.xrt    1    12.6   3   tail  tailu
+    xdac.xrv   1    176.6  4   g1    g2
+    xdac.xrf   0.5  487    8   nref  ng
 }
 
 set ports {xp xn o1a o1b vcmfb vbp vpc vbn vnc vtn ibtr trim6 trim5 trim4 trim3 trim2 trim1 trim0 avdd avss}
@@ -252,38 +252,34 @@ proc times {n f} {return [lrepeat $n $f]}
 
 # stack n: stage 1's NMOS and the DAC's NMOS bias
 row n quad1 [list \
-    [list strip dum xdac.xm1 dum] [list strip @tail dum {*}$quad1 dum] [list strip dum xdac.xm2 dum]]
-row n quad2 [list \
-    [list strip dum xdac.xm2 dum] [list strip @tail dum {*}$quad2 dum] [list strip dum xdac.xm1 dum]]
-row n tail [list \
-    [list strip dum xdac.xmt {*}[times 9 xs1.xmt] dum] \
+    [list strip dum xdac.xm1 dum] [list strip @tail dum {*}$quad1 dum] [list strip dum xdac.xm2 dum] \
+    [list strip dum {*}[pattern ABBAABB $loads] dum] \
     [list strip xs1.xmnca xs1.xmnca] [list strip xs1.xmncb xs1.xmncb]]
-row n loads1 [list [list strip dum {*}[pattern ABBAABB $loads] dum] \
-    [list strip xdac.xnv1 xdac.xnb xdac.xnb xdac.xnv2]]
-row n loads2 [list [list strip dum {*}[pattern BAABBAA $loads] dum] \
+row n quad2 [list \
+    [list strip dum xdac.xm2 dum] [list strip @tail dum {*}$quad2 dum] [list strip dum xdac.xm1 dum] \
+    [list strip dum {*}[pattern BAABBAA $loads] dum] \
     [list strip xdac.xi0n xdac.xi1n] [list strip xdac.xi2n xdac.xi3n] \
     [list strip xdac.xi4n xdac.xi5n] [list strip xdac.xi6n]]
+row n tail [list \
+    [list strip dum xdac.xmt {*}[times 4 xs1.xmt]] [list res xs1.xrt] [list strip {*}[times 5 xs1.xmt] dum] \
+    [list strip xdac.xnv1 xdac.xnb xdac.xnb xdac.xnv2]]
 
-# stack a: the sink array, then the resistors
-row a array {}
-row a res [list [list res xdac.xrf] [list res xdac.xrv] [list res xs1.xrt]]
+# stack a: the sink array with the resistors folded beside it
+row a array [list [list res xdac.xrv] [list array] [list res xdac.xrf]]
 
 # stack p: every PMOS
-row p fixed1 [list [list strip @avdd dum {*}[pattern AABBBBAAAABB $fixed] dum]]
-row p fixed2 [list [list strip @avdd dum {*}[pattern BBAAAABBBBAA $fixed] dum]]
-row p steered [list [list strip dum {*}[pattern ABBAABBAAB $steered] dum] \
+row p fixed1 [list [list strip @avdd dum {*}[pattern AABBBBAAAABB $fixed] dum] \
     [list strip {*}[times 10 xs1.xmca]] [list strip {*}[times 10 xs1.xmcb]]]
-row p replica [list \
-    [list strip dum {*}[times 5 xdac.xp1] {*}[times 2 xdac.xp2] xdac.xp2c dum] \
+row p fixed2 [list [list strip @avdd dum {*}[pattern BBAAAABBBBAA $fixed] dum] \
     [list strip dum {*}[times 5 xdac.xp1c] dum]]
+row p steered [list [list strip dum {*}[pattern ABBAABBAAB $steered] dum] \
+    [list strip dum {*}[times 5 xdac.xp1] {*}[times 2 xdac.xp2] xdac.xp2c dum]]
 set switches [list [list strip xdac.xpv xdac.xpv2] [list strip xdac.xpg] \
-    [list strip xdac.xsa xdac.xsb] [list strip xdac.xd0 xdac.xt0]]
+    [list strip xdac.xi6p] [list strip xdac.xsa xdac.xsb] [list strip xdac.xi0p] [list strip xdac.xd0 xdac.xt0]]
 foreach k {1 2 3 4 5} {
-    lappend switches [list strip xdac.xd${k}a xdac.xt${k}a xdac.xt${k}b xdac.xd${k}b]
+    lappend switches [list strip xdac.xi${k}p] [list strip xdac.xd${k}a xdac.xt${k}a xdac.xt${k}b xdac.xd${k}b]
 }
 row p switches $switches
-row p inverters [list [list strip xdac.xi0p xdac.xi1p] [list strip xdac.xi2p xdac.xi3p] \
-    [list strip xdac.xi4p xdac.xi5p] [list strip xdac.xi6p]]
 
 # stacks, bottom up, each as wide as the widest: rail, tap and well
 set stacks {a n p}
@@ -480,11 +476,11 @@ proc arrayrow {r x0} {
     set top [expr {max($top, [drawcolumn $r $xsa 20 $sinka 0 [list $cha strap]])}]
     set top [expr {max($top, [drawcolumn $r $xsb 20 $sinkb 0 [list strap $chb]])}]
     set top [expr {max($top, [drawcolumn $r $xcb 6 $casb 0.47 [list $chb $chnb]])}]
-    lappend arrayitems [list mid $xmid]
+    lappend arrayitems [list mid $xmid] [list mid [expr {$x + 0.3}]]
     foreach chan [list $chna $cha $chb $chnb] {
         dict for {net tx} $chan {lappend arrayitems [list trunk $net $tx]}
     }
-    return [list [expr {$x - $x0}] [expr {$top + 0.3}]]
+    return [list [expr {$x + 0.6 - $x0}] [expr {$top + 0.3}]]
 }
 
 # x placement
@@ -498,19 +494,19 @@ set blockw 0
 set draws {}
 set arrayitems {}
 set extras {}
+set links {}
 foreach r $rows {
     set stack [dict get $rowdef $r stack]
     set rail [dict get $stackdef $stack rail]
     set x0 [expr {$stripe + 0.8}]
     set x $x0
     set h 0
-    if {$r eq "array"} {
-        lassign [arrayrow $r $x0] wa h
-        set x [expr {$x0 + $wa + $gap_cell}]
-    }
     foreach item [dict get $rowdef $r items] {
         set kind [lindex $item 0]
-        if {$kind eq "strip"} {
+        if {$kind eq "array"} {
+            lassign [arrayrow $r $x] wa h
+            set x [expr {$x + $wa + $gap_cell}]
+        } elseif {$kind eq "strip"} {
             lassign [strip [lrange $item 1 end]] cell contacts gates
             set info $cells($cell)
             if {[llength [dict get $info diffc]] != [llength $contacts] || [llength [dict get $info polyc]] != [llength $gates]} {
@@ -541,10 +537,20 @@ foreach r $rows {
             set prev [dict get $res $name a]
             for {set i 0} {$i < $n} {incr i} {
                 set next [expr {$i == $n - 1 ? [dict get $res $name b] : "$name.$i"}]
-                lassign [expr {$i % 2 ? [list $next $prev] : [list $prev $next]}] bottom top
+                # An even count starts at the top, so that both ends reach the top band: the
+                # array's avss trunks cross its bottom band.
+                lassign [expr {($i + $n) % 2 ? [list $prev $next] : [list $next $prev]}] bottom top
                 foreach c $ends net [list $bottom $top] band [list $r.g $r.s] dir {down up} {
                     lassign $c cx0 cy0 cx1 cy1
-                    conn $net $band [expr {$x + ($cx0 + $cx1) / 2}] $r [expr {($cy0 + $cy1) / 2}] $dir
+                    set cx [expr {$x + ($cx0 + $cx1) / 2}]
+                    set cy [expr {($cy0 + $cy1) / 2}]
+                    if {$net in [list [dict get $res $name a] [dict get $res $name b]]} {
+                        conn $net $band $cx $r $cy $dir
+                    } elseif {[dict exists $links $net]} {
+                        dict lappend links $net $cx
+                    } else {
+                        dict set links $net [list $r $cy $cx]
+                    }
                 }
                 lappend draws [list $cell $x $r 0]
                 set x [expr {$x + [dict get $info w] + 0.6}]
@@ -599,12 +605,17 @@ set chancount {}
 foreach item $arrayitems {
     if {[lindex $item 0] eq "trunk"} {dict incr chancount [lindex $item 1]}
 }
+# A net that leaves the array for one band only jogs on metal5 to a trunk of its own.
 set trunks {}
 set taken {}
+set jogs {}
 foreach item $arrayitems {
     lassign $item kind net x
     if {$kind ne "trunk" || $net eq "avss"} continue
-    if {[bandsof $net] ne "" || [dict get $chancount $net] > 1 || $net in $ports} {
+    if {[llength [bandsof $net]] == 1 && [dict get $chancount $net] == 1 && $net ni $ports} {
+        dict set jogs $net $x
+        lappend taken $x
+    } elseif {[bandsof $net] ne "" || [dict get $chancount $net] > 1 || $net in $ports} {
         dict lappend trunks $net [list $x chan]
         lappend taken $x
         if {"array.s" ni [bandsof $net]} {
@@ -612,29 +623,11 @@ foreach item $arrayitems {
         }
     }
 }
-foreach net [lsort [dict keys [dict create {*}[concat {*}[dict values $bands]]]]] {
-    if {[dict exists $trunks $net]} continue
-    set in [bandsof $net]
-    if {[llength $in] < 2 && $net ni $ports} continue
-    set xs {}
-    dict for {band pairs} $bands {
-        foreach {n x} $pairs {if {$n eq $net} {lappend xs $x}}
-    }
-    set mean [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2}]
-    for {set i 0} {1} {incr i} {
-        set x [expr {round($mean / 0.6 + ($i % 2 ? ($i + 1) / 2 : -$i / 2)) * 0.6}]
-        set free 1
-        foreach t $taken {if {abs($t - $x) < 0.55} {set free 0}}
-        if {$free} break
-    }
-    dict lappend trunks $net [list $x auto]
-    lappend taken $x
-}
 
 # tracks: greedy slots per band, each net spanning its risers and its trunks
-set tracks {}
-set slots {}
-dict for {band pairs} $bands {
+proc assign {band} {
+    global bands trunks tracks slots
+    set pairs [dict get $bands $band]
     set spans {}
     foreach net [lsort -unique [dict keys [dict create {*}$pairs]]] {
         set xs {}
@@ -647,15 +640,66 @@ dict for {band pairs} $bands {
         lappend spans [list $net $lo $hi]
     }
     set ends {}
+    set length 0
     foreach span [lsort -real -index 1 $spans] {
         lassign $span net lo hi
         set slot 0
         while {$slot < [llength $ends] && [lindex $ends $slot] + 0.65 > $lo} {incr slot}
         if {$slot == [llength $ends]} {lappend ends $hi} else {lset ends $slot $hi}
         dict set tracks $band $net [list $slot $lo $hi]
+        set length [expr {$length + $hi - $lo}]
     }
     dict set slots $band [llength $ends]
+    return [list [llength $ends] $length]
 }
+
+proc freeat {t} {
+    global taken
+    for {set i 0} {1} {incr i} {
+        set x [expr {round($t / 0.6 + ($i % 2 ? ($i + 1) / 2 : -$i / 2)) * 0.6}]
+        set free 1
+        foreach other $taken {if {abs($other - $x) < 0.55} {set free 0}}
+        if {$free} {return $x}
+    }
+}
+
+# Each other trunk is tried at each of its risers, twice over, and kept where its
+# bands need the fewest slots, then the least track length. The fold nodes, the tail and
+# the inputs take the least length first, for their capacitance.
+set quiet {fa fb tail xp xn}
+set auto {}
+foreach net [lsort [dict keys [dict create {*}[concat {*}[dict values $bands]]]]] {
+    if {[dict exists $trunks $net]} continue
+    if {[llength [bandsof $net]] > 1 || $net in $ports || [dict exists $jogs $net]} {lappend auto $net}
+}
+foreach pass {1 2} {
+    foreach net $auto {
+        if {[dict exists $trunks $net]} {
+            set taken [lsearch -all -inline -not -exact $taken [lindex [dict get $trunks $net] 0 0]]
+        }
+        set best {}
+        foreach band [bandsof $net] {
+            foreach {n x} [dict get $bands $band] {
+                if {$n ne $net} continue
+                dict set trunks $net [list [list [freeat $x] auto]]
+                set count 0
+                set length 0
+                foreach b [bandsof $net] {
+                    lassign [assign $b] bandslots bandlength
+                    incr count $bandslots
+                    set length [expr {$length + $bandlength}]
+                }
+                set cost [expr {$net in $quiet ? $length + $count / 1000.0 : $count * 1000 + $length}]
+                if {$best eq "" || $cost < [lindex $best 1]} {set best [list [dict get $trunks $net] $cost]}
+            }
+        }
+        dict set trunks $net [lindex $best 0]
+        lappend taken [lindex $best 0 0 0]
+    }
+}
+set tracks {}
+set slots {}
+foreach band [dict keys $bands] {assign $band}
 
 # y placement
 proc bandheight {band} {
@@ -703,6 +747,13 @@ foreach d $draws {
     lassign $d cell x r y
     box position [snap $x] [snap [expr {[dict get $rowdef $r yd] + $y}]]
     getcell $cell
+}
+
+# resistor links between neighbouring segments
+dict for {net link} $links {
+    lassign $link r y x0 x1
+    set y [expr {[dict get $rowdef $r yd] + $y}]
+    rect metal2 [expr {$x0 - 0.15}] [expr {$y - 0.15}] [expr {$x1 + 0.15}] [expr {$y + 0.15}]
 }
 
 # short contacts: metal1 grown upwards to the minimum area
@@ -801,6 +852,16 @@ dict for {net list} $trunks {
         if {$kind eq "chan"} {
             lappend ys [expr {$atop - 0.1}]
             cut via3 $x [expr {$atop - 0.1}] 0.2 0.2
+        }
+        if {[dict exists $jogs $net]} {
+            set xc [dict get $jogs $net]
+            set yj [expr {$atop - 1.0 - 0.6 * [lsearch [dict keys $jogs] $net]}]
+            lappend ys $yj
+            rect metal4 [expr {$xc - 0.15}] [expr {$yj - 0.25}] [expr {$xc + 0.15}] [expr {$yj + 0.25}]
+            cut via3 $xc $yj 0.2 0.2
+            cut via4 $xc $yj 0.2 0.2
+            rect metal5 [expr {min($xc, $x) - 0.15}] [expr {$yj - 0.15}] [expr {max($xc, $x) + 0.15}] [expr {$yj + 0.15}]
+            cut via4 $x $yj 0.2 0.2
         }
         dict for {band nets} $tracks {
             if {[dict exists $nets $net]} {

@@ -9,11 +9,11 @@ whose step tracks the input pair's gm. It settles a 0.8 Vpp differential step to
 250 ns into 2 pF per side from 1.08 to 1.32 V over -10 to 70 C; input common mode
 0.9 V, output common mode 0.6 V; offset trimmed in production within 0.5 mV.
 
-State: every block is transistors (hand-written SPICE in cells/), simulated as schematic
-with estimated wire loads. A first cut of the core's layout exists (layout/abat_core.tcl,
-`make layout`, picture in doc/abat_core_layout.png) but is not yet checked by signoff's
-configuration, so no figure comes from it; the model is not built yet. What is not met
-or not built stands in signoff/pending.
+State: every block is transistors (hand-written SPICE in cells/). The core (stage 1 and
+the trim DAC, abat_core) is drawn (layout/abat_core.tcl, `make layout`, picture in
+doc/abat_core_layout.png) and passes DRC, LVS and C-only extraction in signoff; every row
+simulates the extracted core, with the other blocks as schematics with estimated wire
+loads. The model is not built yet. What is not met or not built stands in signoff/pending.
 
 ## Block diagram
 
@@ -23,12 +23,12 @@ or not built stands in signoff/pending.
  inp --Rin--+-- xp (~0.75 V)                                 o2n/outn -----+-- outn
             |   +-------------------- abat_ota ---------------------------+
             +---| abat_core (the drawn block)                             |
-                |   abat_stage1   NMOS pair 72u/0.6u, 30 uA tail           |
-                |                 PMOS sources: fixed 25 uA + CMFB share    |
+                |   abat_stage1   NMOS pair 96u/0.6u, 40 uA tail           |
+                |                 PMOS sources: fixed 30 uA + CMFB share    |
                 |                 PMOS cascodes -> cascoded NMOS loads      |
-                |     fold a/b <- abat_trimdac  gm replica (1/6 of the pair)|
+                |     fold a/b <- abat_trimdac  gm replica (1/8 of the pair)|
                 |                  V_R, 63 binary sinks, sign steering      |
-                |     o1a/o1b -> abat_stage2    PMOS CS 110 uA, Cc + Rz     |
+                |     o1a/o1b -> abat_stage2    PMOS CS 115 uA, Cc + Rz     |
             +---| abat_cmfb   rhigh sense of outp/outn vs vocm, NMOS pair   |
             |   |             -> vcmfb, gate of the steered PMOS share      |
             |   | abat_bias   iref 10 uA -> vbp vpc vbn vnc vtn ibtr        |

@@ -62,7 +62,11 @@ neighbours), 120.7 uV at the OTA input at 27 C, 1.2 V, within
 
 ## Area
 
-Not signed off as drawn yet: the first cut of abat_core's layout measures 79.6 x 248 um (19,885 um2, signoff's abat_core.area_um2 in a working copy); it is not yet checked by the core's configuration.
+abat_core as drawn measures 96.7 x 165.9 um (16,049 um2, signoff's abat_core.area_um2),
+against the architecture's budget of 0.01 mm2. It passes DRC in the kit's deck, LVS and
+extraction in the core's configuration, with 1824 fF of wiring capacitance.
+
+![Drawn core, device groups framed](abat_core_layout.png)
 
 ## Curves
 

@@ -331,16 +331,34 @@ w=5u l=0.6u devices against 41 mV of V_R).
     integrated noise at full code 14.1 to 17.0 uV over -10 to 70 C; PASS. That run had
     V_R at 41 mV and the old switches; it was not repeated after note 16.
 
-## Layout of the core (first cut)
+## Layout of the core
 
 layout/abat_core.tcl draws abat_core with the kit's Magic generators: the 63 DAC sink
 units in two mirrored columns either side of a substrate tie with each bit's units spread
 from the middle (the mirrors at the column ends, dummies at both ends of each group), the
-rppd bars, the input pair as a cross-coupled quad (ABBA / BAAB in two-finger units) with
-the level diode at its centre and the gm replica among the end dummies, then the tail units
-and the interdigitated NMOS loads, and every PMOS in one n-well. The kit's rules LU.b and
-the wide-metal spacings are run by the kit's KLayout deck inside signoff's DRC; the project
-writes no script of its own for them. Failures met while drawing (cause, fix):
+rppd resistors folded beside the array (xrv in four 44.15 um bars to its left, xrf in
+eight 60.875 um bars to its right, a tie column between), then the NMOS rows: the input
+pair as a cross-coupled quad (ABBA / BAAB in two-finger units) with the level diode at
+its centre and the gm replica among the end dummies, beside it the interdigitated NMOS
+loads, and the tail units split about the tail resistor. Every PMOS sits in one n-well in
+four rows, the trim switches of each bit beside its pin inverter. Metal4 trunks are
+placed where their bands need the fewest track slots, except fa, fb, tail, xp and xn,
+which take the shortest tracks. The eleven side-switch nets (n0 to n5a, n1b to n5b) leave
+the array on metal5 jogs to trunks above their switches. The kit's rules LU.b and the wide-metal
+spacings are run by the kit's KLayout deck inside signoff's DRC; the project writes no
+script of its own for them.
+
+| Version | Size | Area | Wiring | fa | fb | tail | xp | xn |
+|---|---|---|---|---|---|---|---|---|
+| first cut | 79.6 x 248 um | 19,885 um2 | 2229 fF | 110.5 fF | 112.4 fF | 72.0 fF | 27.4 fF | 28.8 fF |
+| compacted | 96.7 x 165.9 um | 16,049 um2 | 1824 fF | 100.4 fF | 101.9 fF | 67.8 fF | 27.0 fF | 27.1 fF |
+
+Areas are signoff's abat_core.area_um2, wiring its abat_core.wiring_fF, and a net's
+figure the sum of the extracted capacitances that touch it. The sink array with its
+resistors takes 96 x 72 um of the 0.01 mm2 budget, so the budget needs a denser array,
+not only tighter rows. A track pitch of 0.55 um passed DRC and saved 2.6 um of height,
+but put 8% more on fa and fb, so the pitch stays 0.6 um. Failures met while drawing
+(cause, fix):
 
 19. Tracks of one stack crossed the sink array's metal3 channel trunks when stacks sat side
     by side. Fix: every block stacked in one column.
@@ -351,6 +369,14 @@ writes no script of its own for them. Failures met while drawing (cause, fix):
 22. Two avss stacks joined only through the substrate. Fix: stacks on one rail share a
     stripe.
 23. Vias at wire ends broke the end-cap enclosure rules. Fix: metal 0.05 um past the via.
+24. With the resistors beside the array, its b-side cascode column lay 30 um from the
+    nearest tie (LU.b). Fix: a tie column at the array's right edge.
+25. The eleven side-switch nets ran from the array's channel edges to the switches in one
+    band, ten slots deep. Fix: each jogs on metal5 over the array to a trunk of its own.
+26. A 0.3 x 0.3 um metal4 pad under a jog's vias broke M4.d (0.144 um2). Fix: 0.3 x 0.5 um.
+27. Trunks placed for the fewest slots pulled the tail's trunk 20 um across the loads
+    (tail from 72 to 89 fF). Fix: fa, fb, tail, xp and xn take the shortest tracks, and
+    the tail resistor sits between the tail units.
 
 ## The drawn core in the buffer
 
@@ -358,26 +384,60 @@ The core's configuration and the buffer's list abat_core with its layout (the GD
 `make layout` builds), so every row simulates the extracted core (C only, 2,229 fF of
 wiring and junction capacitance in all; 110 fF on each fold node against the 10 fF that
 the cells had estimated). The cells' estimated wire loads on the core went with it.
-Figures of `signoff run signoff/abat.toml --only spec` (2026-12-24, extracted core, the
-other leaves schematic): settling 111.6 ns at ss_hot (123.0 on the schematic with the
+Figures of `signoff run signoff/abat.toml --only spec` (2026-12-24, extracted core of the
+first-cut layout, the other leaves schematic): settling 111.6 ns at ss_hot (123.0 on the schematic with the
 estimated loads), DC gain 70.9 dB, pm_dm 68.6 deg at ff_cold (72.3), pm_cm 63.5 deg,
 noise 154.6 uVrms, supply 432.3 uA, start-up 11.2 us, trimmed offset 155.4 uV, drift
 294.3 uV, pre-trim sigma 2.06 mV over 30 samples (1.47 mV on the schematic). The extracted
 netlist gives every finger its own mismatch draw, so the 30 samples are new draws; a
 30-sample sigma has about 13% of standard error, and the model's spread (with its
 100-sample check) is where this is settled. Trim span 19.14 mV at ss_cold with the
-extracted core (`signoff run signoff/abat_core.toml`).
+first cut's extracted core and 19.11 mV with the compacted one (`signoff run
+signoff/abat_core.toml`).
 
-24. The planted Cc slip (Cc tenfold small, caught by pm_dm) made every stab run of the
+28. The planted Cc slip (Cc tenfold small, caught by pm_dm) made every stab run of the
     fault hang on its pseudo-transient operating point: the loop oscillates, and with the
     extracted core the runs had not finished after 17 minutes (646 s in all on the
     schematic). Fix: the planted slip is the other decimal slip, Cc tenfold large
     (l = 432u), which the step bench's settling row catches at once (976.6 ns at tt
     against 250 ns, a 38 s run); the tenfold-small slip stays a known case that pm_dm
     fails (2 to 7 deg, note 9) but is not planted in CI.
-25. The layout fault (tests/faults/layout_sign_crossed.patch: the sign switches' fold wires
+29. The layout fault (tests/faults/layout_sign_crossed.patch: the sign switches' fold wires
     crossed in the script's device table) is caught by LVS in signoff's copy after `make
     layout` rebuilds the GDS there ("nets wired differently ... fa, fb").
+
+## Crossings
+
+Every bench of the buffer but the trim search ran once at each crossing of the
+architecture's "Crossings": `signoff sim benches/crossings.toml BENCH --corner C`, on
+2026-12-24, with the extracted core of the first-cut layout (19,885 um2, before the compaction in "Layout of the core") and the other
+blocks as schematics, outside CI. ss_cold is the slow, cold corner at 1.08 V;
+ff_hot_1v08 is ff, 70 C, 1.08 V; the ss_bcs corners put ss MOS against bcs resistors and
+capacitors at 1.08 V, the ff_wcs ones ff MOS against wcs at 1.32 V and at 1.08 V. Each
+block's shortest bench is among them: ac and stab (stage 1, stage 2, CMFB), step (the
+network, CMFB, the fold's low point), supply and start-up (bias), span (trim DAC).
+
+| figure | ss_cold | ff_hot_1v08 | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold | ff_wcs_hot | ff_wcs_cold_1v08 | ff_wcs_hot_1v08 |
+|---|---|---|---|---|---|---|---|---|
+| DC gain (dB) | 74.6 | 68.7 | 71.8 | 67.6 | 77.4 | 71.2 | 74.9 | 69.9 |
+| pm_dm (deg) | 73.6 | 69.3 | 68.3 | 69.4 | 74.2 | 74.4 | 73.6 | 74.0 |
+| pm_cm (deg) | 74.5 | 63.9 | 67.0 | 65.0 | 73.9 | 70.1 | 74.1 | 70.5 |
+| settling (ns) | 100.6 | 95.9 | 91.7 | 98.7 | 96.7 | 112.3 | 95.9 | 111.8 |
+| output CM (mV) | 601.9 | 597.2 | 601.7 | 599.0 | 604.5 | 601.9 | 601.5 | 598.2 |
+| lowest fold node (V) | 0.661 | 0.748 | 0.622 | 0.649 | 1.01 | 1.04 | 0.759 | 0.79 |
+| noise (uVrms) | 128.4 | 143.5 | 119.7 | 144.5 | 127.3 | 154.3 | 127.4 | 154.3 |
+| supply (uA) | 420.3 | 435.2 | 416.3 | 418.9 | 447.5 | 446.4 | 439.5 | 439.5 |
+| start-up (us) | 11.2 | 10.2 | 10.6 | 10.3 | 10.2 | 10.1 | 11.0 | 10.9 |
+| late inputs (us) | 2.5 | 1.13 | 2.22 | 1.93 | 1.69 | 1.19 | 1.85 | 1.28 |
+| trim span (mV) | 19.1 | 19.6 | 16.7 | 17.9 | 22.1 | 23.8 | 20.9 | 22.6 |
+| function (uV) | 0.1 | 0.4 | 0.2 | 0.5 | 0.3 | 0.2 | 0.1 | 0.1 |
+
+Every row is met at every crossing, and no block stopped working, so no crossing became a
+project corner. The thinnest is the trim span at ss_bcs_cold, 16.7 mV against at least
+16 mV (note 16 and the span row of the core's configuration). The supply row is the
+specification's at 1.2 V and tt; at the crossings its figure only shows that no bias
+branch runs away (416 to 448 uA). The trim search (offset after trim, drift) was not run
+at the crossings.
 
 ## Headroom with MOS-referred shifts (attempts on the cells before note 15, not in the cells yet)
 
