@@ -64,7 +64,10 @@ neighbours), 120.7 uV at the OTA input at 27 C, 1.2 V, within
 
 abat_core as drawn measures 96.7 x 165.9 um (16,049 um2, signoff's abat_core.area_um2),
 against the architecture's budget of 0.01 mm2. It passes DRC in the kit's deck, LVS and
-extraction in the core's configuration, with 1824 fF of wiring capacitance.
+extraction in the core's configuration, with 1824 fF of wiring capacitance. The kit's
+rules LU.b (substrate ties within 20 um of N+) and the wide-metal spacings run in the
+kit's KLayout deck inside signoff's DRC, whose log lists each rule as it executes; the
+project has no script of its own for them.
 
 ![Drawn core, device groups framed](abat_core_layout.png)
 

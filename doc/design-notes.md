@@ -439,7 +439,9 @@ specification's at 1.2 V and tt; at the crossings its figure only shows that no 
 branch runs away (416 to 448 uA). The trim search (offset after trim, drift) was not run
 at the crossings.
 
-## Headroom with MOS-referred shifts (attempts on the cells before note 15, not in the cells yet)
+## Headroom with MOS-referred shifts
+
+### Attempts on the cells before note 15
 
 Three attempts were made on the bias of the first circuit (stage 1 at 30 uA of tail), each
 run at the five corners and the crossings with a plain ngspice copy of the margins deck.
@@ -463,3 +465,50 @@ What remains is stage 2's room: at ff, 70 C the PMOS side has about 59 mV in all
 on the vbn diode can hold 50 mV at ff, 70 C (the load unit's Vgs - vdss is 157 mV there).
 Closing the rule needs stage 2's Vsg2 or the stage-1 sources and loads to change, and the
 sources sized for noise in note 15 have a higher vdss, which takes more of that room.
+
+### On the present cells (in abat_bias)
+
+The same scheme, with every replica at the density of the device it copies in the
+present cells: vpc from a diode-connected stage-2 replica (3u/0.3u at 11.6 uA, stage 2's
+density) with a 66u/0.5u PMOS at about 1/60 of the cascode's density hanging from it,
+body on its own source; vnc from a self-cascode, a 1.7u/0.5u copy of the stage-1 NMOS
+cascode over a 0.5u/3u device in triode. The two shift resistors (40 and 42 kohm) went.
+Each attempt was checked with a plain ngspice copy of the margins deck (the same points,
+matching `make margins` to the mV), the last with `make margins`; the lowest margin of each
+group over the five corners and the seven crossings (schematic, 2026-12-24):
+
+| group | before | after |
+|---|---|---|
+| stage-1 PMOS cascodes | 27 (ff_hot) | 51 (ff_cold) |
+| stage-1 PMOS sources | -20 (ff_wcs_hot) | -5 (ff_hot) |
+| stage-1 NMOS cascodes | 8 (ss_hot) | -12 (ss_hot) |
+| stage-1 NMOS loads | 12 (ss_bcs_hot) | 52 (ss_cold) |
+| CMFB diodes | -3 (ff_wcs_hot) | 7 (ff_hot_1v08) |
+| vbn generator's cascode and unit | -78 (ff_wcs_hot) | -54 (ff_hot) |
+
+With the shifts referred to MOS devices each crossing column reads within 1 mV of its
+corner for every group that the bias sets (the trim DAC's sinks still follow V_R, which is
+ibtr x rppd on purpose, note 16).
+
+4. Straight port (gap device 72u, triode 0.5u/1.9u, replica 2.6u): wcs and bcs columns
+   within 1 mV, but the NMOS loads at -5 to 11 mV, because the triode was sized for the
+   earlier loads and the present loads' vdss is 0.21 to 0.27 V; PMOS cascodes 43 mV at
+   ff_cold, sources 4 mV at ff, 70 C.
+5. Gap device 108u, triode 0.5u/3u: cascodes and loads at least 52 mV, sources -9 mV at ff,
+   70 C, NMOS cascodes -12 mV at ss_hot. The replica at 2.6u carried 11.6 uA, 17% above
+   stage 2's density, and put r1 15 to 21 mV under o1.
+6. Narrower triode devices (0.3u/1.6u to 1.7u, 0.4u/2.3u) for a lower temperature slope of
+   vncd: at ff its Vds fell, the loads' low point moved to ff_wcs_cold_1v08 (42 to 50 mV)
+   and ss_hot's cascodes stayed at -8 to -18 mV. Not kept.
+7. Kept: replica 3u (r1 within 1 mV of o1), gap device 66u. Every row met at the five
+   corners (`signoff sim signoff/abat.toml BENCH` for step, ac, stab, supply, start-up and
+   noise, the span from the core's configuration; extracted core): settling 86.2 to
+   111.6 ns, pm_dm 68.6 to 73.8 deg, pm_cm 61.8 to 74.5 deg, output CM 597.5 to 603.0 mV,
+   supply 433.3 uA at tt.
+
+What is left is the room that stage 2 leaves. At ff, 70 C, Vsg2 less the cascode's and the
+source's vdss is about 48 mV, against the 100 mV that two devices at 50 mV need; at ss_hot,
+avdd - Vsg2 leaves about 57 mV over the NMOS load's and cascode's vdss. The gap
+Vsg(cascode) - Vsg(gap device) rises about 0.35 mV/K, as the cascode's vdss does, while the
+sources' bound falls with temperature, so no gap device suits ff, 70 C. Closing the rule
+needs stage 2's Vsg2 or the stage-1 sources and loads to change.
