@@ -30,7 +30,7 @@ Review of the plan
      - Fold node at 0.8 V starves the PMOS cascode
      - high
      - vpc from an avdd-referred replica of the stage-2 PMOS
-     - make margins (doc/margins.md); the 50 mV rule is still open (signoff/pending, headroom_dr3)
+     - make margins (doc/margins.md): PMOS cascodes at least 51 mV at every corner and crossing; the 50 mV rule is still open for other groups (signoff/pending, headroom_dr3)
    * - 4
      - No loop polarity fixed; wrong trim sense
      - high
@@ -135,8 +135,8 @@ Review of the first circuit
    * - L4
      - Headroom lost at the resistor-against-MOS crossings
      - high
-     - shifts referred to MOS devices
-     - open: signoff/pending, headroom_dr3
+     - vpc from a stage-2 replica diode and a low-density gap device, vnc from a self-cascode; no shift resistor
+     - make margins at the five corners and seven crossings (doc/margins.md, schematic): each crossing within 1 mV of its corner for the groups the bias sets; the 50 mV rule stays open (signoff/pending, headroom_dr3, seven attempts in the design notes)
    * - L5
      - Nothing in CI measures the trim span
      - medium

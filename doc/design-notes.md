@@ -410,8 +410,8 @@ signoff/abat_core.toml`).
 
 Every bench of the buffer but the trim search ran once at each crossing of the
 architecture's "Crossings": `signoff sim benches/crossings.toml BENCH --corner C`, on
-2026-12-24, with the extracted core of the first-cut layout (19,885 um2, before the compaction in "Layout of the core") and the other
-blocks as schematics, outside CI. ss_cold is the slow, cold corner at 1.08 V;
+2026-12-24 at commit ad72ca2 (the compacted core, extracted, and the MOS-referred bias),
+the other blocks as schematics, outside CI. ss_cold is the slow, cold corner at 1.08 V;
 ff_hot_1v08 is ff, 70 C, 1.08 V; the ss_bcs corners put ss MOS against bcs resistors and
 capacitors at 1.08 V, the ff_wcs ones ff MOS against wcs at 1.32 V and at 1.08 V. Each
 block's shortest bench is among them: ac and stab (stage 1, stage 2, CMFB), step (the
@@ -419,24 +419,27 @@ network, CMFB, the fold's low point), supply and start-up (bias), span (trim DAC
 
 | figure | ss_cold | ff_hot_1v08 | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold | ff_wcs_hot | ff_wcs_cold_1v08 | ff_wcs_hot_1v08 |
 |---|---|---|---|---|---|---|---|---|
-| DC gain (dB) | 74.6 | 68.7 | 71.8 | 67.6 | 77.4 | 71.2 | 74.9 | 69.9 |
-| pm_dm (deg) | 73.6 | 69.3 | 68.3 | 69.4 | 74.2 | 74.4 | 73.6 | 74.0 |
-| pm_cm (deg) | 74.5 | 63.9 | 67.0 | 65.0 | 73.9 | 70.1 | 74.1 | 70.5 |
-| settling (ns) | 100.6 | 95.9 | 91.7 | 98.7 | 96.7 | 112.3 | 95.9 | 111.8 |
-| output CM (mV) | 601.9 | 597.2 | 601.7 | 599.0 | 604.5 | 601.9 | 601.5 | 598.2 |
-| lowest fold node (V) | 0.661 | 0.748 | 0.622 | 0.649 | 1.01 | 1.04 | 0.759 | 0.79 |
-| noise (uVrms) | 128.4 | 143.5 | 119.7 | 144.5 | 127.3 | 154.3 | 127.4 | 154.3 |
-| supply (uA) | 420.3 | 435.2 | 416.3 | 418.9 | 447.5 | 446.4 | 439.5 | 439.5 |
-| start-up (us) | 11.2 | 10.2 | 10.6 | 10.3 | 10.2 | 10.1 | 11.0 | 10.9 |
-| late inputs (us) | 2.5 | 1.13 | 2.22 | 1.93 | 1.69 | 1.19 | 1.85 | 1.28 |
-| trim span (mV) | 19.1 | 19.6 | 16.7 | 17.9 | 22.1 | 23.8 | 20.9 | 22.6 |
-| function (uV) | 0.1 | 0.4 | 0.2 | 0.5 | 0.3 | 0.2 | 0.1 | 0.1 |
+| DC gain (dB) | 73.6 | 69.0 | 72.5 | 70.0 | 76.4 | 71.9 | 73.8 | 70.1 |
+| pm_dm (deg) | 73.5 | 69.4 | 68.3 | 69.4 | 74.1 | 74.4 | 73.5 | 74.0 |
+| pm_cm (deg) | 74.6 | 62.1 | 66.9 | 64.6 | 74.2 | 70.5 | 74.2 | 70.5 |
+| settling (ns) | 100.7 | 98.0 | 91.9 | 98.8 | 96.2 | 110.3 | 95.6 | 111.0 |
+| static gain error (%) | -0.0436 | -0.0742 | -0.049 | -0.0667 | -0.031 | -0.0522 | -0.0426 | -0.0653 |
+| output CM (mV) | 601.1 | 596.3 | 600.2 | 596.2 | 603.9 | 600.7 | 601.0 | 597.3 |
+| lowest fold node (V) | 0.636 | 0.783 | 0.633 | 0.686 | 0.963 | 1.02 | 0.723 | 0.785 |
+| noise (uVrms) | 128.6 | 143.9 | 119.7 | 144.4 | 127.4 | 153.8 | 127.5 | 154.1 |
+| supply (uA) | 421.4 | 435.8 | 417.3 | 419.2 | 448.2 | 446.9 | 440.3 | 440.0 |
+| start-up (us) | 11.1 | 10.1 | 10.5 | 10.2 | 10.1 | 9.89 | 10.9 | 10.8 |
+| late inputs (us) | 2.48 | 1.14 | 2.21 | 1.93 | 1.7 | 1.2 | 1.86 | 1.3 |
+| trim span (mV) | 19.1 | 19.5 | 16.6 | 17.9 | 22.1 | 23.8 | 21.0 | 22.6 |
+| function (uV) | 0.1 | 0.5 | 0.2 | 0.6 | 0.2 | 0.4 | 0.1 | 0.4 |
 
 Every row is met at every crossing, and no block stopped working, so no crossing became a
-project corner. The thinnest is the trim span at ss_bcs_cold, 16.7 mV against at least
-16 mV (note 16 and the span row of the core's configuration). The supply row is the
+project corner. An earlier pass (the first-cut layout and the resistor-referred bias) was
+met everywhere too; against it the DC gain moved by up to 2.4 dB, the phase margins
+by up to 1.8 deg, settling by up to 2.1 ns and the output CM by up to 2.8 mV. The thinnest is the trim span at
+ss_bcs_cold, 16.6 mV against at least 16 mV (note 16). The supply row is the
 specification's at 1.2 V and tt; at the crossings its figure only shows that no bias
-branch runs away (416 to 448 uA). The trim search (offset after trim, drift) was not run
+branch runs away (417 to 448 uA). The trim search (offset after trim, drift) was not run
 at the crossings.
 
 ## Headroom with MOS-referred shifts
