@@ -2,7 +2,8 @@ Design review table
 ===================
 
 Each finding of the reviews of ABAT, its severity, the fix and the run or test that shows it.
-Runs are `signoff sim` or `signoff run` on the schematic of 2026-12-24 unless they say otherwise.
+Runs are of 2026-12-24. "CI run" is `.ci/run` on a clean clone of 60a78fa: every row with the drawn core
+extracted and the other blocks as schematics ("extracted core").
 
 Review of the plan
 ------------------
@@ -20,7 +21,7 @@ Review of the plan
      - Stability probe at the pins breaks no loop
      - high
      - stab deck builds abat_ota + abat_fb + load with a Tian probe per side between o2 and out
-     - stab bench: pm_dm 72.3 to 77.0 deg, pm_cm 64.6 to 75.4 deg at the five corners (signoff sim, schematic, 2026-12-24)
+     - stab bench: pm_dm 68.6 to 73.8 deg, pm_cm 62.0 to 74.6 deg at the five corners (CI run, extracted core)
    * - 2
      - Noise at code 0 only; inoise_total already Vrms
      - medium
@@ -40,7 +41,7 @@ Review of the plan
      - gm replica in abat_bias has no 0.75 V net
      - medium
      - replica and V_R in abat_trimdac; the replica's gate level now rebuilt from the pair's tail by a diode of the input devices' density
-     - span bench on the whole buffer, 19.0 to 20.7 mV at the five corners (schematic); the extracted core is not drawn yet
+     - span bench on the whole buffer, 19.1 to 20.8 mV at the five corners (CI run, extracted core)
    * - 6
      - Start-up at code 0 cannot see a dead trim reference
      - medium
@@ -65,17 +66,17 @@ Review of the plan
      - Settling budget misread tau and the input pole
      - high
      - w_u = gm1/(2 Cc) >= 2 pi 10 MHz at ss_hot, PM >= 65 deg
-     - step at ss_hot 123.0 ns; stab at ss_hot ugf 10.6 MHz, pm_dm 77 deg (schematic)
+     - step at ss_hot 111.9 ns, pm_dm 73.8 deg there (CI run, extracted core)
    * - 11
      - Noise shares do not add up
      - high
      - R 16 kohm, gm1 raised, OTA share cut
-     - noise bench: 154.6 uVrms worst (ss_hot, schematic); breakdown in the design notes
+     - noise bench: 154.6 uVrms worst (ss_hot, CI run, extracted core); breakdown in the design notes
    * - 12
      - Stage 2 at 2 x 60 uA
      - medium
      - stage 2 at 2 x 115 uA
-     - ac a0_db 70.9 dB worst at ff_hot
+     - ac a0_db 70.7 dB worst at ff_hot (CI run, extracted core)
    * - 13
      - CMFB error amp headroom at ss_cold
      - medium
@@ -85,7 +86,7 @@ Review of the plan
      - CMFB cannot drive the whole PMOS-source gates
      - high
      - a separate steered share through a diode
-     - stab: pm_cm 64.6 deg worst, CM crossover above 4 MHz
+     - stab: pm_cm 62.0 deg worst (CI run, extracted core), CM crossover above 4 MHz at the crossings
 
 Second review of the plan
 -------------------------
@@ -103,7 +104,7 @@ Second review of the plan
      - A buffer whose inputs arrive after avdd can latch low
      - high
      - fixed PMOS share below the NMOS load current (30 uA against 35 uA)
-     - startup_late_inputs row: 2.44 us worst at ss_cold
+     - startup_late_inputs row: 2.48 us worst at ss_cold (CI run, extracted core)
 
 Review of the first circuit
 ---------------------------
@@ -131,7 +132,7 @@ Review of the first circuit
      - Noise met only narrowly; OTA share too large
      - high
      - tail 40 uA in weak inversion (pair 96u/0.6u), sources and loads sized for it, no sense resistor across xp and xn
-     - noise 169.3 to 154.6 uVrms at ss_hot; OTA share 119.1 to 98.3 uV (per-device .noise breakdown in the design notes); supply 432.3 uA at tt (CI run of fb496f1)
+     - noise 169.3 to 154.6 uVrms at ss_hot; OTA share 119.1 to 98.3 uV (per-device .noise breakdown in the design notes, schematic); with the extracted core 154.6 uVrms and supply 433.1 uA at tt (CI run)
    * - L4
      - Headroom lost at the resistor-against-MOS crossings
      - high
@@ -141,7 +142,7 @@ Review of the first circuit
      - Nothing in CI measures the trim span
      - medium
      - span bench, locked trim_span row in signoff/abat_core.toml
-     - span at the five corners 19.0 to 20.7 mV (schematic); crossings 16.5 to 23.7 mV (design notes)
+     - span at the five corners 19.1 to 20.8 mV (CI run, extracted core); crossings 16.6 to 23.8 mV (design notes, extracted core)
    * - L6
      - Project words and fixed kit paths
      - low

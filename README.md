@@ -46,44 +46,55 @@ Ports: `abat inp inn outp outn vocm iref trim6 trim5 trim4 trim3 trim2 trim1 tri
 
 ## Results
 
-From `.ci/run` on a clean clone of commit fb496f1 on 2026-12-24 (the cells are the same at
-this commit): `signoff run signoff/abat.toml` and `signoff run signoff/abat_core.toml`,
-**schematic** at all five corners (tt; ss and ff at -10 and 70 C with the supply at its
-ends), 30 fixed-seed mismatch samples at tt for the trim rows (build/signoff/*/spec/table.md
-of that run). Both verdicts are SIGNOFF OPEN, with what is open in signoff/pending; only
-SIGNOFF PASS is a sign-off.
+From `.ci/run` on a clean clone of commit 60a78fa on 2026-12-24, HOME an empty folder:
+`signoff run signoff/abat.toml` and `signoff run signoff/abat_core.toml`, at all five
+corners (tt; ss and ff at -10 and 70 C with the supply at its ends), 30 fixed-seed
+mismatch samples at tt for the trim rows (build/signoff/*/spec/table.md of that run).
+Every figure is **extracted core**: stage 1 and the trim DAC from the drawn core's
+C-only extraction, the other blocks (network, stage 2, CMFB, bias) as schematics with
+estimated wire loads; signoff's table calls such a row "met on the schematic" because
+those blocks are not drawn. Both verdicts are SIGNOFF OPEN, with what is open in
+signoff/pending; only SIGNOFF PASS is a sign-off.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| sampling-instant error over a 1 MS/s sequence, typical corner | at most 400 | 0.3 | uV | tt | met, schematic |
-| the same, every corner | at most 400 | 0.3 | uV | ff_hot | met, schematic |
-| 0.8 Vpp step to 0.1% (0.4 mV), 2 pF behind 200 ohm a side | at most 250 | 123.0 | ns | ss_hot | met, schematic |
-| open-loop differential DC gain, loaded by the network | at least 60 | 70.9 | dB | ff_hot | met, schematic |
-| phase margin, differential loop | at least 55 | 72.3 | deg | ff_cold | met, schematic |
-| phase margin, common-mode loop | at least 45 | 64.6 | deg | ff_hot | met, schematic |
-| offset after trim, 27 C, 1.2 V | at most 500 | 157.7 | uV | tt, sample 12 of 30 | met, schematic |
-| offset drift after trim over supply and temperature | at most 1500 | 215.9 | uV | tt, sample 13 of 30 | met, schematic |
-| pre-trim offset sigma (stretch) | at most 3000 | 1468 | uV | tt, 30 samples | met, schematic |
-| input-referred noise, 1 Hz to 10 MHz, codes 0, 63, 127 | at most 180 | 154.6 | uVrms | ss_hot | met, schematic |
-| supply current at 1.2 V | at most 480 | 432.3 | uA | tt | met, schematic |
-| start-up after a 10 us supply ramp, codes 0 and 127 | at most 20 | 10.97 | us | ss_cold | met, schematic |
-| start-up with the inputs arriving after avdd (project's row) | at most 20 | 2.44 | us | ss_cold | met, schematic |
-| trim span at the buffer input, either sign (the core's row) | at least 16 | 19.02 | mV | ss_cold | met, schematic; the core is not drawn |
+| sampling-instant error over a 1 MS/s sequence, typical corner | at most 400 | 0.2 | uV | tt | met, extracted core |
+| the same, every corner | at most 400 | 0.4 | uV | ff_hot | met, extracted core |
+| 0.8 Vpp step to 0.1% (0.4 mV), 2 pF behind 200 ohm a side | at most 250 | 111.9 | ns | ss_hot | met, extracted core |
+| open-loop differential DC gain, loaded by the network | at least 60 | 70.7 | dB | ff_hot | met, extracted core |
+| phase margin, differential loop | at least 55 | 68.6 | deg | ff_cold | met, extracted core |
+| phase margin, common-mode loop | at least 45 | 62.0 | deg | ff_hot | met, extracted core |
+| offset after trim, 27 C, 1.2 V | at most 500 | 158.4 | uV | tt, sample 8 of 30 | met, extracted core |
+| offset drift after trim over supply and temperature | at most 1500 | 321.2 | uV | tt, sample 10 of 30 | met, extracted core |
+| pre-trim offset sigma (stretch) | at most 3000 | 1543 | uV | tt, 30 samples | met, extracted core |
+| input-referred noise, 1 Hz to 10 MHz, codes 0, 63, 127 | at most 180 | 154.6 | uVrms | ss_hot | met, extracted core |
+| supply current at 1.2 V | at most 480 | 433.1 | uA | tt | met, extracted core |
+| start-up after a 10 us supply ramp, codes 0 and 127 | at most 20 | 11.10 | us | ss_cold | met, extracted core |
+| start-up with the inputs arriving after avdd (project's row) | at most 20 | 2.48 | us | ss_cold | met, extracted core |
+| static gain error, settled levels of the step (project's row) | -0.1 to 0.1 | -0.060 | % | ff_hot | met, extracted core |
+| trim span at the buffer input, either sign (the core's row) | at least 16 | 19.14 | mV | ss_cold | met, extracted core; pending as the other blocks are not drawn |
 | model against transistors, offset | at most 300 | - | uV | - | not measured: no model yet (pending) |
 
-The datasheet (doc/datasheet.md) still quotes the first circuit's run; it is rewritten with the model and the drawn core.
+The drawn core: 96.7 x 165.9 um (16,049 um2, signoff's abat_core.area_um2), zero DRC
+errors in the kit's deck, an LVS match, 1,824 fF of extracted wiring capacitance. The
+planted faults of that run were both caught: Cc tenfold large by the settling row, the
+sign wires crossed in the layout script by LVS. At the crossings of the architecture
+every row was met too (doc/design-notes.md, "Crossings", signoff sim, outside CI).
+
+The datasheet (doc/datasheet.md) still quotes the first circuit's run; it is rewritten with the model.
 
 ## Commands
 
-Tools this project needs on the machine: ngspice 45 (program and shared library), the
-IHP SG13G2 kit in $PDK_ROOT, Python 3.11 with numpy, scipy, matplotlib and pytest, GNU
+Tools this project needs on the machine: ngspice 45 (program and shared library), Magic
+and KLayout (the core's GDS), the IHP SG13G2 kit in $PDK_ROOT, Python 3.11 with numpy, scipy, matplotlib and pytest, GNU
 make and patch, and **`signoff`**, the sign-off command (`signoff help`). Only a run whose
 last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
 is listed in signoff/pending.
 
-- The main job, the whole sign-off of every configuration in signoff/ and its table
-  (build/signoff/abat/spec/table.md), 10 to 14 minutes on 8 cores (two CI runs of
-  2026-12-24: 158 + 447 s and 234 + 556 s for the spec and faults parts):
+- The main job, the core's GDS and then the whole sign-off of every configuration in
+  signoff/ with its tables (build/signoff/NAME/spec/table.md), about 15 minutes on 8
+  cores (CI run of 60a78fa: 791 s for the buffer's rows, 58 s for its fault, about a
+  minute for the core):
 
       make signoff
 
@@ -100,13 +111,15 @@ redraws doc/*.png from the last run.
 - cells/: one block a file, hand-written SPICE subcircuits (leaves abat_fb, abat_stage1,
   abat_trimdac, abat_stage2, abat_cmfb, abat_bias; parents abat_core, abat_ota, abat).
 - benches/: the ngspice decks of each row (function, step, ac, stab, noise, supply,
-  startup), their post scripts, the margins generator, and the trim DAC's block bench
-  (benches/blocks/).
+  startup, span), their post scripts, the margins generator, the crossings'
+  configuration (crossings.toml) and the trim DAC's block bench (benches/blocks/).
 - tester/: the production tester (tester/abat_trim.py: trim direction, sign, 6-bit
   search, keep-best, drift over the supply and temperature box) and the measurement
   code (raw files, settling, the ngspice shared-library session).
-- signoff/: abat.toml (the configuration), abat.limits.toml (the locked limits, a copy),
-  pending (what is not met or not built).
+- layout/: abat_core.tcl (the core drawn on the kit's Magic generators), the GDS post-step
+  (rppd's EXTBlock) and the picture's script.
+- signoff/: abat.toml (the buffer) and abat_core.toml (the drawn core), each with its
+  locked limits' copy (*.limits.toml), and pending (what is not met or not built).
 - tests/: pytest; tests/cases/ inputs written here, tests/faults/ planted bugs.
 - doc/: datasheet.md, design-notes.md (checks on the kit, each design failure, cause
   and fix), design_review.rst (each finding of the design reviews and what shows it fixed),

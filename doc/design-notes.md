@@ -391,7 +391,8 @@ noise 154.6 uVrms, supply 432.3 uA, start-up 11.2 us, trimmed offset 155.4 uV, d
 294.3 uV, pre-trim sigma 2.06 mV over 30 samples (1.47 mV on the schematic). The extracted
 netlist gives every finger its own mismatch draw, so the 30 samples are new draws; a
 30-sample sigma has about 13% of standard error, and the model's spread (with its
-100-sample check) is where this is settled. Trim span 19.14 mV at ss_cold with the
+100-sample check) is where this is settled. The CI run of 60a78fa (compacted core,
+MOS-referred bias) read 1.54 mV. Trim span 19.14 mV at ss_cold with the
 first cut's extracted core and 19.11 mV with the compacted one (`signoff run
 signoff/abat_core.toml`).
 
