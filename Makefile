@@ -10,6 +10,7 @@
 #   make margins          Vds - Vdsat of every device at every corner, DC points 0.4, 0.6 and
 #                         0.8 V per side (DR3, DR8, DR13), recorded in doc/margins.md
 #   make plots            the datasheet's curves from the last runs, doc/*.png
+#   make tables           the datasheet's tables by corner from the last runs
 #   make layout           the core's GDS, build/layout/abat_core.gds, by Magic from
 #                         layout/abat_core.tcl
 #   make layout-plot      the picture of the drawn core, doc/abat_core_layout.png
@@ -19,7 +20,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: signoff test check pending sim margins plots layout layout-plot clean
+.PHONY: signoff test check pending sim margins plots tables layout layout-plot clean
 
 signoff: layout
 	@set -e; for c in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$c; done
@@ -40,6 +41,9 @@ margins:
 
 plots:
 	$(PYTHON) doc/make_plots.py
+
+tables:
+	$(PYTHON) doc/tables.py
 
 # Magic writes its generated cells beside the script's output, so it runs in a folder of
 # its own under build/; HOME points there too, away from any user's .magicrc.

@@ -14,6 +14,8 @@ esn sn cmi vd 0 -0.5
 noise v(outp,outn) vin dec 20 1 10meg
 let vn = inoise_total * 1e6
 set vn0 = "$&vn"
+* the input-referred density at code 0, for the datasheet's curve
+wrdata noise_c0.txt noise1.inoise_spectrum
 * code 63: magnitude 63, sign 0
 alterparam b0=1
 alterparam b1=1

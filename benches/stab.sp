@@ -46,6 +46,7 @@ let pm_dm_deg = 180 + ph_dm
 let ugf_dm_mhz = ugf_dm / 1e6
 let gm_dm_db = -db(gmag_dm)
 print pm_dm_deg ugf_dm_mhz gm_dm_db
+wrdata stab_dm.txt tdmm tdmp
 * common-mode loop: in phase
 alter iprp ac=0
 alter iprn ac=0
@@ -70,5 +71,6 @@ meas ac ph_cm find tcmp when tcmm=1 fall=1
 let pm_cm_deg = 180 + ph_cm
 let ugf_cm_mhz = ugf_cm / 1e6
 print pm_cm_deg ugf_cm_mhz
+wrdata stab_cm.txt tcmm tcmp
 .endc
 .end
