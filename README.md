@@ -104,7 +104,7 @@ is listed in signoff/pending.
 
 While designing: `make sim BENCH=step CORNER=ss_hot` runs one bench at one corner;
 `make margins` records Vds - Vdsat of every device in doc/margins.md; `make plots`
-redraws doc/*.png from the last run.
+redraws doc/*.png and `make tables` the datasheet's tables from the last whole run.
 
 ## Repository
 
