@@ -11,6 +11,11 @@
 #                         0.8 V per side (DR3, DR8, DR13), recorded in doc/margins.md
 #   make plots            the datasheet's curves from the last runs, doc/*.png
 #   make tables           the datasheet's tables by corner from the last runs
+#   make records          the model's long records in doc/records/ (all 128 trim codes at
+#                         every corner, 1000-sample offset spread and drift at tt), from the
+#                         model bench's parameter files of the last signoff run, or from
+#                         MODEL_PARAMETERS="a.json b.json ..."
+
 #   make layout           the core's GDS, build/layout/abat_core.gds, by Magic from
 #                         layout/abat_core.tcl
 #   make layout-plot      the picture of the drawn core, doc/abat_core_layout.png
@@ -20,7 +25,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: signoff test check pending sim margins plots tables layout layout-plot clean
+.PHONY: signoff test check pending sim margins plots tables records layout layout-plot clean
 
 signoff: layout
 	@set -e; for c in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$c; done
@@ -44,6 +49,11 @@ plots:
 
 tables:
 	$(PYTHON) doc/tables.py
+
+MODEL_PARAMETERS ?=
+
+records:
+	$(PYTHON) model/records.py $(MODEL_PARAMETERS)
 
 # Magic writes its generated cells beside the script's output, so it runs in a folder of
 # its own under build/; HOME points there too, away from any user's .magicrc.

@@ -1,0 +1,339 @@
+"""The model's long records (make records): the trim transfer of all 128 codes at every
+corner, the offset spread before and after trim at tt, and the trimmed offset's drift."""
+
+import argparse
+import hashlib
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+if __package__ in (None, ""):
+    sys.path.insert(0, str(ROOT))
+from model import abat_model  # noqa: E402
+from model.abat_model import SIGN, ModelError  # noqa: E402
+from tester import abat_trim  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+RUNS = ROOT / "build" / "signoff" / "abat" / "spec" / "model"
+SAMPLES = 1000
+SPREAD_SEED = 20240501
+OFFSET_LIMIT = 500e-6
+DRIFT_LIMIT = 1.5e-3
+STEP_LIMIT = 0.3e-3           # half the largest step plus its DNL
+SIMULATED = ("extracted core", "schematic")
+
+
+def default_files():
+    return [RUNS / corner / "model_parameters.json" for corner in CORNERS]
+
+
+def fingerprint(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:12]
+
+
+def read_all(paths):
+    """({corner or file: Parameters}, [(file, problem)]) for the files asked for."""
+    found, failed = {}, []
+    for path in paths:
+        try:
+            params = abat_model.load(path)
+        except ModelError as problem:
+            failed.append((str(path), str(problem)))
+            continue
+        key = params.corner if params.corner not in found else str(path)
+        found[key] = params
+    return found, failed
+
+
+def relative(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def provenance(found, failed, extra=""):
+    """The opening lines of each record: what made it, from what."""
+    lines = [f"Made by model/records.py (`make records`){extra}, from these parameter files of the "
+             "model bench. Every figure on this page is a **model** figure.", "",
+             "| corner | process, supply, temperature | netlist | file | sha256 |", "|---|---|---|---|---|"]
+    for key, params in found.items():
+        lines.append(f"| {params.corner} | {params.process}, {params.vdd:g} V, {params.temp:g} C | "
+                     f"{params.netlist} | {relative(params.source)} | {fingerprint(params.source)} |")
+    for path, problem in failed:
+        lines.append(f"| not read | | | {relative(path)} | {problem} |")
+    if any(params.netlist not in SIMULATED for params in found.values()):
+        lines += ["", "Some parameters above come from no simulation (their netlist says so). The tables "
+                  "built on them show the record's form only, and the run on the model bench's own "
+                  "files is still to be made."]
+    if failed:
+        lines += ["", f"{len(failed)} file(s) could not be read and are missing from the tables below."]
+    return lines
+
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    return lines + ["| " + " | ".join(row) + " |" for row in rows]
+
+
+# trim transfer
+
+def transfer_summary(params):
+    line = abat_model.transfer(params)
+    row = [params.corner]
+    for base in (0, SIGN):
+        lsb = line.mean_step[base]
+        dnl = np.nanmax(np.abs(line.dnl[base:base + 64]))
+        worst = np.nanmax(np.abs(line.step[base:base + 64])) / 2 + dnl * abs(lsb)
+        row += [f"{lsb * 1e6:+.2f}", f"{63 * lsb * 1e3:+.3f}", f"{dnl:.3f}",
+                f"{np.nanmax(np.abs(line.inl[base:base + 64])):.3f}",
+                f"{worst * 1e6:.1f}" + ("" if worst <= STEP_LIMIT else " (over 300)")]
+    gaps = abat_model.superposition_gaps(params)
+    row.append(", ".join(f"{code}: {gap * 1e6:+.1f}" for code, gap in gaps.items()) or "none measured")
+    return row
+
+
+def transfer_codes(params):
+    line = abat_model.transfer(params)
+    rows = []
+    for code in range(128):
+        step = "" if np.isnan(line.step[code]) else f"{line.step[code] * 1e6:+.2f}"
+        dnl = "" if np.isnan(line.dnl[code]) else f"{line.dnl[code]:+.4f}"
+        rows.append([str(code), str(code >> 6), str(code & 63), f"{line.offset[code] * 1e6:+.2f}", step, dnl,
+                     f"{line.inl[code]:+.4f}"])
+    return rows
+
+
+def transfer_record(found, failed):
+    lines = ["# Trim transfer (model)", ""]
+    lines += ["The trim DAC's 128 codes as the model builds them: each code's input-referred offset "
+              "is its sign's code-0 offset plus the measured steps of its magnitude bits. DNL and INL "
+              "are in LSB of each sign's mean step over 63 codes, INL against the line through "
+              "magnitudes 0 and 63. A bit's mismatch is not drawn here: the steps are the corner's "
+              "nominal ones.", ""]
+    lines += provenance(found, failed)
+    lines += ["", "## Summary", ""]
+    header = ["corner"] + [f"sign {s} {name}" for s in (0, 1) for name in
+                           ("mean step (uV)", "span (mV)", "max abs DNL", "max abs INL", "half step + DNL (uV)")]
+    lines += table(header + ["measured minus bits (uV)"], [transfer_summary(p) for p in found.values()])
+    tracking = step_tracking(found)
+    if tracking:
+        lines += ["", "Mean step against tt's (the step tracks gm1 by design):", ""]
+        lines += table(["corner", "sign 0", "sign 1"], tracking)
+    for params in found.values():
+        lines += ["", f"## All codes, {params.corner}", ""]
+        lines += table(["code", "sign", "magnitude", "offset (uV)", "step (uV)", "DNL", "INL"],
+                       transfer_codes(params))
+    return lines
+
+
+def step_tracking(found):
+    if "tt" not in found:
+        return []
+    reference = abat_model.transfer(found["tt"]).mean_step
+    rows = []
+    for params in found.values():
+        steps = abat_model.transfer(params).mean_step
+        rows.append([params.corner] + [f"{(steps[b] / reference[b] - 1) * 100:+.2f} %" for b in (0, SIGN)])
+    return rows
+
+
+def transfer_plot(found, path):
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.0), sharex=True)
+    magnitude = np.arange(64)
+    for number, params in enumerate(found.values()):
+        line = abat_model.transfer(params)
+        for base, style in ((0, "--"), (SIGN, "-")):
+            label = f"{params.corner}, sign {base >> 6}"
+            top.plot(magnitude, line.offset[base:base + 64] * 1e3, style, color=f"C{number}", lw=1, label=label)
+            bottom.plot(magnitude, line.dnl[base:base + 64], "o" if base else "x", color=f"C{number}", ms=3,
+                        label=label)
+    top.set_ylabel("offset at the input (mV)")
+    top.legend(fontsize=7, ncol=2)
+    top.set_title("trim transfer by magnitude, each sign", fontsize=9)
+    bottom.set_xlabel("magnitude (trim5..trim0)")
+    bottom.set_ylabel("DNL (LSB)")
+    finish(fig, path, found)
+
+
+def finish(fig, path, found):
+    sources = ", ".join(sorted({params.netlist for params in found.values()}))
+    fig.text(0.99, 0.005, f"model ({sources}), generated by model/records.py", ha="right", fontsize=7)
+    fig.tight_layout(rect=(0, 0.02, 1, 1))
+    fig.savefig(path, dpi=80)
+    plt.close(fig)
+
+
+# offset spread
+
+def spread_record(params, found, failed, samples, seed):
+    result = abat_model.spread(params, samples, seed)
+    line = abat_model.transfer(params)
+    lines = ["# Offset spread before and after trim (model)", ""]
+    lines += [f"{samples} Monte-Carlo samples of the threshold shifts of every stage-1 and trim-DAC "
+              f"device at {params.corner} ({params.vdd:g} V, {params.temp:g} C), each drawn with sigma "
+              "A_VT / sqrt(fingers w l) from the kit's mismatch constants, numpy's default generator "
+              f"with seed {seed}. Each sample is trimmed by the production tester's search "
+              "with the model as its plant. Stage 2, the CMFB, the bias and the feedback network draw "
+              "no mismatch here, nor do the kit's mobility, width and length terms, and a DAC unit's "
+              "mismatch moves only the code-0 offset, not the steps.", ""]
+    lines += provenance({params.corner: params}, [], f", seed {seed}")
+    lines += ["", "## Figures", ""]
+    lines += table(["figure", "value"], spread_figures(params, result))
+    lines += ["", "## Devices by their share of the pre-trim sigma", ""]
+    lines += table(["device", "block", "S_i (V/V)", "sigma_vth (mV)", "S_i sigma (uV)"], device_shares(params))
+    lines += ["", "## Samples that fail", ""]
+    lines += failing_samples(result, line)
+    return lines, result
+
+
+def spread_figures(params, result):
+    pre, post = result.pre * 1e6, result.post * 1e6
+    return [["samples", str(len(pre))],
+            ["pre-trim mean (uV)", f"{np.mean(pre):+.1f}"],
+            ["pre-trim sigma (uV), samples", f"{np.std(pre, ddof=1):.1f}"],
+            ["pre-trim sigma (uV), from the sensitivities", f"{abat_model.sigma_offset(params) * 1e6:.1f}"],
+            ["pre-trim largest magnitude (uV)", f"{np.max(np.abs(pre)):.1f}"],
+            ["post-trim largest (uV)", f"{np.max(post):.1f}"],
+            ["post-trim 99th percentile (uV)", f"{np.percentile(post, 99):.1f}"],
+            ["post-trim sigma of the signed residual (uV)", f"{np.std(post * np.sign(result.pre), ddof=1):.1f}"],
+            [f"samples above {OFFSET_LIMIT * 1e6:g} uV after trim", str(int(np.sum(result.post > OFFSET_LIMIT)))]]
+
+
+def device_shares(params):
+    rows = sorted(params.devices, key=lambda d: -abs(d.sensitivity) * abat_model.sigma_vth(d))
+    return [[d.name, d.block, f"{d.sensitivity:+.4f}", f"{abat_model.sigma_vth(d) * 1e3:.4f}",
+             f"{abs(d.sensitivity) * abat_model.sigma_vth(d) * 1e6:.1f}"] for d in rows]
+
+
+def failing_samples(result, line):
+    bad = np.nonzero(result.post > OFFSET_LIMIT)[0]
+    if not bad.size:
+        return [f"None: every sample is within {OFFSET_LIMIT * 1e6:g} uV after trim."]
+    spans = {base: 63 * abs(line.mean_step[base]) for base in (0, SIGN)}
+    rows = [[str(k), f"{result.pre[k] * 1e6:+.1f}", str(result.codes[k]), f"{result.post[k] * 1e6:.1f}",
+             "beyond the span" if abs(result.pre[k]) > max(spans.values()) else ""] for k in bad]
+    return table(["sample", "pre (uV)", "code", "post (uV)", "note"], rows)
+
+
+def spread_plot(params, result, path):
+    fig, (left, right) = plt.subplots(1, 2, figsize=(7.0, 3.2))
+    left.hist(result.pre * 1e3, bins=40, color="C0")
+    left.set_xlabel("offset before trim (mV)")
+    left.set_ylabel("samples")
+    right.hist(result.post * 1e6, bins=40, color="C2")
+    right.axvline(OFFSET_LIMIT * 1e6, color="k", lw=0.8, ls="--")
+    right.set_xlabel("|offset| after trim (uV)")
+    fig.suptitle(f"{len(result.pre)} samples at {params.corner}, {params.vdd:g} V, {params.temp:g} C", fontsize=9)
+    finish(fig, path, {params.corner: params})
+
+
+# drift
+
+def box_points(found, reference):
+    """{(vdd, temp): Parameters} of the files at the reference's process."""
+    points = {}
+    for params in found.values():
+        if params.process == reference.process:
+            points[(round(params.vdd, 6), round(params.temp, 6))] = params
+    return points
+
+
+def drift_record(found, failed, result, reference):
+    points = box_points(found, reference)
+    missing = [point for point in abat_trim.BOX if (round(point[0], 6), round(point[1], 6)) not in points]
+    lines = ["# Drift of the trimmed offset (model)", ""]
+    lines += [f"The offset of each of the {len(result.pre)} spread samples (same draws, seed as in the "
+              "spread record) at the code that the search found, moved across the supply and temperature "
+              f"box {', '.join(f'{v:g} V {t:g} C' for v, t in abat_trim.BOX)} at the {reference.process} "
+              "process, against its value at the trim condition.", ""]
+    lines += provenance(found, failed)
+    lines += ["", "## Across the box", ""]
+    if missing:
+        lines += [f"Not made: the model bench's parameters at {len(missing)} of the box's {len(abat_trim.BOX)} "
+                  f"points are missing ({', '.join(f'{v:g} V {t:g} C' for v, t in missing)}). The bench runs "
+                  "at signoff's corners, whose supply and temperature ends come with a process corner, "
+                  "and the drift needs the typical process at each point of the box."]
+        available = [point for point in abat_trim.BOX if point not in missing]
+        if available:
+            lines += ["", f"Over the {len(available)} points that are there:", ""]
+            lines += drift_table(result, points, reference, available)
+    else:
+        lines += drift_table(result, points, reference, abat_trim.BOX)
+    lines += ["", "## Against the process corners", ""]
+    lines += ["Not the drift of the specification: each change below includes a process shift that "
+              "one die never sees. It shows how far the same code holds when the trim step, the "
+              "sensitivities and the code-0 offset move with the corner.", ""]
+    lines += corner_table(found, result, reference)
+    return lines
+
+
+def drift_table(result, points, reference, box):
+    largest = np.empty(len(result.pre))
+    for k, row in enumerate(result.shifts):
+        shifts = dict(zip(result.names, row))
+        largest[k] = max(abs(abat_model.offset(points[(round(v, 6), round(t, 6))], shifts, result.codes[k])
+                             - abat_model.offset(reference, shifts, result.codes[k])) for v, t in box)
+    worst = int(np.argmax(largest))
+    return table(["figure", "value"], [
+        ["largest change (uV)", f"{largest[worst] * 1e6:.1f} (sample {worst})"],
+        ["mean of each sample's largest change (uV)", f"{np.mean(largest) * 1e6:.1f}"],
+        [f"samples over {DRIFT_LIMIT * 1e6:g} uV", str(int(np.sum(largest > DRIFT_LIMIT)))]])
+
+
+def corner_table(found, result, reference):
+    rows = []
+    for params in found.values():
+        if params.process == reference.process:
+            continue
+        change = np.array([abat_model.offset(params, dict(zip(result.names, row)), result.codes[k])
+                           - abat_model.offset(reference, dict(zip(result.names, row)), result.codes[k])
+                           for k, row in enumerate(result.shifts)])
+        rows.append([params.corner, f"{params.process}, {params.vdd:g} V, {params.temp:g} C",
+                     f"{np.mean(change) * 1e6:+.1f}", f"{np.std(change, ddof=1) * 1e6:.1f}",
+                     f"{np.max(np.abs(change)) * 1e6:.1f}"])
+    if not rows:
+        return ["No other corner's parameters were read."]
+    return table(["corner", "point", "mean change (uV)", "sigma (uV)", "largest magnitude (uV)"], rows)
+
+
+def write(path, lines):
+    path.write_text("\n".join(lines) + "\n")
+    print(f"wrote {relative(path)}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="ABAT model records: trim transfer, offset spread, drift")
+    parser.add_argument("parameters", nargs="*", type=Path,
+                        help="model_parameters.json, one a corner (default: the last signoff run's five)")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "records", help="folder for the records")
+    parser.add_argument("--samples", type=int, default=SAMPLES)
+    parser.add_argument("--seed", type=int, default=SPREAD_SEED)
+    args = parser.parse_args(argv)
+
+    found, failed = read_all(args.parameters or default_files())
+    for path, problem in failed:
+        print(f"records: {problem}", file=sys.stderr)
+    if not found:
+        print("records: no parameter file could be read; nothing recorded", file=sys.stderr)
+        return 1
+    args.out.mkdir(parents=True, exist_ok=True)
+
+    write(args.out / "trim_transfer.md", transfer_record(found, failed))
+    transfer_plot(found, args.out / "trim_transfer.png")
+    if "tt" not in found:
+        print("records: no tt parameters, so no spread and no drift", file=sys.stderr)
+        return 1
+    lines, result = spread_record(found["tt"], found, failed, args.samples, args.seed)
+    write(args.out / "offset_spread.md", lines)
+    spread_plot(found["tt"], result, args.out / "offset_spread.png")
+    write(args.out / "offset_drift.md", drift_record(found, failed, result, found["tt"]))
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

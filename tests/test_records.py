@@ -1,0 +1,88 @@
+"""The model's long records on made-up parameter files of a known drift."""
+
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+from model import records
+from tester.abat_trim import BOX
+
+MADEUP = Path(__file__).resolve().parent / "cases" / "model_madeup_tt.json"
+# code-0 offset at each box point against tt's, sensitivities and steps unchanged: every
+# sample's trimmed offset moves by exactly this, so the drift is the largest, 610 uV
+MOVES_UV = dict(zip(BOX, [-420.0, 150.0, 610.0, -35.0, 240.0, -380.0, 90.0, 500.0]))
+
+
+def write_point(folder, vdd, temp, moved_uv, process="tt", corner=None):
+    record = json.loads(MADEUP.read_text())
+    record.update(corner=corner or f"box_{vdd:g}_{temp:g}", process=process, vdd=vdd, temp=temp)
+    record["offset_uv"] += moved_uv
+    record["trim"]["offset_uv"] = [value + moved_uv for value in record["trim"]["offset_uv"]]
+    path = folder / f"{record['corner']}.json"
+    path.write_text(json.dumps(record))
+    return path
+
+
+def run(tmp_path, paths):
+    out = tmp_path / "records"
+    code = records.main([*map(str, paths), "--out", str(out), "--samples", "100"])
+    return code, {name: (out / name).read_text() for name in ("trim_transfer.md", "offset_spread.md",
+                                                              "offset_drift.md") if (out / name).exists()}
+
+
+def test_drift_over_a_full_box(tmp_path):
+    paths = [MADEUP] + [write_point(tmp_path, v, t, moved) for (v, t), moved in MOVES_UV.items()]
+    paths.append(write_point(tmp_path, 1.08, -10.0, 2000.0, process="ss", corner="ss_cold"))
+    code, found = run(tmp_path, paths)
+    assert code == 0
+    drift = found["offset_drift.md"]
+    assert "Not made" not in drift
+    assert re.search(r"\| largest change \(uV\) \| 610\.0 \(sample \d+\) \|", drift)
+    assert "| mean of each sample's largest change (uV) | 610.0 |" in drift
+    assert "| ss_cold | ss, 1.08 V, -10 C | +2000.0 | 0.0 | 2000.0 |" in drift
+    assert found["trim_transfer.md"].count("## All codes") == 10
+
+
+def test_drift_with_box_points_missing_says_so(tmp_path):
+    paths = [MADEUP] + [write_point(tmp_path, v, t, moved) for (v, t), moved in list(MOVES_UV.items())[:5]]
+    code, found = run(tmp_path, paths)
+    assert code == 0
+    drift = found["offset_drift.md"]
+    assert "Not made: the model bench's parameters at 3 of the box's 8 points are missing" in drift
+    assert "Over the 5 points that are there" in drift
+    assert re.search(r"\| largest change \(uV\) \| 610\.0 ", drift)
+
+
+def test_a_file_that_cannot_be_read_is_recorded_and_fails(tmp_path):
+    broken = tmp_path / "broken.json"
+    broken.write_text(MADEUP.read_text()[:400])
+    code, found = run(tmp_path, [MADEUP, broken, tmp_path / "absent.json"])
+    assert code != 0
+    for text in found.values():
+        assert text.count("| not read |") in (0, 2)
+    assert found["trim_transfer.md"].count("| not read |") == 2
+    assert "2 file(s) could not be read" in found["trim_transfer.md"]
+
+
+def test_no_tt_parameters_make_no_spread(tmp_path):
+    path = write_point(tmp_path, 1.08, 70.0, 0.0, process="ss", corner="ss_hot")
+    code, found = run(tmp_path, [path])
+    assert code != 0
+    assert set(found) == {"trim_transfer.md"}
+
+
+def test_made_up_parameters_are_flagged(tmp_path):
+    code, found = run(tmp_path, [MADEUP])
+    assert code == 0
+    for text in found.values():
+        assert "come from no simulation" in text
+        assert "model_madeup_tt.json" in text
+
+
+@pytest.mark.parametrize("name", ["offset_spread.md", "offset_drift.md"])
+def test_the_spread_sample_count_and_seed_are_recorded(tmp_path, name):
+    code, found = run(tmp_path, [MADEUP])
+    assert f"seed {records.SPREAD_SEED}" in found["offset_spread.md"]
+    assert "100" in found[name]
