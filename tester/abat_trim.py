@@ -145,15 +145,20 @@ def parents(netlist_text, root):
     return [root / "cells" / f"{name}.spice" for name in PARENTS if name not in defined]
 
 
-def deck(header, netlist, root):
-    """The tester's deck: models, cells, the bench fixture, and the balun source at 0.9 V +- vid/2."""
+SHORTED = ("vsp sp 0 {0.9+vid/2}", "vsn sn 0 {0.9-vid/2}")
+TITLE = "ABAT production tester: trim search and drift box (tester/abat_trim.py)"
+
+
+def deck(header, netlist, root, source=SHORTED, title=TITLE):
+    """The tester's deck: models, cells, the bench fixture, and the source lines (by default the
+    balun's outputs at 0.9 V +- vid/2)."""
     files = [Path(header), Path(netlist), *parents(Path(netlist).read_text(), root), root / "benches" / "fixture.sp"]
     missing = [str(path) for path in files if not path.is_file()]
     if missing:
         raise TrimError(f"missing: {', '.join(missing)}")
-    lines = ["* ABAT production tester: trim search and drift box (tester/abat_trim.py)"]
+    lines = [f"* {title}"]
     lines += [f'.include "{path}"' for path in files]
-    lines += [".param vid=0", "vsp sp 0 {0.9+vid/2}", "vsn sn 0 {0.9-vid/2}", ".end"]
+    lines += [".param vid=0", *source, ".end"]
     return "\n".join(lines) + "\n"
 
 

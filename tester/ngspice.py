@@ -138,24 +138,33 @@ class NgSpice:
             raise SpiceError(f"vector {name} holds no real values")
         return [info.v_realdata[i] for i in range(info.v_length)]
 
-    def operating_point(self, params, temp, nodes):
-        """alterparam each of params, reset, set temp, op; return {node: volts} from the new plot."""
+    def analysis(self, params, temp, command, kind, prepare=None):
+        """alterparam each of params, reset, set temp, call prepare() (alters that reset would
+        undo), run the analysis command; return the name of its new plot, which must begin with
+        kind."""
         for name, value in params.items():
             self.command(f"alterparam {name}={value!r}")
         said = self.command("reset")
         if not any("Circuit:" in line for line in said):
             raise SpiceError("reset re-loaded no circuit")
         self.command(f"option temp={temp!r}")
-        said = self.command("op")
+        if prepare is not None:
+            prepare()
+        said = self.command(command)
         if any(_TRANSIENT_OP.search(line) for line in said) and not any(_TRANSIENT_OP_DONE.search(line) for line in said):
-            raise SpiceError("op: ngspice's pseudo-transient op did not report success")
+            raise SpiceError(f"{command}: ngspice's pseudo-transient op did not report success")
         plot = self.current_plot()
-        if not plot.startswith("op") or plot in self.plots_seen:
-            raise SpiceError(f"op made no new plot (current plot {plot!r})")
+        if not plot.startswith(kind) or plot in self.plots_seen:
+            raise SpiceError(f"{command} made no new plot (current plot {plot!r})")
         self.plots_seen.add(plot)
         temps = [float(match[1]) for match in map(_TEMP.search, said) if match]
-        if len(temps) != 1 or abs(temps[0] - temp) > 1e-6:
-            raise SpiceError(f"op ran at {temps} C, not at {temp} C")
+        if not temps or any(abs(found - temp) > 1e-6 for found in temps):
+            raise SpiceError(f"{command} ran at {temps} C, not at {temp} C")
+        return plot
+
+    def operating_point(self, params, temp, nodes, prepare=None):
+        """alterparam each of params, reset, set temp, prepare(), op; return {node: volts} from the new plot."""
+        plot = self.analysis(params, temp, "op", "op", prepare)
         values = {}
         for node in nodes:
             found = self.vector(f"{plot}.{node}")

@@ -516,3 +516,24 @@ avdd - Vsg2 leaves about 57 mV over the NMOS load's and cascode's vdss. The gap
 Vsg(cascode) - Vsg(gap device) rises about 0.35 mV/K, as the cascode's vdss does, while the
 sources' bound falls with temperature, so no gap device suits ff, 70 C. Closing the rule
 needs stage 2's Vsg2 or the stage-1 sources and loads to change.
+
+## The model and its agreement with the transistors
+
+model/bench.py (the command bench `model`) finds every stage-1 and trim-DAC device of the
+extracted core by its nets, moves each one's threshold by +-1 mV through PSP's delvto on
+all its fingers (stage 1 and the DAC's sink and cascode units; the DAC's other devices are
+mapped but not moved), measures the trim codes, the loop (ac), the noise and the slew
+rate, and writes model_parameters.json for model/abat_model.py. At tt (`signoff sim
+signoff/abat.toml model --corner tt`, 2026-12-24, extracted core, 103 analyses in 735 s):
+S of the input devices -1.994 and +1.994, fixed PMOS sources +-0.979, steered sources
++-0.842, NMOS loads +-1.067, cascodes 0.03 to 0.10; trim step 319.0 uV a code each sign;
+A0 73.8 dB, GBW 26.0 MHz, p2 98.7 MHz, slew 12.6 V/us.
+
+30. Agreement, attempt 1: the ten fixed vectors of tests/cases/shifts.csv agree within
+    167 uV, but the two sign-aligned vectors (+-3 mV times the sign of each S_i, 30 mV of
+    offset) miss by -423 and -602 uV: agree_uv = 602 uV against 300. The two gaps share
+    an even-order part of about -510 uV, which a linear sum cannot hold. A likely cause:
+    at code 0 the DAC's unused current enters one fold, so the two sides are not mirror
+    images and an even-order response to the first stage's own imbalance survives in the
+    differential output. Not mended yet: a second-order term measured by its own runs
+    (an input-device shift of both signs) is the next attempt.
