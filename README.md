@@ -13,7 +13,8 @@ State: every block is transistors (hand-written SPICE in cells/). The core (stag
 the trim DAC, abat_core) is drawn (layout/abat_core.tcl, `make layout`, picture in
 doc/abat_core_layout.png) and passes DRC, LVS and C-only extraction in signoff; every row
 simulates the extracted core, with the other blocks as schematics with estimated wire
-loads. The model is not built yet. What is not met or not built stands in signoff/pending.
+loads. The offset model (model/) and its command bench run in CI; its agreement with the
+transistors is not met yet. What is not met or not built stands in signoff/pending.
 
 ## Block diagram
 
@@ -46,7 +47,7 @@ Ports: `abat inp inn outp outn vocm iref trim6 trim5 trim4 trim3 trim2 trim1 tri
 
 ## Results
 
-From `.ci/run` on a clean clone of commit 60a78fa on 2026-12-24, HOME an empty folder:
+From `.ci/run` on a clean clone of commit 225829f on 2026-12-24, HOME an empty folder:
 `signoff run signoff/abat.toml` and `signoff run signoff/abat_core.toml`, at all five
 corners (tt; ss and ff at -10 and 70 C with the supply at its ends), 30 fixed-seed
 mismatch samples at tt for the trim rows (build/signoff/*/spec/table.md of that run).
@@ -73,15 +74,16 @@ signoff/pending; only SIGNOFF PASS is a sign-off.
 | start-up with the inputs arriving after avdd (project's row) | at most 20 | 2.48 | us | ss_cold | met, extracted core |
 | static gain error, settled levels of the step (project's row) | -0.1 to 0.1 | -0.060 | % | ff_hot | met, extracted core |
 | trim span at the buffer input, either sign (the core's row) | at least 16 | 19.14 | mV | ss_cold | met, extracted core; pending as the other blocks are not drawn |
-| model against transistors, offset | at most 300 | - | uV | - | not measured: no model yet (pending) |
+| model against transistors, offset (combined threshold shifts) | at most 300 | 704.9 | uV | ff_cold | **not met** (501.9 to 704.9 at the five corners; pending, first attempt) |
 
 The drawn core: 96.7 x 165.9 um (16,049 um2, signoff's abat_core.area_um2), zero DRC
 errors in the kit's deck, an LVS match, 1,824 fF of extracted wiring capacitance. The
-planted faults of that run were both caught: Cc tenfold large by the settling row, the
-sign wires crossed in the layout script by LVS. At the crossings of the architecture
+planted faults of that run were all caught: Cc tenfold large by the settling row, the
+trim reference's decimal slip by the trim span row, the sign wires crossed in the layout
+script by LVS. At the crossings of the architecture
 every row was met too (doc/design-notes.md, "Crossings", signoff sim, outside CI).
 
-The datasheet (doc/datasheet.md) still quotes the first circuit's run; it is rewritten with the model.
+The datasheet (doc/datasheet.md) gives the same run's figures by corner.
 
 ## Commands
 
@@ -92,9 +94,9 @@ last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
 is listed in signoff/pending.
 
 - The main job, the core's GDS and then the whole sign-off of every configuration in
-  signoff/ with its tables (build/signoff/NAME/spec/table.md), about 15 minutes on 8
-  cores (CI run of 60a78fa: 791 s for the buffer's rows, 58 s for its fault, about a
-  minute for the core):
+  signoff/ with its tables (build/signoff/NAME/spec/table.md), about 25 minutes on 8
+  cores (CI run of 225829f: 1380 s for the buffer's rows, the model bench the longest,
+  46 s for its fault, under two minutes for the core):
 
       make signoff
 
@@ -113,6 +115,8 @@ redraws doc/*.png and `make tables` the datasheet's tables from the last whole r
 - benches/: the ngspice decks of each row (function, step, ac, stab, noise, supply,
   startup, span), their post scripts, the margins generator, the crossings'
   configuration (crossings.toml) and the trim DAC's block bench (benches/blocks/).
+- model/: the offset model (abat_model.py), its command bench (bench.py) and the long
+  records' generator (records.py, `make records`).
 - tester/: the production tester (tester/abat_trim.py: trim direction, sign, 6-bit
   search, keep-best, drift over the supply and temperature box) and the measurement
   code (raw files, settling, the ngspice shared-library session).

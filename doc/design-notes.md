@@ -537,3 +537,12 @@ A0 73.8 dB, GBW 26.0 MHz, p2 98.7 MHz, slew 12.6 V/us.
     images and an even-order response to the first stage's own imbalance survives in the
     differential output. Not mended yet: a second-order term measured by its own runs
     (an input-device shift of both signs) is the next attempt.
+    The same bench at ss_hot and ff_cold read 501.9 and 704.9 uV, the gaps changing sign
+    between corners.
+31. Perturbing all 93 devices of the core took 219 analyses and 1776 s at ss_hot (each
+    pseudo-transient op about 7 s on the extracted core), and tt ran into signoff's
+    30-minute limit. Fix: only stage 1 and the DAC's unit sinks and cascodes are moved
+    (103 analyses, 11 to 13 minutes a corner); the other 58 DAC devices read |S| under
+    5e-6 V/V at code 0 in that full run, and are still mapped and width-checked.
+32. One ngspice `print` of about 40 `@n...[delvto]` names garbled a name ("no such
+    device"). Fix: the bench reads back six names at a time.
