@@ -10,16 +10,19 @@ xmref iref vtn avss avss sg13_lv_nmos w=4u l=3u m=2
 xrref iref vtn avss rppd w=1u l=77u
 
 * PMOS source line
-* Keep the vtn unit here uncascoded: a cascode on vnc, which itself needs vbp, gave the
-* bias a zero-current state.
+* xmbp1: one 10u/4u unit of the stage-1 fixed sources (5 uA); the long channel for matching
+* and low flicker noise
 xmbp1 pbp vbp avdd avdd sg13_lv_pmos w=10u l=4u
 * 8u/0.5u at 5.4 uA: the stage-1 PMOS cascode's density, so pbp sits at the fold level
 xmbp2 vbp vpc pbp avdd sg13_lv_pmos w=8u l=0.5u
+* Keep this vtn unit uncascoded: a cascode on vnc, which itself needs vbp, gave the bias a
+* zero-current state.
 * Runs at Vds = vbp, a few % above the reference's current: that scales the fixed share
 * and the loads alike, and only their difference moves the CMFB's balance (~2 mV).
 xmnbp vbp vtn avss avss sg13_lv_nmos w=4u l=3u
 
 * NMOS load line
+* xmpbn1: a PMOS source unit, 5 uA into the load unit
 xmpbn1 pbn vbp avdd avdd sg13_lv_pmos w=10u l=4u
 xmpbn2 vbn vpc pbn avdd sg13_lv_pmos w=8u l=0.5u
 * 1.7u/0.5u at 5.4 uA: the stage-1 NMOS cascode's density
@@ -31,6 +34,7 @@ xmbn1 nbn vbn avss avss sg13_lv_nmos w=2u l=4u
 
 * NMOS cascode gate
 * self-cascode: vncd is where the stage-1 cascodes put the loads' drains
+* xmpnc1: a PMOS source unit, 5 uA; vnc needs no accuracy in current
 xmpnc1 vnc vbp avdd avdd sg13_lv_pmos w=10u l=4u
 * 1.7u/0.5u at 5.4 uA: the stage-1 NMOS cascode's density and body bias
 xmbnt vnc vnc vncd avss sg13_lv_nmos w=1.7u l=0.5u
@@ -40,6 +44,7 @@ xmbn2 vncd vnc avss avss sg13_lv_nmos w=0.5u l=3u
 * PMOS cascode gate
 * 3u/0.3u at 11.6 uA: the stage-2 PMOS's density, so r1 sits at o1's level
 xmr r1 r1 avdd avdd sg13_lv_pmos w=3u l=0.3u
+* two vtn units, 10 uA nominal (11.6 uA at the replica's Vds)
 xmnr r1 vtn avss avss sg13_lv_nmos w=4u l=3u m=2
 * 66u/0.5u at 0.75 uA, about 1/60 of the cascode's density, body on its own source: the
 * fold nodes settle Vsg(cascode) - Vsg(xmc) above o1, at least 50 mV over the cascode's
