@@ -11,10 +11,15 @@
 #                         0.8 V per side (DR3, DR8, DR13), recorded in doc/margins.md
 #   make plots            the datasheet's curves from the last runs, doc/*.png
 #   make tables           the datasheet's tables by corner from the last runs
+#   make box              the model bench at the eight points of the supply and temperature
+#                         box at the typical process (benches/box.toml), for the drift record;
+#                         build/signoff/box/
+#   make spread100        the trim bench on 100 mismatch samples at tt with a fixed seed (the
+#                         transistors' check of the model's spread); build/signoff/spread100/
 #   make records          the model's long records in doc/records/ (all 128 trim codes at
 #                         every corner, 1000-sample offset spread and drift at tt), from the
-#                         model bench's parameter files of the last signoff run, or from
-#                         MODEL_PARAMETERS="a.json b.json ..."
+#                         model bench's parameter files of the last signoff run and of
+#                         `make box`, or from MODEL_PARAMETERS="a.json b.json ..."
 
 #   make layout           the core's GDS, build/layout/abat_core.gds, by Magic from
 #                         layout/abat_core.tcl
@@ -25,7 +30,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: signoff test check pending sim margins plots tables records layout layout-plot clean
+.PHONY: signoff test check pending sim margins plots tables box spread100 records layout layout-plot clean
 
 signoff: layout
 	@set -e; for c in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$c; done
@@ -51,6 +56,17 @@ tables:
 	$(PYTHON) doc/tables.py
 
 MODEL_PARAMETERS ?=
+JOBS ?= 7
+BOX_CORNERS := $(shell sed -n 's/^name = "\(tt_.*\)"/\1/p' benches/box.toml | paste -sd, -)
+# the transistor check of the spread: signoff's draw with this seed, named for the record
+SPREAD_SEED_TRANSISTORS = 100
+
+box: layout
+	signoff sim benches/box.toml model --corner $(BOX_CORNERS) -j $(JOBS) --out build/signoff/box
+
+spread100: layout
+	signoff sim signoff/abat.toml trim --corner tt --samples 100 --seed $(SPREAD_SEED_TRANSISTORS) \
+		-j $(JOBS) --out build/signoff/spread100
 
 records:
 	$(PYTHON) model/records.py $(MODEL_PARAMETERS)

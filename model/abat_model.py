@@ -16,7 +16,7 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from tester.abat_trim import search  # noqa: E402
 
-FORMAT = "abat-model-parameters 1"
+FORMAT = "abat-model-parameters 2"
 SIGN = 64
 BITS = 6
 TRIM_BASES = (0, SIGN)
@@ -59,6 +59,17 @@ class Loop:
     slew_v_per_us: float
 
 
+@dataclass(frozen=True)
+class Tail:
+    """The input pair's tail: its threshold moves the pair's current and so its gm, and every
+    device behind the pair reaches the input through that gm."""
+    device: str
+    inputs: tuple              # the pair: their shifts are gate voltages, not currents
+    kappa: float               # 1/V: relative change of a behind device's S per volt of tail shift
+    probe: str                 # the device the bench measured kappa on
+    shift: float               # V, the tail shift of the bench's runs
+
+
 @dataclass
 class Parameters:
     source: str
@@ -73,6 +84,7 @@ class Parameters:
     devices: list
     trim: dict                 # code -> V_os (V)
     loop: Loop
+    tail: Tail
     noise_freq: np.ndarray
     noise_density: np.ndarray  # V/rtHz, input-referred
 
@@ -140,6 +152,21 @@ def _trim(record, where):
     return dict(zip(codes, offsets))
 
 
+def _tail(record, names, where):
+    where = f"{where} tail"
+    device, probe = _text(record, "device", where), _text(record, "probe", where)
+    inputs = _field(record, "inputs", where)
+    if not isinstance(inputs, list) or len(inputs) != 2 or not all(isinstance(n, str) for n in inputs):
+        raise ModelError(f"{where}: 'inputs' is not the pair's two device names")
+    unknown = sorted({device, probe, *inputs} - set(names))
+    if unknown:
+        raise ModelError(f"{where}: no device named {', '.join(unknown)}")
+    if device in inputs or probe in inputs or probe == device:
+        raise ModelError(f"{where}: the tail, the pair and the probe must be different devices")
+    return Tail(device, tuple(inputs), _number(record, "kappa_per_v", where), probe,
+                _number(record, "shift_v", where, positive=True))
+
+
 def load(path):
     """Read and check a model_parameters.json; raise ModelError on anything unusable."""
     source = str(path)
@@ -171,7 +198,8 @@ def load(path):
                       _number(record, "vdd", source, positive=True), _number(record, "temp", source), seed,
                       _text(record, "netlist", source), _number(record, "gain", source),
                       _number(record, "offset_uv", source) * 1e-6, devices,
-                      _trim(_field(record, "trim", source), source), loop, freq, density)
+                      _trim(_field(record, "trim", source), source), loop,
+                      _tail(_field(record, "tail", source), names, source), freq, density)
 
 
 # offset and trim
@@ -191,13 +219,21 @@ def trim(params, code):
 
 
 def offset(params, shifts, code=0):
-    """V_os = V_os(0) + sum_i S_i dVth_i + trim(code) - trim(0)."""
+    """V_os = V_os(0) + sum_front S_i dVth_i
+             + (1 + kappa dVth_tail) (sum_behind S_i dVth_i + trim(code) - trim(0)).
+
+    The front is the input pair (a gate voltage) and the tail itself. Every other device,
+    and the trim DAC, moves a current that the pair turns back into an input voltage
+    through its gm; the tail's shift changes that gm by -kappa dVth_tail relative."""
     sensitivity = {device.name: device.sensitivity for device in params.devices}
     unknown = sorted(set(shifts) - set(sensitivity))
     if unknown:
         raise ModelError(f"{params.source}: no device named {', '.join(unknown)}")
-    shifted = sum(sensitivity[name] * dvth for name, dvth in shifts.items())
-    return params.offset + shifted + trim(params, code) - trim(params, 0)
+    front = {params.tail.device, *params.tail.inputs}
+    direct = sum(sensitivity[name] * dvth for name, dvth in shifts.items() if name in front)
+    behind = sum(sensitivity[name] * dvth for name, dvth in shifts.items() if name not in front)
+    scale = 1 + params.tail.kappa * shifts.get(params.tail.device, 0.0)
+    return params.offset + direct + scale * (behind + trim(params, code) - trim(params, 0))
 
 
 def superposition_gaps(params):
@@ -368,6 +404,10 @@ def report(params, out=print):
             f"{device.sensitivity:>+10.4f} {sigma_vth(device) * 1e3:>10.4f} "
             f"{abs(device.sensitivity) * sigma_vth(device) * 1e6:>14.1f}")
     out(f"pre-trim sigma from these devices {sigma_offset(params) * 1e3:.3f} mV")
+    out(f"tail {params.tail.device}: kappa {params.tail.kappa:+.3f} /V (S of {params.tail.probe} with the tail "
+        f"at +-{params.tail.shift * 1e3:g} mV); a behind device's S changes by "
+        f"{params.tail.kappa * sigma_vth(next(d for d in params.devices if d.name == params.tail.device)) * 100:+.3f} % "
+        f"for one sigma of the tail")
 
     out("")
     out("trim steps at the input (uV)")

@@ -16,13 +16,17 @@ if str(ROOT) not in sys.path:
 from tester.abat_trim import bits, deck  # noqa: E402
 from tester.ngspice import NgSpice, SpiceError  # noqa: E402
 
-FORMAT = "abat-model-parameters 1"
+FORMAT = "abat-model-parameters 2"
 CORE = "abat_core"
 CORE_PATH = "xdut.xota.xcore"
 BLOCKS = {"abat_stage1": "stage1", "abat_trimdac": "trimdac"}
 SCHEMATIC = ("cells/abat_core.spice", "cells/abat_stage1.spice", "cells/abat_trimdac.spice")
 MOS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 INPUT_DEVICES = ("xs1.xm1a", "xs1.xm1b")
+TAIL = "xs1.xmt"
+# kappa, the tail's hold on every device behind the pair, is read on the stage-1 device of
+# largest |S| behind the pair (the NMOS load, in this design)
+TAIL_SHIFT = 3e-3            # V, the agreement's largest shift
 SHIFTS = ROOT / "tests" / "cases" / "shifts.csv"
 MODEL = ROOT / "model" / "abat_model.py"
 
@@ -445,6 +449,9 @@ def measure(session, devices, shifts_path, parameters_path, environment, report=
     devices = perturbed(devices)
     report(f"perturbed: {len(devices)} devices; mapped and not perturbed: {len(left)} DAC devices")
     instances = {device.name: [instance.path for instance in device.instances] for device in devices}
+    absent = [name for name in (*INPUT_DEVICES, TAIL) if name not in instances]
+    if absent:
+        raise BenchError(f"not among the perturbed devices: {', '.join(absent)}")
 
     # gain and offset at code 0
     base = session.output(0, what="no shift")
@@ -476,6 +483,22 @@ def measure(session, devices, shifts_path, parameters_path, environment, report=
     if bad:
         raise BenchError(f"input device S not 2 +- 10%: " + ", ".join(f"{n} {sensitivity[n]:+.4f}" for n in bad))
 
+    # the tail's hold on the devices behind the pair: S of the probe with the tail at -+3 mV
+    probe_name = max((device.name for device in devices if device.block == "stage1"
+                      and device.name not in (*INPUT_DEVICES, TAIL)), key=lambda name: abs(sensitivity[name]))
+    probe = []
+    for tail in (-TAIL_SHIFT, TAIL_SHIFT):
+        outputs = [session.output(0, shifts={**{path: tail for path in instances[TAIL]},
+                                             **{path: sign * SHIFT for path in instances[probe_name]}},
+                                  what=f"{probe_name} {sign * SHIFT * 1e3:+g} mV, {TAIL} {tail * 1e3:+g} mV")
+                   for sign in (+1, -1)]
+        probe.append((outputs[0] - outputs[1]) / gain / (2 * SHIFT))
+    kappa = (probe[1] - probe[0]) / (2 * TAIL_SHIFT) / sensitivity[probe_name]
+    if not math.isfinite(kappa):
+        raise BenchError(f"kappa is {kappa}")
+    report(f"S {probe_name} with {TAIL} at -+{TAIL_SHIFT * 1e3:g} mV: {probe[0]:+.5f}, {probe[1]:+.5f} V/V; "
+           f"kappa {kappa:+.4f} /V")
+
     # trim steps
     trim = {0: offset}
     for code in CODES[1:]:
@@ -506,6 +529,8 @@ def measure(session, devices, shifts_path, parameters_path, environment, report=
                      "sensitivity": sensitivity[device.name], "readback": readback[device.name]}
                     for device in devices],
         "trim": {"codes": CODES, "offset_uv": [trim[code] * 1e6 for code in CODES]},
+        "tail": {"device": TAIL, "inputs": list(INPUT_DEVICES), "kappa_per_v": kappa, "probe": probe_name,
+                 "shift_v": TAIL_SHIFT, "probe_sensitivity": probe},
         "loop": {"a0_db": figures["a0_db"], "beta": 0.5, "gbw_hz": figures["gbw_hz"],
                  "p2_hz": figures["p2_hz"], "slew_v_per_us": figures["slew_v_per_us"]},
         "noise": spectrum,
@@ -530,7 +555,8 @@ def measure(session, devices, shifts_path, parameters_path, environment, report=
                f"gap {(transistors - model) * 1e6:+.2f} uV")
 
     return {"agree_uv": largest * 1e6, "s_xm1a": sensitivity["xs1.xm1a"], "s_xm1b": sensitivity["xs1.xm1b"],
-            "step_pos_uv": max(steps) * 1e6, "step_neg_uv": -min(steps) * 1e6, "a0_db": figures["a0_db"]}
+            "step_pos_uv": max(steps) * 1e6, "step_neg_uv": -min(steps) * 1e6, "a0_db": figures["a0_db"],
+            "kappa_per_v": kappa}
 
 
 def main(argv=None):

@@ -3,6 +3,7 @@ corner, the offset spread before and after trim at tt, and the trimmed offset's 
 
 import argparse
 import hashlib
+import math
 import sys
 from pathlib import Path
 
@@ -21,6 +22,9 @@ from tester import abat_trim  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 RUNS = ROOT / "build" / "signoff" / "abat" / "spec" / "model"
+BOX_RUNS = ROOT / "build" / "signoff" / "box" / "spec" / "model"       # make box
+TRANSISTORS = ROOT / "build" / "signoff" / "spread100" / "spec" / "trim"   # make spread100
+SAMPLE_FIGURES = ("pre_uv", "post_uv", "code", "drift_uv")
 SAMPLES = 1000
 SPREAD_SEED = 20240501
 OFFSET_LIMIT = 500e-6
@@ -30,7 +34,9 @@ SIMULATED = ("extracted core", "schematic")
 
 
 def default_files():
-    return [RUNS / corner / "model_parameters.json" for corner in CORNERS]
+    """The last signoff run's five corners, and the box's points of `make box` where made."""
+    box = sorted(BOX_RUNS.glob("*/model_parameters.json")) if BOX_RUNS.is_dir() else []
+    return [RUNS / corner / "model_parameters.json" for corner in CORNERS] + box
 
 
 def fingerprint(path):
@@ -170,7 +176,7 @@ def finish(fig, path, found):
 
 # offset spread
 
-def spread_record(params, found, failed, samples, seed):
+def spread_record(params, found, failed, samples, seed, transistors=TRANSISTORS):
     result = abat_model.spread(params, samples, seed)
     line = abat_model.transfer(params)
     lines = ["# Offset spread before and after trim (model)", ""]
@@ -188,7 +194,72 @@ def spread_record(params, found, failed, samples, seed):
     lines += table(["device", "block", "S_i (V/V)", "sigma_vth (mV)", "S_i sigma (uV)"], device_shares(params))
     lines += ["", "## Samples that fail", ""]
     lines += failing_samples(result, line)
-    return lines, result
+    check, complete = transistor_check(params, result, transistors)
+    return lines + check, result, complete
+
+
+def transistor_samples(folder):
+    """({sample: {figure: value}}, [(log, problem)]) from the trim bench's logs of `make
+    spread100`: the figures that the bench prints as 'name = value' at its end."""
+    logs = sorted(Path(folder).glob("*_sample_*/command.log"),
+                  key=lambda path: int(path.parent.name.rsplit("_", 1)[1]))
+    samples, failed = {}, []
+    for log in logs:
+        found = {}
+        for line in log.read_text().splitlines():
+            name, equals, value = line.partition(" = ")
+            if equals and name in SAMPLE_FIGURES:
+                found[name] = float(value)
+        missing = [name for name in SAMPLE_FIGURES if name not in found]
+        if missing:
+            failed.append((relative(log), f"no {', '.join(missing)}"))
+        else:
+            samples[int(log.parent.name.rsplit("_", 1)[1])] = found
+    return samples, failed
+
+
+def transistor_check(params, result, folder):
+    """The model's spread against the trim bench's mismatch samples on the transistors."""
+    lines = ["", "## Against the transistors", ""]
+    if not Path(folder).is_dir():
+        return lines + [f"Not made: no trim-bench samples in {relative(folder)} (`make spread100`)."], False
+    samples, failed = transistor_samples(folder)
+    lines += [f"The trim bench (tester/abat_trim.py, the production search on the transistors) on "
+              f"{len(samples)} mismatch samples at tt, from {relative(folder)} (`make spread100`: signoff's "
+              "draw of the kit's mismatch models, every device of the buffer, with the seed named in the "
+              "Makefile). These samples are not the model's draws: the comparison is of the two "
+              "distributions, not sample by sample.", ""]
+    for log, problem in failed:
+        lines.append(f"- not read: {log}: {problem}")
+    if failed:
+        lines.append("")
+    if len(samples) < 2:
+        return lines + ["Fewer than two samples were read: no comparison."], False
+    values = {name: np.array([sample[name] for sample in samples.values()]) for name in SAMPLE_FIGURES}
+    count = len(samples)
+    sigma = np.std(values["pre_uv"], ddof=1)
+    # a 95% interval of a normal sigma from count samples, by the chi-square's quantiles
+    from scipy.stats import chi2
+    low, high = (sigma * math.sqrt((count - 1) / chi2.ppf(q, count - 1)) for q in (0.975, 0.025))
+    model_pre, model_post = result.pre * 1e6, result.post * 1e6
+    rows = [["pre-trim sigma (uV)", f"{sigma:.1f} (95% interval {low:.1f} to {high:.1f})",
+             f"{np.std(model_pre, ddof=1):.1f}", f"{np.std(model_pre, ddof=1) / sigma:.3f}"],
+            ["pre-trim mean (uV)", f"{np.mean(values['pre_uv']):+.1f}", f"{np.mean(model_pre):+.1f}", ""],
+            ["post-trim mean (uV)", f"{np.mean(values['post_uv']):.1f}", f"{np.mean(model_post):.1f}",
+             f"{np.mean(model_post) / np.mean(values['post_uv']):.3f}"],
+            ["post-trim largest (uV)", f"{np.max(values['post_uv']):.1f}", f"{np.max(model_post):.1f}", ""],
+            [f"post-trim above {OFFSET_LIMIT * 1e6:g} uV", str(int(np.sum(values["post_uv"] > OFFSET_LIMIT * 1e6))),
+             str(int(np.sum(model_post > OFFSET_LIMIT * 1e6))), ""],
+            ["drift of the trimmed offset, largest (uV)", f"{np.max(values['drift_uv']):.1f}",
+             "in the drift record", ""]]
+    lines += table(["figure", f"transistors ({count} samples)", f"model ({len(model_pre)} samples)",
+                    "model / transistors"], rows)
+    inside = low <= np.std(model_pre, ddof=1) <= high
+    lines += ["", f"The model's pre-trim sigma is {'inside' if inside else 'outside'} the transistors' 95% "
+              "interval. The model draws threshold mismatch of stage 1 and the trim DAC only (see the "
+              "opening paragraph); the transistors' samples draw every term of the kit's mismatch "
+              "models in every block."]
+    return lines, not failed
 
 
 def spread_figures(params, result):
@@ -313,6 +384,8 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "records", help="folder for the records")
     parser.add_argument("--samples", type=int, default=SAMPLES)
     parser.add_argument("--seed", type=int, default=SPREAD_SEED)
+    parser.add_argument("--transistors", type=Path, default=TRANSISTORS,
+                        help="the trim bench's sample folders (make spread100)")
     args = parser.parse_args(argv)
 
     found, failed = read_all(args.parameters or default_files())
@@ -328,11 +401,14 @@ def main(argv=None):
     if "tt" not in found:
         print("records: no tt parameters, so no spread and no drift", file=sys.stderr)
         return 1
-    lines, result = spread_record(found["tt"], found, failed, args.samples, args.seed)
+    lines, result, complete = spread_record(found["tt"], found, failed, args.samples, args.seed,
+                                            args.transistors)
     write(args.out / "offset_spread.md", lines)
     spread_plot(found["tt"], result, args.out / "offset_spread.png")
     write(args.out / "offset_drift.md", drift_record(found, failed, result, found["tt"]))
-    return 1 if failed else 0
+    if not complete:
+        print("records: the transistors' spread check is missing or incomplete", file=sys.stderr)
+    return 1 if failed or not complete else 0
 
 
 if __name__ == "__main__":

@@ -66,6 +66,22 @@ def test_the_check_catches_a_doubled_or_swapped_sensitivity(known, name, change)
     assert not agrees(with_sensitivity(known, name, change), SHIFTS, SHIFTED_OFFSET)
 
 
+# the tail: xs1.xmt at +2 mV scales every device behind the pair, and the trim, by 1.02
+TAILED = {**SHIFTS, "xs1.xmt": 2e-3}
+TAILED_OFFSET = 12.3e-6 + 2e-3 - (-1e-3) + 0.001 * 2e-3 + 1.02 * (1.6e-3 + 1.2e-3 + 0.01e-3)
+
+
+def test_the_tail_scales_the_devices_behind_the_pair_only(known):
+    assert agrees(known, TAILED, TAILED_OFFSET)
+    assert abat_model.offset(known, TAILED, code=69) == pytest.approx(TAILED_OFFSET + 1.02 * 1250e-6, abs=1e-12)
+
+
+@pytest.mark.parametrize("kappa", [0.0, -10.0, 20.0])
+def test_the_check_catches_a_missing_swapped_or_doubled_tail_term(known, kappa):
+    changed = dataclasses.replace(known, tail=dataclasses.replace(known.tail, kappa=kappa))
+    assert not agrees(changed, TAILED, TAILED_OFFSET)
+
+
 def test_offset_adds_the_codes_bits(known):
     # code 69: sign 1, bits 0 and 2, +250 and +1000 uV on this plant
     assert abat_model.offset(known, SHIFTS, code=69) == pytest.approx(SHIFTED_OFFSET + 1250e-6, abs=1e-12)
@@ -194,7 +210,7 @@ def test_noise_outside_the_spectrum_is_refused(known):
 def test_sigma_vth_from_the_kits_constants(known):
     # 3.9 mV um / sqrt(16 x 6 x 0.6 um2), 2.2 mV um / sqrt(12 x 5 x 4 um2)
     assert abat_model.sigma_vth(known.devices[0]) == pytest.approx(0.513870e-3, rel=1e-5)
-    assert abat_model.sigma_vth(known.devices[2]) == pytest.approx(0.142009e-3, rel=1e-5)
+    assert abat_model.sigma_vth(known.devices[3]) == pytest.approx(0.142009e-3, rel=1e-5)
 
 
 def test_spread_matches_the_sensitivities_and_trims_every_sample(known):
@@ -208,7 +224,8 @@ def test_spread_matches_the_sensitivities_and_trims_every_sample(known):
         best = min(range(128), key=lambda code: abs(abat_model.offset(known, shifts, code)))
         assert found.codes[k] == best
         if abs(found.pre[k]) < 63 * 250e-6:
-            assert found.post[k] <= 125e-6 + 1e-12
+            # half a step, the step scaled by the sample's tail
+            assert found.post[k] <= 125e-6 * (1 + known.tail.kappa * shifts[known.tail.device]) + 1e-12
 
 
 def test_the_plant_holds_only_its_own_point(known):
@@ -230,7 +247,13 @@ def garble(tmp_path, case):
     elif case == "truncated":
         text = text[: len(text) // 2]
     elif case == "format line":
-        record["format"] = "abat-model-parameters 2"
+        record["format"] = "abat-model-parameters 1"
+    elif case == "missing tail":
+        del record["tail"]
+    elif case == "tail not a device":
+        record["tail"]["device"] = "xs1.xm9"
+    elif case == "tail in the pair":
+        record["tail"]["inputs"] = ["xs1.xm1a", "xs1.xmt"]
     elif case == "missing loop":
         del record["loop"]
     elif case == "missing sensitivity":
@@ -259,7 +282,10 @@ def garble(tmp_path, case):
     ("missing file", "No such file"),
     ("not json", "Expecting"),
     ("truncated", "Expecting|Unterminated|delimiter"),
-    ("format line", "format 'abat-model-parameters 2'"),
+    ("format line", "format 'abat-model-parameters 1'"),
+    ("missing tail", "missing key 'tail'"),
+    ("tail not a device", "tail: no device named xs1.xm9"),
+    ("tail in the pair", "must be different devices"),
     ("missing loop", "missing key 'loop'"),
     ("missing sensitivity", "xs1.xm1b: missing key 'sensitivity'"),
     ("nan sensitivity", "not a finite number"),

@@ -260,7 +260,8 @@ def test_the_command_fails_without_its_environment(monkeypatch, capsys):
 
 
 class PlantSession(bench.Session):
-    """A linear buffer in place of ngspice: V_os = 120 uV + sum S dVth + trim; gain -0.9995."""
+    """A buffer in place of ngspice: V_os = 120 uV + S dVth of the pair and the tail
+    + (1 + KAPPA dVth_tail) (sum S dVth of the rest + trim); gain -0.9995."""
 
     def __init__(self, devices, sensitivity, fail_at=None):
         self.spice = VectorSpice({**two_poles(3000.0, 8e3, 90e6).vectors, **ramp(13.0).vectors,
@@ -270,6 +271,10 @@ class PlantSession(bench.Session):
         self.fail_at = fail_at
         self.unit = {instance.path: sensitivity[device.name] / len(device.instances)
                      for device in devices for instance in device.instances}
+        self.front = {instance.path for device in devices for instance in device.instances
+                      if device.name in (*bench.INPUT_DEVICES, bench.TAIL)}
+        self.tail = [instance.path for device in devices for instance in device.instances
+                     if device.name == bench.TAIL]
 
     def output(self, code, vid=0.0, shifts=None, what=""):
         self.points += 1
@@ -280,7 +285,10 @@ class PlantSession(bench.Session):
         self.pins = 0.994 * vid
         magnitude = code & 63
         trim = magnitude * (-250e-6 if code & 64 else 240e-6)
-        offset = 120e-6 + trim + sum(self.unit[path] * value for path, value in shifts.items())
+        tail = sum(shifts.get(path, 0.0) for path in self.tail) / len(self.tail)
+        front = sum(self.unit[path] * value for path, value in shifts.items() if path in self.front)
+        behind = sum(self.unit[path] * value for path, value in shifts.items() if path not in self.front)
+        offset = 120e-6 + front + (1 + KAPPA * tail) * (trim + behind)
         return -0.9995 * (offset + self.pins)
 
     def analysis(self, command, kind, vid=0.0, vstep=0.0):
@@ -288,6 +296,7 @@ class PlantSession(bench.Session):
         return {"ac": "ac1", "noise": "noise2", "tran": "tran1"}[kind]
 
 
+KAPPA = 9.0    # 1/V
 SENSITIVITY = {"xs1.xm1a": 2.02, "xs1.xm1b": -1.99, "xs1.xmt": 1e-6, "xs1.xmpa": -0.9,
                "xdac.xs1": 0.05, "xdac.xc1": -0.001}
 
@@ -316,7 +325,9 @@ def test_a_linear_plant_gives_its_own_figures_and_parameter_file(tmp_path):
     assert figures["step_neg_uv"] == pytest.approx(250, rel=1e-6)
     assert figures["a0_db"] == pytest.approx(20 * math.log10(3000), abs=1e-3)
     parameters = json.loads((tmp_path / "model_parameters.json").read_text())
-    assert parameters["format"] == "abat-model-parameters 1"
+    assert parameters["format"] == "abat-model-parameters 2"
+    assert parameters["tail"]["device"] == "xs1.xmt" and parameters["tail"]["probe"] == "xs1.xmpa"
+    assert parameters["tail"]["kappa_per_v"] == pytest.approx(KAPPA, rel=1e-6)
     assert parameters["gain"] == pytest.approx(-0.9995) and parameters["offset_uv"] == pytest.approx(120)
     device = {entry["name"]: entry for entry in parameters["devices"]}["xs1.xm1a"]
     assert device["fingers"] == 4 and device["w_um"] == pytest.approx(2.0) and device["readback"] == [1e-3, -1e-3]
@@ -324,7 +335,7 @@ def test_a_linear_plant_gives_its_own_figures_and_parameter_file(tmp_path):
     assert parameters["trim"]["codes"] == bench.CODES
     assert parameters["trim"]["offset_uv"][bench.CODES.index(63)] == pytest.approx(120 + 63 * 240)
     assert parameters["loop"]["slew_v_per_us"] == pytest.approx(13.0, rel=0.01)
-    operating_points = 3 + 2 * len(parameters["devices"]) + len(bench.CODES) - 1 + 12
+    operating_points = 3 + 2 * len(parameters["devices"]) + 4 + len(bench.CODES) - 1 + 12
     assert session.points == operating_points + 3
 
 
@@ -334,14 +345,8 @@ def test_an_input_device_s_outside_2_within_10_percent_fails(tmp_path, s_xm1a):
         plant_run(tmp_path, {**SENSITIVITY, "xs1.xm1a": s_xm1a})
 
 
-def test_a_failed_operating_point_fails_the_bench(tmp_path):
-    with pytest.raises(bench.SpiceError):
-        plant_run(tmp_path, fail_at=9)
-    assert not (tmp_path / "model_parameters.json").exists()
-
-
-def test_the_agreement_uses_the_model_once_it_is_there(tmp_path, monkeypatch):
-    """A stand-in model that adds 50 uV to the bench's own sum must show up as a 50 uV gap."""
+def test_a_model_without_the_tail_term_misses_the_aligned_vectors(tmp_path, monkeypatch):
+    """The plant's tail term: a linear sum misses by KAPPA x tail shift x the behind sum."""
     stand_in = tmp_path / "abat_model.py"
     stand_in.write_text(
         "import json\n"
@@ -349,7 +354,34 @@ def test_the_agreement_uses_the_model_once_it_is_there(tmp_path, monkeypatch):
         "    return json.loads(open(path).read())\n"
         "def offset(params, shifts, code=0):\n"
         "    s = {d['name']: d['sensitivity'] for d in params['devices']}\n"
-        "    return params['offset_uv'] * 1e-6 + sum(s[n] * v for n, v in shifts.items()) + 50e-6\n")
+        "    return params['offset_uv'] * 1e-6 + sum(s[n] * v for n, v in shifts.items())\n")
+    monkeypatch.setattr(bench, "MODEL", stand_in)
+    figures, _ = plant_run(tmp_path)
+    # aligned: tail 3 mV, behind |S| 0.9 x 3 mV
+    assert figures["agree_uv"] == pytest.approx(KAPPA * 3e-3 * 0.9 * 3e-3 * 1e6, rel=1e-3)
+
+
+def test_a_failed_operating_point_fails_the_bench(tmp_path):
+    with pytest.raises(bench.SpiceError):
+        plant_run(tmp_path, fail_at=9)
+    assert not (tmp_path / "model_parameters.json").exists()
+
+
+def test_the_agreement_uses_the_model_once_it_is_there(tmp_path, monkeypatch):
+    """A stand-in model that adds 50 uV to the plant's own law must show up as a 50 uV gap."""
+    stand_in = tmp_path / "abat_model.py"
+    stand_in.write_text(
+        "import json\n"
+        "def load(path):\n"
+        "    return json.loads(open(path).read())\n"
+        "def offset(params, shifts, code=0):\n"
+        "    s = {d['name']: d['sensitivity'] for d in params['devices']}\n"
+        "    t = params['tail']\n"
+        "    front = (t['device'], *t['inputs'])\n"
+        "    behind = sum(s[n] * v for n, v in shifts.items() if n not in front)\n"
+        "    direct = sum(s[n] * v for n, v in shifts.items() if n in front)\n"
+        "    scale = 1 + t['kappa_per_v'] * shifts.get(t['device'], 0.0)\n"
+        "    return params['offset_uv'] * 1e-6 + direct + scale * behind + 50e-6\n")
     monkeypatch.setattr(bench, "MODEL", stand_in)
     figures, _ = plant_run(tmp_path)
     assert figures["agree_uv"] == pytest.approx(50, abs=1e-3)

@@ -25,9 +25,26 @@ def write_point(folder, vdd, temp, moved_uv, process="tt", corner=None):
     return path
 
 
-def run(tmp_path, paths):
+def write_samples(folder, count=12, drop=None):
+    """Trim-bench logs of made-up samples, as `make spread100` leaves them; sample drop
+    lacks its post_uv."""
+    for k in range(1, count + 1):
+        log = folder / f"tt_sample_{k}" / "command.log"
+        log.parent.mkdir(parents=True)
+        figures = {"pre_uv": (k - 6.5) * 300.0, "post_uv": 10.0 * k, "code": k, "drift_uv": 50.0 + k}
+        if k == drop:
+            del figures["post_uv"]
+        log.write_text("point code 4, vdd 1.32 V, temp 70 C: offset 91.62 uV\n"
+                       + "".join(f"{name} = {value:.3f}\n" for name, value in figures.items()))
+    return folder
+
+
+def run(tmp_path, paths, transistors=None):
     out = tmp_path / "records"
-    code = records.main([*map(str, paths), "--out", str(out), "--samples", "100"])
+    if transistors is None:
+        transistors = write_samples(tmp_path / "samples")
+    code = records.main([*map(str, paths), "--out", str(out), "--samples", "100",
+                         "--transistors", str(transistors)])
     return code, {name: (out / name).read_text() for name in ("trim_transfer.md", "offset_spread.md",
                                                               "offset_drift.md") if (out / name).exists()}
 
@@ -86,3 +103,27 @@ def test_the_spread_sample_count_and_seed_are_recorded(tmp_path, name):
     code, found = run(tmp_path, [MADEUP])
     assert f"seed {records.SPREAD_SEED}" in found["offset_spread.md"]
     assert "100" in found[name]
+
+
+def test_the_transistors_samples_are_compared(tmp_path):
+    code, found = run(tmp_path, [MADEUP])
+    assert code == 0
+    spread = found["offset_spread.md"]
+    assert "## Against the transistors" in spread
+    # pre (k - 6.5) x 300 uV for k = 1..12: sigma 300 sqrt(13) = 1081.7 uV; post 10..120 uV
+    assert "| pre-trim sigma (uV) | 1081.7 (95% interval " in spread
+    assert "| post-trim largest (uV) | 120.0 |" in spread
+    assert "| drift of the trimmed offset, largest (uV) | 62.0 |" in spread
+
+
+def test_a_sample_without_a_figure_is_listed_and_fails(tmp_path):
+    code, found = run(tmp_path, [MADEUP], write_samples(tmp_path / "samples", drop=5))
+    assert code != 0
+    assert "tt_sample_5/command.log: no post_uv" in found["offset_spread.md"]
+    assert "on 11 mismatch samples" in found["offset_spread.md"]
+
+
+def test_no_transistor_samples_fail_the_records(tmp_path):
+    code, found = run(tmp_path, [MADEUP], tmp_path / "none")
+    assert code != 0
+    assert "Not made: no trim-bench samples" in found["offset_spread.md"]

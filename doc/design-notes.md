@@ -546,3 +546,18 @@ A0 73.8 dB, GBW 26.0 MHz, p2 98.7 MHz, slew 12.6 V/us.
     5e-6 V/V at code 0 in that full run, and are still mapped and width-checked.
 32. One ngspice `print` of about 40 `@n...[delvto]` names garbled a name ("no such
     device"). Fix: the bench reads back six names at a time.
+33. Agreement, attempt 2 (cause found, mended). The cause of note 30 was not the DAC's
+    current: the gaps of the CI run of 225829f, at all five corners, follow one product,
+    the tail's shift times the sum of S dVth over the devices behind the pair (regression
+    on the twelve vectors' logged gaps, read here, not tuned into the model: 7.9 to 11.1
+    uV/mV^2, residuals up to 115 uV). The tail sets the pair's current and so its gm, and
+    every device behind the pair (the fold's sources, the cascodes, the loads, the DAC)
+    reaches the input through that gm; the input pair's own shift is a gate voltage and
+    does not. The tail's linear S is near zero (-4e-6 at tt), so the sign-aligned vectors
+    took its sign from the solver's noise: at ss_hot it came out positive and both gaps
+    changed sign. Fix: model/abat_model.py scales the behind sum and the trim's steps by
+    (1 + kappa dVth_tail); the bench measures kappa by its own four runs, the S of the
+    largest behind device (the NMOS load) with the tail at -3 and +3 mV. At tt (`signoff
+    sim signoff/abat.toml model --corner tt`, extracted core, 107 analyses in 942 s):
+    kappa +10.79 /V, the twelve gaps within 163 uV (aligned +163, -16 uV; fixed within
+    51 uV): agree_uv 163 uV against 300. The other corners are in the CI run.
