@@ -560,4 +560,7 @@ A0 73.8 dB, GBW 26.0 MHz, p2 98.7 MHz, slew 12.6 V/us.
     largest behind device (the NMOS load) with the tail at -3 and +3 mV. At tt (`signoff
     sim signoff/abat.toml model --corner tt`, extracted core, 107 analyses in 942 s):
     kappa +10.79 /V, the twelve gaps within 163 uV (aligned +163, -16 uV; fixed within
-    51 uV): agree_uv 163 uV against 300. The other corners are in the CI run.
+    51 uV): agree_uv 163 uV against 300. At the eight points of the supply and
+    temperature box at tt (`make box`, 2026-12-24, extracted core, 8 corners in 21 minutes
+    on 8 workers) agree_uv is 137 to 191 uV, the largest at 1.32 V, -10 C, kappa 9.2 to
+    12.4 /V, falling with temperature. The five process corners are in the CI run.
