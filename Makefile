@@ -2,7 +2,7 @@
 # committed) and, for recorded sweeps, in doc/.
 #
 #   make signoff          the main job: the core's GDS (make layout), then `signoff run` on
-#                         each configuration in signoff/, whole (tables in
+#                         each configuration in signoff/, whole and side by side (tables in
 #                         build/signoff/NAME/spec/table.md)
 #   make test             the project's tests (pytest)
 #   make check            what CI runs (.ci/run): the tests, then the whole sign-off
@@ -19,7 +19,8 @@
 #   make records          the model's long records in doc/records/ (all 128 trim codes at
 #                         every corner, 1000-sample offset spread and drift at tt), from the
 #                         model bench's parameter files of the last signoff run and of
-#                         `make box`, or from MODEL_PARAMETERS="a.json b.json ..."
+#                         `make box`, or from MODEL_PARAMETERS="a.json b.json ..."; RUN_NAME
+#                         names those runs on the records, as on the tables and plots
 
 #   make layout           the core's GDS, build/layout/abat_core.gds, by Magic from
 #                         layout/abat_core.tcl
@@ -32,8 +33,19 @@ CORNER ?= tt
 
 .PHONY: signoff test check pending sim margins plots tables box spread100 records layout layout-plot clean
 
+# The configurations run side by side, each printing into build/NAME.signoff.log, shown
+# whole once all have ended: the buffer's run leaves cores idle while its last benches end,
+# and the core's run fits in them. Any run that fails fails the target.
+RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
 signoff: layout
-	@set -e; for c in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$c; done
+	@mkdir -p build; status=0; pids=""; \
+	for c in $(RUN_CONFIGS); do \
+		signoff run $$c > build/$$(basename $$c .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for p in $$pids; do wait $$p || status=1; done; \
+	for c in $(RUN_CONFIGS); do echo "== signoff run $$c"; cat build/$$(basename $$c .toml).signoff.log; done; \
+	exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests

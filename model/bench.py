@@ -30,7 +30,13 @@ TAIL_SHIFT = 3e-3            # V, the agreement's largest shift
 SHIFTS = ROOT / "tests" / "cases" / "shifts.csv"
 MODEL = ROOT / "model" / "abat_model.py"
 
-SHIFT = 1e-3                 # V, central differences
+SHIFT = 1e-3                 # V, the threshold step of the sensitivities
+# Central differences where |S| is at least CENTRAL_ABOVE. One side alone reads S with its
+# second-order part, 0.15 to 0.4% of S at +1 mV (the +1 and -1 mV runs of every device,
+# model bench at the five corners, release run of 246536e): about 25 uV on the agreement's
+# sign-aligned vectors if the fold's sources and the loads were read so. Below 0.2 V/V (the
+# cascodes, the tail, the DAC's sinks) it stays under 3 uV at 3 mV, and +1 mV alone is taken.
+CENTRAL_ABOVE = 0.2          # V/V
 WIDTH_TOLERANCE = 0.01
 READBACK_TOLERANCE = 1e-12   # V
 INPUT_SENSITIVITY = 2.0      # beta = 1/2
@@ -464,7 +470,7 @@ def measure(session, devices, shifts_path, parameters_path, environment, report=
     offset = base / gain
     report(f"gain {gain:.6f}, offset at code 0 {offset * 1e6:.3f} uV")
 
-    # sensitivities
+    # sensitivities: +1 mV, and -1 mV too where |S| calls for a central difference
     sensitivity, readback = {}, {}
     for device in devices:
         outputs, read = [], []
@@ -472,9 +478,14 @@ def measure(session, devices, shifts_path, parameters_path, environment, report=
             shifts = {path: sign * SHIFT for path in instances[device.name]}
             outputs.append(session.output(0, shifts=shifts, what=f"{device.name} {sign * SHIFT * 1e3:+g} mV"))
             read.append(session.readback[instances[device.name][0]])
+            if abs(outputs[0] - base) / abs(gain) / SHIFT < CENTRAL_ABOVE:
+                break
         # delvto > 0 lowers the current of the kit's PMOS as of its NMOS (checked on one
         # device of each): the same sign raises |Vth| on both types
-        sensitivity[device.name] = (outputs[0] - outputs[1]) / gain / (2 * SHIFT)
+        if len(outputs) == 2:
+            sensitivity[device.name] = (outputs[0] - outputs[1]) / gain / (2 * SHIFT)
+        else:
+            sensitivity[device.name] = (outputs[0] - base) / gain / SHIFT
         readback[device.name] = read
         report(f"S {device.name} ({device.block}, {device.type}, {device.fingers} fingers): "
                f"{sensitivity[device.name]:+.5f} V/V")

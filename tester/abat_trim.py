@@ -55,10 +55,11 @@ class Trim:
     tried: dict         # code -> offset, every code simulated at the trim condition
 
 
-def search(plant):
+def search(plant, known=None):
     """Find the code: direction probe, sign against pre, 6-bit successive approximation on
-    the magnitude, then c+1 at the crossing; keep the code of smallest |offset| tried."""
-    tried = {}
+    the magnitude, then c+1 at the crossing; keep the code of smallest |offset| tried.
+    known: {code: offset} already simulated at the trim condition, not simulated again."""
+    tried = dict(known or {})
 
     def offset(code):
         if code not in tried:
@@ -80,9 +81,11 @@ def search(plant):
     return Trim(code, pre, abs(tried[code]), tried)
 
 
-def drift(plant, code):
-    """(largest |offset(point) - offset(1.2 V, 27 C)| over the box, {point: offset})."""
-    reference = plant(code, TRIM_VDD, TRIM_TEMP)
+def drift(plant, code, reference=None):
+    """(largest |offset(point) - offset(1.2 V, 27 C)| over the box, {point: offset}); the
+    reference is simulated unless the search has given it."""
+    if reference is None:
+        reference = plant(code, TRIM_VDD, TRIM_TEMP)
     found = {point: plant(code, *point) for point in BOX}
     return max(abs(value - reference) for value in found.values()), found
 
@@ -115,8 +118,13 @@ def run(output, report=print):
         report(f"point code {code}, vdd {vdd:g} V, temp {temp:g} C: offset {offset * 1e6:.2f} uV")
         return offset
 
-    trim = search(plant)
-    largest, _ = drift(plant, trim.code)
+    # The check's repeat at code 0 is the search's first point, and the search's own point
+    # at the code it keeps is the drift's reference: each is a fresh op at that very point,
+    # and the check above has shown that a repeated point reads the same.
+    pre = again / abs(gain)
+    report(f"point code 0, vdd {TRIM_VDD:g} V, temp {TRIM_TEMP:g} C: offset {pre * 1e6:.2f} uV")
+    trim = search(plant, {0: pre})
+    largest, _ = drift(plant, trim.code, trim.tried[trim.code])
     return {"pre_uv": trim.pre * 1e6, "post_uv": trim.post * 1e6, "code": trim.code, "drift_uv": largest * 1e6}
 
 

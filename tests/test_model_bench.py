@@ -335,7 +335,11 @@ def test_a_linear_plant_gives_its_own_figures_and_parameter_file(tmp_path):
     assert parameters["trim"]["codes"] == bench.CODES
     assert parameters["trim"]["offset_uv"][bench.CODES.index(63)] == pytest.approx(120 + 63 * 240)
     assert parameters["loop"]["slew_v_per_us"] == pytest.approx(13.0, rel=0.01)
-    operating_points = 3 + 2 * len(parameters["devices"]) + 4 + len(bench.CODES) - 1 + 12
+    # two runs for each device of |S| >= 0.2 (the pair, xmpa), one for the rest (the tail)
+    central = [entry["name"] for entry in parameters["devices"] if abs(entry["sensitivity"]) >= bench.CENTRAL_ABOVE]
+    assert sorted(central) == ["xs1.xm1a", "xs1.xm1b", "xs1.xmpa"]
+    assert {entry["name"]: entry for entry in parameters["devices"]}["xs1.xmt"]["readback"] == [1e-3]
+    operating_points = 3 + len(parameters["devices"]) + len(central) + 4 + len(bench.CODES) - 1 + 12
     assert session.points == operating_points + 3
 
 

@@ -148,10 +148,10 @@ def test_run_gives_the_four_figures_referred_to_the_input():
     assert found["pre_uv"] == pytest.approx(2.0e-3 / 0.99 * 1e6)
     assert found["code"] == SIGN | 8 and found["post_uv"] == pytest.approx(abs(2.0e-3 / 0.99 - 8 * STEP) * 1e6)
     assert found["drift_uv"] == pytest.approx(2e-6 * 43 / 0.99 * 1e6)
-    # Codes tried: 0, the probe 96, then 80, 72, 68, 70, 71 (72 again across the crossing);
-    # then the box: the reference at 72 (a repeat of a line) and eight points.
+    # Codes tried: 0 (the check's repeat), the probe 96, then 80, 72, 68, 70, 71 (72 again
+    # across the crossing); then the box's eight points, against the search's point at 72.
     points = [line for line in lines if line.startswith("point code")]
-    assert len(points) == 7 + 1 + 8 and len(set(points)) == 7 + 8
+    assert len(points) == 7 + 8 and len(set(points)) == 7 + 8
     for line in lines:
         assert "=" not in line
 

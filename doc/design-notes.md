@@ -563,4 +563,24 @@ A0 73.8 dB, GBW 26.0 MHz, p2 98.7 MHz, slew 12.6 V/us.
     51 uV): agree_uv 163 uV against 300. At the eight points of the supply and
     temperature box at tt (`make box`, 2026-12-24, extracted core, 8 corners in 21 minutes
     on 8 workers) agree_uv is 137 to 191 uV, the largest at 1.32 V, -10 C, kappa 9.2 to
-    12.4 /V, falling with temperature. The five process corners are in the CI run.
+    12.4 /V, falling with temperature. At the five process corners (`signoff run
+    signoff/abat.toml --release` of 246536e, 2026-12-24, extracted core): 163, 184, 138,
+    188 and 138 uV at tt, ss_cold, ss_hot, ff_cold and ff_hot, kappa 9.17 to 12.51 /V, the
+    tt bench 1229 s with the other corners beside it. The row is met at every corner and
+    has left signoff/pending.
+34. CI's run time. The landing CI of the issue-6 work took 1829 s, over the 30 minutes
+    that the project holds CI to, and on this machine on 2026-12-24 the release run of
+    246536e spent 2487 s in the buffer's rows: signoff starts the benches in the order of
+    the locked rows, so the model bench, the last row and the longest run (107 operating
+    points, 19 to 21 minutes a corner under a full load), began only after the 30 trim
+    samples, at 19 minutes. Fixes, none of which moves a figure of the design: (1) the
+    model bench takes the -1 mV run only where |S| is at least 0.2 V/V (the pair, the fold's
+    PMOS sources, the loads), and +1 mV alone elsewhere: 80 operating points at tt, agree_uv
+    162.58 uV against 163.05 with central differences everywhere (`signoff sim
+    signoff/abat.toml model --corner tt`, extracted core, 1144 s beside another 9 runs);
+    (2) the trim bench's search starts from the check's own repeat at code 0 and the drift
+    compares against the search's point at the kept code, in place of simulating each again:
+    19 or 20 operating points a sample in place of 21 or 22, and the same four figures on
+    samples 1000001 and 1000002 (`signoff sim signoff/abat.toml trim --samples 2 --seed
+    100`, against `make spread100`); (3) `make signoff` runs the two configurations side by
+    side, so the core's run fills the cores that the buffer's last benches leave idle.
