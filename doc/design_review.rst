@@ -2,7 +2,7 @@ Design review table
 ===================
 
 Each finding of the reviews of ABAT, its severity, the fix and the run or test that shows it.
-Runs are of 2026-12-24. "CI run" is `.ci/run` on a clean clone of 60a78fa: every row with the drawn core
+Runs are of 2026-12-24. "CI run" is `.ci/run` on a clean clone of 2792d9a: every row with the drawn core
 extracted and the other blocks as schematics ("extracted core").
 
 Review of the plan
@@ -51,7 +51,7 @@ Review of the plan
      - Model agreement vacuous; stale op in the search
      - high
      - every op fresh and converged; device map by nets
-     - tester tests (tests/test_trim.py, tests/test_ngspice.py); the model bench's device finder and checks (tests/test_model_bench.py); model_agreement 138 to 188 uV against 300 at the five corners (CI run, extracted core) and 137 to 191 uV at the eight supply and temperature points at tt (make box, extracted core); design notes, agreement attempts 1 and 2
+     - tester tests (tests/test_trim.py, tests/test_ngspice.py); the model bench's device finder and checks (tests/test_model_bench.py); model_agreement 132 to 188 uV against 300 at the five corners (CI run, extracted core) and 137 to 191 uV at the eight supply and temperature points at tt (make box, extracted core); design notes, agreement attempts 1 and 2
    * - 8
      - @m[vdsat] voids runs; quiescent point misses swing ends
      - medium

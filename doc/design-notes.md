@@ -584,3 +584,15 @@ A0 73.8 dB, GBW 26.0 MHz, p2 98.7 MHz, slew 12.6 V/us.
     samples 1000001 and 1000002 (`signoff sim signoff/abat.toml trim --samples 2 --seed
     100`, against `make spread100`); (3) `make signoff` runs the two configurations side by
     side, so the core's run fills the cores that the buffer's last benches leave idle.
+    Result: the CI run of 2792d9a (clean clone, empty HOME) took 2428 s, still over 30
+    minutes on this machine: 2299 s in the buffer's rows, the model benches starting at
+    17.5 minutes and taking 935 to 1084 s (80 operating points, 12 to 13.5 s each with
+    five runs side by side, against about 9 s with two; the CI run of 225829f, on the
+    same work less the tail's four runs, had 6.4 to 7.6 s). The rows' work is about
+    240 core-minutes at this machine's loaded speed, 30 minutes on 8 cores even packed
+    without a gap, so no ordering reaches the limit here: what would is a cheaper
+    operating point. Tried and dropped: a pseudo-transient of 10 us in place of 20 us
+    leaves the output common mode 40 uV short of its settled value (20 and 40 us agree
+    within 34 nV), a step of 100 ns in place of 50 ns saves about 15%, and a 2 us supply
+    ramp fails the pseudo-transient op ("timestep too small"). Not tried yet: Newton's op
+    from the first op's node voltages for the model bench's small perturbations.
