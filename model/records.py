@@ -234,8 +234,8 @@ def transistor_check(params, result, folder):
     samples, failed = transistor_samples(folder)
     lines += [f"The trim bench (tester/abat_trim.py, the production search on the transistors) on "
               f"{len(samples)} mismatch samples at tt, from {relative(folder)} ({RUN_NAME}; "
-              "`make spread100`: signoff's draw of the kit's mismatch models, every device of the buffer, with the seed named in the "
-              "Makefile). These samples are not the model's draws: the comparison is of the two "
+              "`make spread100`: signoff's draw of the kit's mismatch models, every device of the "
+              "buffer, with the seed named in the Makefile). These samples are not the model's draws: the comparison is of the two "
               "distributions, not sample by sample.", ""]
     for log, problem in failed:
         lines.append(f"- not read: {log}: {problem}")

@@ -90,6 +90,16 @@ def test_search_at_the_trim_condition_only():
     assert {(vdd, temp) for _, vdd, temp in calls} == {(TRIM_VDD, TRIM_TEMP)}
 
 
+def test_known_points_are_not_simulated_again():
+    calls = []
+    plant = linear_plant(1e-3, calls=calls)
+    trim = search(plant, {0: plant(0, TRIM_VDD, TRIM_TEMP)})
+    assert [code for code, _, _ in calls].count(0) == 1 and trim.pre == pytest.approx(1e-3)
+    calls.clear()
+    abat_trim.drift(plant, trim.code, trim.tried[trim.code])
+    assert {(vdd, temp) for _, vdd, temp in calls} == set(BOX)
+
+
 def test_drift_on_a_plant_of_known_supply_and_temperature_dependence():
     calls = []
     base = linear_plant(2e-3, calls=calls)

@@ -594,5 +594,12 @@ A0 73.8 dB, GBW 26.0 MHz, p2 98.7 MHz, slew 12.6 V/us.
     operating point. Tried and dropped: a pseudo-transient of 10 us in place of 20 us
     leaves the output common mode 40 uV short of its settled value (20 and 40 us agree
     within 34 nV), a step of 100 ns in place of 50 ns saves about 15%, and a 2 us supply
-    ramp fails the pseudo-transient op ("timestep too small"). Not tried yet: Newton's op
-    from the first op's node voltages for the model bench's small perturbations.
+    ramp fails the pseudo-transient op ("timestep too small"). Newton's op seeded with
+    .nodeset lines of all 158 nets from the base op (tt, extracted core, ngspice -b,
+    `optran 1 1 1 ...`), tried once: the base point in about 0.2 s against 8 s, within
+    7 pV of the pseudo-transient's; one load device at +1 mV converged too, 93 nV off the
+    pseudo-transient's 123.49 uV; code 127 with the same seeds failed (singular matrix,
+    gmin and source stepping failed, and the pseudo-transient after them "timestep too
+    small"). Without seeds Newton fails at tt's base point as well (note 8). So a seeded
+    Newton op serves only points near its seeds, and would need seeds per code and per
+    supply and temperature point and a clean fallback: not taken into the benches.
