@@ -87,6 +87,15 @@ trim reference's decimal slip by the trim span row, the sign wires crossed in th
 script by LVS. At the crossings of the architecture
 every row was met too (doc/design-notes.md, "Crossings", signoff sim, outside CI).
 
+Release bars (`signoff run CONFIG --release`, 2026-12-24, in this checkout with the lock
+beside it): the buffer, at the code of 2792d9a, **SIGNOFF PASS** (lock, spec 14 of 14 and
+its fault pass; the logic checks N/A, as ABAT has no synthesised logic: the trim bits are
+static pins). The core, at 246536e (its cells and layout unchanged since), **SIGNOFF
+FAIL** on one item: the span row is met with the extracted core but held as met on the
+schematic, because abat_fb, abat_stage2, abat_cmfb and abat_bias have no layout yet;
+its DRC, LVS, extraction and both faults pass. That item closes when the rest of the
+macro is drawn.
+
 The datasheet (doc/datasheet.md) gives the same run's figures by corner.
 
 ## Commands
