@@ -14,7 +14,8 @@ the trim DAC, abat_core) is drawn (layout/abat_core.tcl, `make layout`, picture 
 doc/abat_core_layout.png) and passes DRC, LVS and C-only extraction in signoff; every row
 simulates the extracted core, with the other blocks as schematics with estimated wire
 loads. The offset model (model/) and its command bench run in CI; the model agrees with the
-transistors within 188 uV at every corner (limit 300 uV), and its long records (all 128
+transistors within 188 uV at every corner (limit 300 uV; CI run of 2792d9a, extracted
+core), and its long records (all 128
 trim codes at every corner, a 1000-sample offset spread and its drift) are in doc/records/.
 What is not met or not built stands in signoff/pending.
 
@@ -123,10 +124,10 @@ While designing: `make sim BENCH=step CORNER=ss_hot` runs one bench at one corne
 redraws doc/*.png and `make tables` the datasheet's tables from the last whole run.
 
 The model's long records, outside CI: `make box` runs the model bench at the eight
-supply and temperature points of the typical process (about 25 minutes on 8 cores),
-`make spread100` the trim bench on 100 fixed-seed mismatch samples at tt (about 20
-minutes), and `make records` writes doc/records/ from the last whole run's parameter
-files, the box's and the 100 samples (seconds).
+supply and temperature points of the typical process (25 to 30 minutes with 8 workers on
+2026-12-24), `make spread100` the trim bench on 100 fixed-seed mismatch samples at tt
+(50 to 55 minutes with 8 workers the same day), and `make records` writes doc/records/
+from the last whole run's parameter files, the box's and the 100 samples (15 seconds).
 
 ## Repository
 

@@ -568,8 +568,8 @@ A0 73.8 dB, GBW 26.0 MHz, p2 98.7 MHz, slew 12.6 V/us.
     188 and 138 uV at tt, ss_cold, ss_hot, ff_cold and ff_hot, kappa 9.17 to 12.51 /V, the
     tt bench 1229 s with the other corners beside it. The row is met at every corner and
     has left signoff/pending.
-34. CI's run time. The landing CI of the issue-6 work took 1829 s, over the 30 minutes
-    that the project holds CI to, and on this machine on 2026-12-24 the release run of
+34. CI's run time. A CI run on another machine, of the commits before the tail term,
+    took 1829 s, over the 30 minutes that the project holds CI to, and on this machine on 2026-12-24 the release run of
     246536e spent 2487 s in the buffer's rows: signoff starts the benches in the order of
     the locked rows, so the model bench, the last row and the longest run (107 operating
     points, 19 to 21 minutes a corner under a full load), began only after the 30 trim
