@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
-from tester.abat_trim import bits, deck  # noqa: E402
+from tester.abat_trim import bits, circuit, deck  # noqa: E402
 from tester.ngspice import NgSpice, SpiceError  # noqa: E402
 
 FORMAT = "abat-model-parameters 2"
@@ -59,6 +59,8 @@ AC = "ac dec 20 1 1g"
 NOISE = "noise v(outp,outn) vin dec 20 1 10meg"
 SLEW_STEP = (-0.4, 0.8)      # from vid -0.4 V by +0.8 V, at 10 ns with a 1 ns edge
 SLEW_TRAN = "tran 0.2n 150n"
+# seeded points: a threshold shift of 1 mV, or the slew run's step, counts one step apart
+MODEL_SCALES = {"shift": 1e-3, "vstep": 0.8}
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$")
@@ -298,14 +300,16 @@ def model_offset(parameters_path, fallback):
 # simulation
 
 class Session:
-    """The buffer in one ngspice session at the corner's vdd and temperature; every op counted."""
+    """The buffer's Circuit at the corner's vdd and temperature; every op counted."""
 
-    def __init__(self, spice, vdd, temp, instances, report=print):
-        self.spice, self.vdd, self.temp, self.report = spice, vdd, temp, report
+    def __init__(self, circuit, vdd, temp, instances, report=print):
+        self.circuit, self.spice = circuit, circuit.spice
+        self.vdd, self.temp, self.report = vdd, temp, report
         self.points = 0
         self.seconds = 0.0
         self.paths = {instance.path: self.parameter(instance) for instance in instances}
         self.base = {}
+        self.reading, self.altered = None, set()
 
     @staticmethod
     def parameter(instance):
@@ -330,13 +334,20 @@ class Session:
         return values
 
     def shifted(self, shifts):
-        """prepare(): alter delvto of each instance by its shift, then read every instance back
-        (the shifted at base + shift, the rest at base: reset must have undone older alters)."""
+        """prepare(): alter delvto of each instance by its shift, and back to its base where an
+        earlier point of the same reading of the deck shifted it; then read every instance
+        back (the shifted at base + shift, the rest at base)."""
         def prepare():
             if not self.base:
                 self.base = self.read(self.paths)
+            reading = getattr(self.circuit, "readings", None)
+            if reading != self.reading:
+                self.reading, self.altered = reading, set()
+            for path in sorted(self.altered - set(shifts)):
+                self.spice.command(f"alter {self.paths[path]} = {self.base[path]!r}")
             for path, shift in shifts.items():
                 self.spice.command(f"alter {self.paths[path]} = {self.base[path] + shift!r}")
+            self.altered = set(shifts)
             readback = self.read(self.paths)
             wrong = [path for path, value in readback.items()
                      if abs(value - self.base[path] - shifts.get(path, 0.0)) > READBACK_TOLERANCE]
@@ -353,8 +364,8 @@ class Session:
         """v(lp) - v(ln) from a fresh, converged operating point."""
         start = time.monotonic()
         try:
-            found = self.spice.operating_point(self.params(code, vid), self.temp, ["lp", "ln", "inp", "inn"],
-                                               self.shifted(shifts or {}))
+            found = self.circuit.operating_point(self.params(code, vid), self.temp, ["lp", "ln", "inp", "inn"],
+                                                 self.shifted(shifts or {}), shifts)
         except SpiceError as problem:
             raise SpiceError(f"at code {code}, vid {vid:g} V{', ' + what if what else ''}: {problem}") from None
         self.count(start)
@@ -364,9 +375,16 @@ class Session:
                     f"{value * 1e3:.6f} mV")
         return value
 
-    def analysis(self, command, kind, vid=0.0, vstep=0.0):
+    def analysis(self, command, kind, vid=0.0, vstep=0.0, saved=()):
         start = time.monotonic()
-        plot = self.spice.analysis(self.params(0, vid, vstep), self.temp, command, kind, self.shifted({}))
+        unshifted = self.shifted({})
+
+        def prepare():
+            unshifted()
+            if saved:
+                self.spice.command("save " + " ".join(saved))
+
+        plot = self.circuit.analysis(self.params(0, vid, vstep), self.temp, command, kind, prepare)
         self.count(start)
         self.report(f"{kind} {plot} done in {time.monotonic() - start:.1f} s")
         return plot
@@ -522,8 +540,7 @@ def measure(session, devices, shifts_path, parameters_path, environment, report=
     # loop, noise and slew
     figures = loop(session.spice, session.analysis(AC, "ac"))
     spectrum = noise(session.spice, session.analysis(NOISE, "noise"))
-    session.spice.command("save outp outn")
-    figures["slew_v_per_us"] = slew(session.spice, session.analysis(SLEW_TRAN, "tran", *SLEW_STEP))
+    figures["slew_v_per_us"] = slew(session.spice, session.analysis(SLEW_TRAN, "tran", *SLEW_STEP, ("outp", "outn")))
     report(f"loop: A0 {figures['a0_db']:.2f} dB, GBW {figures['gbw_hz'] / 1e6:.3f} MHz, "
            f"p2 {figures['p2_hz'] / 1e6:.3f} MHz, slew {figures['slew_v_per_us']:.2f} V/us")
 
@@ -595,18 +612,22 @@ def main(argv=None):
         text = deck(os.environ["SIGNOFF_HEADER"], netlist_path, ROOT, BALUN,
                     "ABAT model bench: sensitivities, trim steps, loop, noise, agreement (model/bench.py)")
         (folder / "model.sp").write_text(text)
-        spice = NgSpice(folder / "model_ngspice.log")
-        spice.source(folder / "model.sp")
-        session = Session(spice, vdd, temp, [i for device in devices for i in device.instances],
-                          lambda line: print(line, flush=True))
-        found = measure(session, devices, args.shifts, folder / "model_parameters.json", environment,
-                        lambda line: print(line, flush=True))
-        print(f"{session.points} fresh converged analyses in {session.seconds:.0f} s", flush=True)
+        report = lambda line: print(line, flush=True)  # noqa: E731
+        points = circuit(NgSpice(folder / "model_ngspice.log"), text, folder / "model_point.sp", report)
+        points.scales.update(MODEL_SCALES)
+        session = Session(points, vdd, temp, [i for device in devices for i in device.instances], report)
+        found = measure(session, devices, args.shifts, folder / "model_parameters.json", environment, report)
+        print(f"{session.points} fresh converged analyses in {session.seconds:.0f} s; {points.points} operating "
+              f"points, {points.fallbacks} taken again by the pseudo-transient after a refused seeded op", flush=True)
+        found["op_points"], found["op_fallbacks"] = points.points, points.fallbacks
     except (SpiceError, BenchError, OSError, ValueError, KeyError) as problem:
         print(f"model bench: {type(problem).__name__}: {problem}", file=sys.stderr)
         return 1
     for name, value in found.items():
-        print(f"{name} = {value:.4f}" if name.startswith("s_") else f"{name} = {value:.3f}")
+        if name.startswith("op_"):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.4f}" if name.startswith("s_") else f"{name} = {value:.3f}")
     return 0
 
 

@@ -9,9 +9,11 @@ SIGNOFF_HEADER (models, seed, temperature, vdd), SIGNOFF_NETLIST (the leaf cells
 SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_SEED; SPICE_USERINIT_DIR and PDK for
 ngspice's start-up file.
 
-One ngspice session holds the circuit, so the run's mismatch sample stays the same
-across every alterparam and reset. Each point: alterparam b0..b6, vid, vdd; reset;
-option temp; op; v(lp) - v(ln) from a fresh, converged operating point. The offset is
+One ngspice session reads the deck afresh for every point with the point's b0..b6, vid
+and vdd (tester/ngspice.py, Circuit); the run's mismatch sample is drawn from the deck's
+seed at each reading, and the check below shows that a repeated point reads the same.
+The first point is the pseudo-transient op, every later one Newton seeded from the
+nearest point solved, kept only when it passes buffer_check. The offset is
 referred to the input by the buffer's DC gain magnitude, measured once at code 0 from
 vid = +-0.1 V at the trim condition. The search and the box take a plant(code, vdd,
 temp) -> offset callable, so that they can be tested on known plants.
@@ -29,18 +31,27 @@ from pathlib import Path
 
 if __package__ in (None, ""):  # run as a file: make the package importable
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from tester.ngspice import NgSpice, SpiceError  # noqa: E402
+from tester.ngspice import Circuit, NgSpice, SpiceError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TRIM_VDD, TRIM_TEMP = 1.2, 27.0          # the specification's trim condition
 SIGN = 64                                 # trim6: the sign bit; trim5..trim0 the magnitude
 PROBE = SIGN | 32                         # direction probe: magnitude 32 with sign bit 1
-BOX = [(1.08, -10.0), (1.08, 30.0), (1.08, 70.0), (1.2, -10.0),   # corners and edge midpoints
-       (1.2, 70.0), (1.32, -10.0), (1.32, 30.0), (1.32, 70.0)]     # of 1.08..1.32 V x -10..70 C
+# corners and edge midpoints of 1.08..1.32 V x -10..70 C, in a walk round the box so that
+# each point's nearest solved neighbour is one step of supply or temperature away
+BOX = [(1.2, -10.0), (1.08, -10.0), (1.08, 30.0), (1.08, 70.0),
+       (1.2, 70.0), (1.32, 70.0), (1.32, 30.0), (1.32, -10.0)]
 GAIN_VID = 0.1                            # gain from vid = +-0.1 V
 SAME_POINT = 1e-9                         # V: one point simulated twice must agree this well
 ALTER_MOVES = 10e-3                       # V: vid = 0.1 V must move the output at least this
 PARENTS = ("abat_core", "abat_ota", "abat")  # parent cells under cells/, included by the deck
+
+# seeded operating points
+RAILS = 0.1                               # V: every node within avss - 0.1 and avdd + 0.1
+CM_WINDOW = 20e-3                         # V: the outputs' CM within 20 mV of vocm
+INVERTER_OUTPUTS = r"xdac[._]t\db$"       # the trim pins' inverters: left out of the seeds
+# how far apart two points are: a step of these counts one (a trim bit by its weight)
+SCALES = {"vid": 0.02, "vdd": 0.03, "temp": 10.0, "b6": 1.0, **{f"b{k}": 2.0 ** (5 - k) for k in range(6)}}
 
 
 class TrimError(RuntimeError):
@@ -106,7 +117,7 @@ def run(output, report=print):
         raise TrimError(f"alterparam did not reach the circuit: vid {GAIN_VID} V at code 127 gave "
                         f"{moved * 1e3:.6f} mV against {first * 1e3:.6f} mV")
     if abs(again - first) > SAME_POINT:
-        raise TrimError(f"the same point gave {first * 1e3:.9f} mV and then {again * 1e3:.9f} mV after a reset: "
+        raise TrimError(f"the same point gave {first * 1e3:.9f} mV and then {again * 1e3:.9f} mV after the deck was read again: "
                         "the mismatch sample (or the circuit) did not stay the same")
     gain = (output(0, TRIM_VDD, TRIM_TEMP, GAIN_VID) - output(0, TRIM_VDD, TRIM_TEMP, -GAIN_VID)) / (2 * GAIN_VID)
     if not math.isfinite(gain) or gain == 0:
@@ -128,21 +139,38 @@ def run(output, report=print):
     return {"pre_uv": trim.pre * 1e6, "post_uv": trim.post * 1e6, "code": trim.code, "drift_uv": largest * 1e6}
 
 
-class Bench:
-    """The deck in one ngspice session: output(code, vdd, temp, vid) -> v(lp) - v(ln)."""
+def buffer_check(voltages):
+    """What is wrong with a seeded operating point of the buffer's decks, or None."""
+    low, high = voltages["avss"] - RAILS, voltages["avdd"] + RAILS
+    outside = sorted(node for node, value in voltages.items() if not low <= value <= high)
+    if outside:
+        return f"{len(outside)} nodes outside the rails, {outside[0]} at {voltages[outside[0]]:.4f} V"
+    common = (voltages["outp"] + voltages["outn"]) / 2 - voltages["vocm"]
+    if abs(common) > CM_WINDOW:
+        return f"output CM {common * 1e3:+.2f} mV off vocm"
+    return None
 
-    def __init__(self, spice, report=print):
-        self.spice, self.report = spice, report
+
+def circuit(spice, text, path, report=print):
+    """The buffer's deck as a Circuit with the seeded points' checks."""
+    return Circuit(spice, text, path, check=buffer_check, keep_out=INVERTER_OUTPUTS, scales=SCALES, report=report)
+
+
+class Bench:
+    """The deck's Circuit: output(code, vdd, temp, vid) -> v(lp) - v(ln)."""
+
+    def __init__(self, circuit, report=print):
+        self.circuit, self.report = circuit, report
 
     def output(self, code, vdd, temp, vid):
         where = f"code {code}, vdd {vdd:g} V, temp {temp:g} C, vid {vid:g} V"
         params = {**bits(code), "vid": vid, "vdd": vdd}
         try:
-            found = self.spice.operating_point(params, temp, ["lp", "ln"])
+            found = self.circuit.operating_point(params, temp, ["lp", "ln"])
         except SpiceError as problem:
             raise SpiceError(f"at {where}: {problem}") from None
         value = found["lp"] - found["ln"]
-        self.report(f"op {self.spice.current_plot()} at {where}: v(lp)-v(ln) {value * 1e3:.6f} mV")
+        self.report(f"op {self.circuit.spice.current_plot()} at {where}: v(lp)-v(ln) {value * 1e3:.6f} mV")
         return value
 
 
@@ -183,15 +211,16 @@ def main(argv=None):
         (folder / "trim.sp").write_text(text)
         print(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}: "
               f"trim at {TRIM_VDD:g} V, {TRIM_TEMP:g} C; ngspice log in {folder / 'trim_ngspice.log'}", flush=True)
-        spice = NgSpice(folder / "trim_ngspice.log")
-        spice.source(folder / "trim.sp")
-        found = run(Bench(spice, lambda line: print(line, flush=True)).output,
-                    lambda line: print(line, flush=True))
+        report = lambda line: print(line, flush=True)  # noqa: E731
+        points = circuit(NgSpice(folder / "trim_ngspice.log"), text, folder / "trim_point.sp", report)
+        found = run(Bench(points, report).output, report)
     except (SpiceError, TrimError, OSError) as problem:
         print(f"abat_trim: {type(problem).__name__}: {problem}", file=sys.stderr)
         return 1
     for name, value in found.items():
         print(f"{name} = {value}" if name == "code" else f"{name} = {value:.3f}")
+    print(f"op_points = {points.points}")
+    print(f"op_fallbacks = {points.fallbacks}")
     return 0
 
 

@@ -1,4 +1,5 @@
 import math
+from types import SimpleNamespace
 
 import pytest
 
@@ -160,22 +161,34 @@ def instances():
 
 def test_every_alter_is_read_back():
     spice = PrintingSpice()
-    session = bench.Session(spice, 1.2, 27.0, instances(), report=lambda line: None)
+    session = bench.Session(SimpleNamespace(spice=spice), 1.2, 27.0, instances(), report=lambda line: None)
     session.shifted({"x1": 1e-3, "x2": 1e-3})()
     assert session.readback["x1"] == pytest.approx(1e-3) and session.readback["x3"] == 0.0
 
 
 def test_an_alter_that_does_not_read_back_fails():
     spice = PrintingSpice(lose="@n.xdut.xota.xcore.x2.nsg13_lv_nmos[delvto]")
-    session = bench.Session(spice, 1.2, 27.0, instances(), report=lambda line: None)
+    session = bench.Session(SimpleNamespace(spice=spice), 1.2, 27.0, instances(), report=lambda line: None)
     with pytest.raises(BenchError, match="read back wrong"):
         session.shifted({"x1": 1e-3, "x2": 1e-3})()
 
 
-def test_a_stale_alter_left_from_an_earlier_point_fails():
+def test_an_earlier_points_alter_is_undone_in_the_same_reading():
     spice = PrintingSpice()
-    session = bench.Session(spice, 1.2, 27.0, instances(), report=lambda line: None)
+    circuit = SimpleNamespace(spice=spice, readings=1)
+    session = bench.Session(circuit, 1.2, 27.0, instances(), report=lambda line: None)
     session.shifted({"x1": 1e-3})()
+    session.shifted({"x2": 1e-3})()
+    assert session.readback["x1"] == 0.0 and session.readback["x2"] == pytest.approx(1e-3)
+
+
+def test_a_stale_alter_that_a_new_reading_did_not_undo_fails():
+    """After a fresh reading nothing is undone by the session: an alter still there fails."""
+    spice = PrintingSpice()
+    circuit = SimpleNamespace(spice=spice, readings=1)
+    session = bench.Session(circuit, 1.2, 27.0, instances(), report=lambda line: None)
+    session.shifted({"x1": 1e-3})()
+    circuit.readings = 2
     with pytest.raises(BenchError, match="x1"):
         session.shifted({})()
 
@@ -291,7 +304,7 @@ class PlantSession(bench.Session):
         offset = 120e-6 + front + (1 + KAPPA * tail) * (trim + behind)
         return -0.9995 * (offset + self.pins)
 
-    def analysis(self, command, kind, vid=0.0, vstep=0.0):
+    def analysis(self, command, kind, vid=0.0, vstep=0.0, saved=()):
         self.points += 1
         return {"ac": "ac1", "noise": "noise2", "tran": "tran1"}[kind]
 

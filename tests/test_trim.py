@@ -179,24 +179,23 @@ def test_run_checks_that_the_session_keeps_its_sample_and_reaches_the_circuit(ca
 
 # ---------------------------------------------------------------- the command, main()
 
-class StandInSession:
-    """Stands in for NgSpice in main(): a linear buffer, failing at one code if asked."""
+class StandInCircuit:
+    """Stands in for the deck's Circuit in main(): a linear buffer, failing at one code if asked."""
 
     fail_at = None
-    sourced = []
+    texts = []
 
-    def __init__(self, log_path):
-        self.output = make_output(fail_at=StandInSession.fail_at)
-        self.count = 0
-
-    def source(self, path):
-        StandInSession.sourced.append(open(path).read())
+    def __init__(self, spice, text, path, report=print):
+        self.output = make_output(fail_at=StandInCircuit.fail_at)
+        self.spice = self
+        self.points = self.fallbacks = 0
+        StandInCircuit.texts.append(text)
 
     def current_plot(self):
-        return f"op{self.count}"
+        return f"op{self.points}"
 
     def operating_point(self, params, temp, nodes):
-        self.count += 1
+        self.points += 1
         code = sum(params[f"b{i}"] << i for i in range(7))
         value = self.output(code, params["vdd"], temp, params["vid"])
         return {"lp": 0.6 + value / 2, "ln": 0.6 - value / 2}
@@ -213,16 +212,17 @@ def project(tmp_path, monkeypatch):
     for key, value in {"SIGNOFF_DIR": tmp_path, "SIGNOFF_HEADER": tmp_path / "header.spice",
                        "SIGNOFF_NETLIST": tmp_path / "cells.spice", "SIGNOFF_CORNER": "ss_hot", "SIGNOFF_SEED": "3"}.items():
         monkeypatch.setenv(key, str(value))
-    monkeypatch.setattr(abat_trim, "NgSpice", StandInSession)
-    StandInSession.fail_at, StandInSession.sourced = None, []
+    monkeypatch.setattr(abat_trim, "NgSpice", lambda log_path: None)
+    monkeypatch.setattr(abat_trim, "circuit", StandInCircuit)
+    StandInCircuit.fail_at, StandInCircuit.texts = None, []
     return tmp_path
 
 
 def test_main_prints_four_figures_and_writes_its_deck(project, capsys, read_figures):
     assert abat_trim.main(["--root", str(project)]) == 0
     out = capsys.readouterr().out
-    assert list(read_figures(out)) == ["pre_uv", "post_uv", "code", "drift_uv"]
-    deck = StandInSession.sourced[0]
+    assert list(read_figures(out)) == ["pre_uv", "post_uv", "code", "drift_uv", "op_points", "op_fallbacks"]
+    deck = StandInCircuit.texts[0]
     includes = [line.split('"')[1] for line in deck.splitlines() if line.startswith(".include")]
     assert includes == [str(project / name) for name in ("header.spice", "cells.spice", "cells/abat_core.spice",
                                                         "cells/abat_ota.spice", "cells/abat.spice", "benches/fixture.sp")]
@@ -232,11 +232,11 @@ def test_main_prints_four_figures_and_writes_its_deck(project, capsys, read_figu
 def test_main_leaves_out_a_parent_that_the_netlist_defines(project, capsys):
     (project / "cells.spice").write_text(".SUBCKT abat_core a b\n.ends\n")
     assert abat_trim.main(["--root", str(project)]) == 0
-    assert "abat_core.spice" not in StandInSession.sourced[0]
+    assert "abat_core.spice" not in StandInCircuit.texts[0]
 
 
 def test_main_fails_when_an_operating_point_fails(project, capsys):
-    StandInSession.fail_at = SIGN | 16
+    StandInCircuit.fail_at = SIGN | 16
     assert abat_trim.main(["--root", str(project)]) != 0
     captured = capsys.readouterr()
     assert "code 80" in captured.err and "op failed" in captured.err
@@ -253,3 +253,24 @@ def test_main_fails_without_a_parent_cell(project, capsys):
     (project / "cells" / "abat_ota.spice").unlink()
     assert abat_trim.main(["--root", str(project)]) != 0
     assert "abat_ota.spice" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------- the seeded points' check
+
+def buffer_point(**nodes):
+    return {"avdd": 1.2, "avss": 0.0, "outp": 0.6, "outn": 0.6, "vocm": 0.6, "fold": 0.88, **nodes}
+
+
+def test_a_buffer_point_within_the_rails_and_the_window_passes():
+    assert abat_trim.buffer_check(buffer_point(fold=1.299, outp=0.619, outn=0.619)) is None
+    assert abat_trim.buffer_check(buffer_point(fold=-0.099, outp=0.581, outn=0.581)) is None
+
+
+@pytest.mark.parametrize("node, value", [("fold", 1.301), ("fold", -0.101), ("outp", 1.35)])
+def test_a_node_beyond_a_rail_refuses_the_point(node, value):
+    assert "outside the rails" in abat_trim.buffer_check(buffer_point(**{node: value}))
+
+
+@pytest.mark.parametrize("outp, outn", [(0.641, 0.601), (0.601, 0.641), (0.559, 0.599), (0.599, 0.559)])
+def test_an_output_cm_off_vocm_refuses_the_point(outp, outn):
+    assert "off vocm" in abat_trim.buffer_check(buffer_point(outp=outp, outn=outn))
