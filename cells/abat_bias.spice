@@ -54,9 +54,10 @@ xmc vpc vpc r1 r1 sg13_lv_pmos w=66u l=0.5u ng=11
 xmnc vpc vtn avss avss sg13_lv_nmos w=4u l=30u
 
 * trim DAC reference
-* 2 uA, a 2/5 copy of the PMOS unit, cascoded like the sources
-xmtr1 ptr vbp avdd avdd sg13_lv_pmos w=4u l=4u
-xmtr2 ibtr vpc ptr avdd sg13_lv_pmos w=3.2u l=0.5u
+* 2.4 uA, a 12/25 copy of the PMOS unit, cascoded like the sources: V_R 60 mV, so the span
+* keeps 16 mV on every die with low-resistance passives against slow MOS
+xmtr1 ptr vbp avdd avdd sg13_lv_pmos w=4.8u l=4u
+xmtr2 ibtr vpc ptr avdd sg13_lv_pmos w=3.84u l=0.5u
 
 * estimated wire loads
 xw1 vncd avss cparasitic c=3f

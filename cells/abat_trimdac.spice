@@ -11,7 +11,7 @@ xmg g1 g1 tail avss sg13_lv_nmos w=24u l=0.6u ng=4
 xpg g1 vbp avdd avdd sg13_lv_pmos w=10u l=4u
 
 * V_R
-* 1.08 uA through 46 kohm: 50 mV, from the sensed level down to g2
+* 1.3 uA through 46 kohm: 60 mV, from the sensed level down to g2
 xrv g1 g2 avss rppd w=1u l=176.6u
 * ibtr diode as two copy units: a narrow copy of a wide diode drifts with temperature
 xnb ibtr ibtr avss avss sg13_lv_nmos w=2u l=8u m=2
