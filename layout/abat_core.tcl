@@ -153,8 +153,14 @@ proc mos {kind wf l nf} {
     return [gencell sg13_lv_$kind $params]
 }
 
-proc column {l m} {
-    return [gencell sg13_lv_nmos [dict create w 0.5 l $l nf 1 m $m guard 0 poverlap 1 viagate 0 topc 1 botc 1]]
+# bare: the side left without via1, left (the generator's drain) or right
+proc column {l m {bare {}}} {
+    set params [dict create w 0.5 l $l nf 1 m $m guard 0 poverlap 1 viagate 0 topc 1 botc 1]
+    if {$bare ne ""} {
+        dict set params viadrn [expr {$bare eq "left" ? 0 : 100}]
+        dict set params viasrc [expr {$bare eq "right" ? 0 : 100}]
+    }
+    return [gencell sg13_lv_nmos $params]
 }
 
 proc bar {w l} {
@@ -290,45 +296,70 @@ set stackdef {
 }
 
 # sink array
-# Two sink columns, mirrored about a central substrate tie, each with its cascode column
-# beyond a channel of metal3 trunks. Bits are split a to the left and b to the right and
-# laid out from the middle of each column outwards, so every bit's centroid sits on the
-# array's centre. Cascode units sit half a pitch off the sinks so that the jumpers of
-# the two sides of a channel never meet.
-proc centroid {side} {
-    set half {}
-    foreach k {5 4 5 3 5 4 5 2 5 4 5 3 5 4 5} {lappend half c$k$side}
-    set ends [expr {$side eq "a" ? {c1a c0} : {c1b dum}}]
-    return [concat [list [lindex $ends 1]] [lreverse $half] $half [list [lindex $ends 0]]]
+# Two sink columns face a central substrate tie, each with its cascode column beyond a
+# channel of metal3 trunks and a second channel outside it. Every column holds one cell
+# for each gate net, with a dummy at the array's pitch at either end, and its cells sit
+# a free pitch apart: bottom up, the q mirror, the 32 rows of ng units and the reference
+# units in a sink column. Cascode units sit half a pitch off the sinks so that the
+# jumpers of the two sides of a channel never meet. A net that joins the two sink
+# channels and nothing else crosses the array on metal4.
+
+# ng rows, bottom up
+# The left column has a units on even rows and b units on odd rows, each pair of rows
+# at one distance from the centre holding one bit. The right column repeats its order
+# upside down, so every half of bits 2 to 5 has its centroid on the array's centre, and
+# those of bits 4 and 5 also on each column's own. Bit 1's halves face each other
+# across the tie in the row below the centre, bit 0 and a dummy in the row above.
+proc ngleft {} {
+    set rows [lrepeat 32 {}]
+    set i 0
+    foreach k {5 5 4 4 5 5 2 3 3 5 5 4 4 5 5} {
+        foreach y [list [expr {14 - $i}] [expr {17 + $i}]] {
+            lset rows $y c$k[expr {$y % 2 ? "b" : "a"}]
+        }
+        incr i
+    }
+    lset rows 15 c1b
+    lset rows 16 c0
+    return $rows
+}
+
+proc ngright {} {
+    set rows [lreverse [ngleft]]
+    lset rows 15 c1a
+    lset rows 16 dum
+    return $rows
 }
 
 proc sinkname {net} {
+    if {$net eq "dum"} {return dum}
     if {$net eq "c0"} {return xdac.xs0}
     return xdac.xs[string range $net 1 end]
 }
 
+# cascodes: the a halves, bit 1b and bit 0 on the left, so that bits 0 and 1 keep their
+# drains in one channel
 proc arrayplan {} {
-    global dev
-    foreach side {a b} {
-        set q {}
-        for {set i 0} {$i < 7} {incr i} {lappend q xdac.xnq xdac.xnq2}
+    set q {}
+    set qc {}
+    for {set i 0} {$i < 7} {incr i} {
+        lappend q xdac.xnq xdac.xnq2
+        lappend qc xdac.xnqc xdac.xnqc2
+    }
+    foreach side {left right} rows [list [ngleft] [ngright]] h {a b} one {xdac.xc1b xdac.xc1a} {
         set ng {}
-        foreach net [centroid $side] {
-            lappend ng [expr {$net eq "dum" ? "dum" : [sinkname $net]}]
+        foreach net $rows {lappend ng [sinkname $net]}
+        set casc {}
+        foreach k {5 4 3 2} {
+            lappend casc {*}[lrepeat [expr {1 << ($k - 1)}] xdac.xc$k$h]
         }
-        set sinks [list [list qm [list dum {*}$q dum]] \
+        lappend casc $one
+        if {$side eq "left"} {lappend casc xdac.xc0}
+        lappend casc {*}[lrepeat 10 xdac.xnrc]
+        dict set plan $side sinks [list [list qm [list dum {*}$q dum]] \
             [list ng [list dum {*}$ng dum]] \
             [list nref [list dum {*}[lrepeat 10 xdac.xnr] dum]]]
-        set casc {}
-        foreach k {5 4 3 2 1} {
-            lappend casc {*}[lrepeat [expr {1 << ($k - 1)}] xdac.xc$k$side]
-        }
-        if {$side eq "a"} {lappend casc xdac.xc0}
-        lappend casc {*}[lrepeat 10 xdac.xnrc]
-        set qc {}
-        for {set i 0} {$i < 7} {incr i} {lappend qc xdac.xnqc xdac.xnqc2}
-        dict set plan $side sinks $sinks
-        dict set plan $side casc [list [list x $casc] [list q $qc]]
+        dict set plan $side casc [list [list x [list dum {*}$casc dum]] [list q [list dum {*}$qc dum]]]
     }
     return $plan
 }
@@ -342,7 +373,7 @@ proc unitlist {segments left} {
         set nets {}
         foreach u $list {
             if {$u eq "dum"} {
-                lappend nets [list avss avss]
+                lappend nets dum
                 continue
             }
             dict incr used $u
@@ -360,7 +391,9 @@ proc sides {columns index} {
     set nets {}
     foreach segments $columns {
         foreach segment $segments {
-            foreach pair [lindex $segment 1] {lappend nets [lindex $pair $index]}
+            foreach pair [lindex $segment 1] {
+                if {$pair ne "dum"} {lappend nets [lindex $pair $index]}
+            }
         }
     }
     return [lsort -unique $nets]
@@ -377,55 +410,65 @@ proc channel {x nets} {
 }
 
 # one column of segments at x; phase 0 for sinks, half a pitch for cascodes
-# Dummies are cells of their own with the gate on avss, a free pitch from their segment.
-proc drawcolumn {r x l segments phase channels} {
+# A dummy shares its cell's gate and has both contacts tied on metal1 to a gate strip
+# beside it, so that LVS drops it as shorted: a dummy with a gate of its own would need
+# a free pitch. Sink sources reach the central tie on metal1.
+proc drawcolumn {r x l segments phase channels {xtie 0}} {
     global cells draws arrayitems
     set pitch 0.94
-    set pieces {}
-    foreach segment $segments {
-        lassign $segment gate nets
-        set core {}
-        foreach pair $nets {
-            if {$pair eq {avss avss}} {
-                if {$core ne ""} {lappend pieces [list $gate $core]; set core {}}
-                lappend pieces [list avss [list $pair]]
-            } else {
-                lappend core $pair
-            }
-        }
-        if {$core ne ""} {lappend pieces [list $gate $core]}
-    }
     set k 0
     set top 0
-    set n [llength $pieces]
+    set n [llength $segments]
     set j 0
-    foreach piece $pieces {
-        lassign $piece gate nets
+    foreach segment $segments {
+        lassign $segment gate nets
         set offset [expr {($j - ($n - 1) / 2.0) * ($l > 10 ? 2.0 : 0.8)}]
         incr j
-        set cell [column $l [llength $nets]]
+        set bare {}
+        if {[lindex $channels 0] eq "tie"} {set bare left}
+        if {[lindex $channels 1] eq "tie"} {set bare right}
+        set cell [column $l [llength $nets] $bare]
         set info $cells($cell)
         set diffc [lsort -real -index 1 [dict get $info diffc]]
+        set polyc [lsort -real -index 1 [dict get $info polyc]]
+        if {[llength $polyc] != [llength $nets] + 1} {error "$cell: gate strips differ from its units"}
         set first [expr {([lindex $diffc 0 1] + [lindex $diffc 0 3]) / 2}]
         set y [expr {0.6 + $phase + $k * $pitch - $first}]
         lappend draws [list $cell $x $r $y]
         set i 0
         foreach pair $nets {
             set units [lsort -real -index 0 [lrange $diffc [expr {2 * $i}] [expr {2 * $i + 1}]]]
+            if {$pair eq "dum"} {
+                lassign [lindex $polyc [expr {$i == 0 ? 0 : $i + 1}]] - sy0 - sy1
+                foreach c $units grow {{0.07 0.3} {0.3 0.07}} chan $channels {
+                    lassign $c cx0 cy0 cx1 cy1
+                    set px0 [expr {$x + $cx0 - [lindex $grow 0]}]
+                    set px1 [expr {$x + $cx1 + [lindex $grow 1]}]
+                    lappend arrayitems [list patch metal1 $px0 [expr {$y + min($cy0, $sy0)}] \
+                        $px1 [expr {$y + max($cy1, $sy1)}]]
+                    # an unwired via pad is under M2.d's area
+                    if {$chan ne "tie"} {
+                        set cy [expr {$y + ($cy0 + $cy1) / 2}]
+                        lappend arrayitems [list patch metal2 $px0 [expr {$cy - 0.22}] $px1 [expr {$cy + 0.22}]]
+                    }
+                }
+                incr i
+                continue
+            }
             foreach c $units net $pair chan $channels {
                 lassign $c cx0 cy0 cx1 cy1
                 set cx [expr {$x + ($cx0 + $cx1) / 2}]
                 set cy [expr {$y + ($cy0 + $cy1) / 2}]
-                if {$chan eq "strap"} {
+                if {$chan eq "tie"} {
                     if {$net ne "avss"} {error "array: $net on the tie side"}
-                    lappend arrayitems [list strap $cx]
+                    lappend arrayitems [list tie $cx $cy $xtie]
                 } else {
                     lappend arrayitems [list jumper $net $cx $cy [dict get $chan $net]]
                 }
             }
             incr i
         }
-        set bar [lindex [lsort -real -index 1 [dict get $info polyc]] end]
+        set bar [lindex $polyc end]
         lassign $bar bx0 by0 bx1 by1
         set rx [expr {$x + ($bx0 + $bx1) / 2 + $offset}]
         set ry [expr {$y + ($by0 + $by1) / 2}]
@@ -437,47 +480,54 @@ proc drawcolumn {r x l segments phase channels} {
     return $top
 }
 
+# Trunk order in a sink channel: nref and qm leave it on metal4, so they take the places
+# that the fold and tail trunks above leave free, after the first few trunks.
+proc sinkchannel {nets after} {
+    set rest [lsearch -all -inline -not -regexp $nets {^(nref|qm)$}]
+    return [linsert $rest $after nref qm]
+}
+
 proc arrayrow {r x0} {
     global cells chantrunk arrayitems
     set plan [arrayplan]
-    set sinka [unitlist [dict get $plan a sinks] d]
-    set sinkb [unitlist [dict get $plan b sinks] s]
-    set casa [unitlist [dict get $plan a casc] d]
-    set casb [unitlist [dict get $plan b casc] s]
-    set ws [dict get $cells([column 20 1]) w]
-    set wc [dict get $cells([column 6 1]) w]
+    set sinkl [unitlist [dict get $plan left sinks] d]
+    set sinkr [unitlist [dict get $plan right sinks] s]
+    set casl [unitlist [dict get $plan left casc] d]
+    set casr [unitlist [dict get $plan right casc] s]
+    set ws [dict get $cells([column 20 16 right]) w]
+    set wc [dict get $cells([column 6 16]) w]
     set chantrunk {}
 
     set x $x0
-    set x [channel $x [sides [list $casa] 0]]
-    set chna $chantrunk
-    set xca $x
+    set x [channel $x [sides [list $casl] 0]]
+    set chnl $chantrunk
+    set xcl $x
     set x [expr {$x + $wc + 0.4}]
     set chantrunk {}
-    set x [channel $x [sides [list $casa $sinka] 1]]
-    set cha $chantrunk
-    set xsa $x
+    set x [channel $x [sinkchannel [lsort -unique [concat [sides [list $casl] 1] [sides [list $sinkl] 0]]] 7]]
+    set chl $chantrunk
+    set xsl $x
     set x [expr {$x + $ws + 0.9}]
     set xmid $x
     set x [expr {$x + 0.9}]
-    set xsb $x
+    set xsr $x
     set x [expr {$x + $ws + 0.4}]
     set chantrunk {}
-    set x [channel $x [lsort -unique [concat [sides [list $sinkb] 1] [sides [list $casb] 0]]]]
-    set chb $chantrunk
-    set xcb $x
+    set x [channel $x [sinkchannel [lsort -unique [concat [sides [list $sinkr] 1] [sides [list $casr] 0]]] 3]]
+    set chr $chantrunk
+    set xcr $x
     set x [expr {$x + $wc + 0.4}]
     set chantrunk {}
-    set x [channel $x [sides [list $casb] 1]]
-    set chnb $chantrunk
+    set x [channel $x [sides [list $casr] 1]]
+    set chnr $chantrunk
 
     set top 0
-    set top [expr {max($top, [drawcolumn $r $xca 6 $casa 0.47 [list $chna $cha]])}]
-    set top [expr {max($top, [drawcolumn $r $xsa 20 $sinka 0 [list $cha strap]])}]
-    set top [expr {max($top, [drawcolumn $r $xsb 20 $sinkb 0 [list strap $chb]])}]
-    set top [expr {max($top, [drawcolumn $r $xcb 6 $casb 0.47 [list $chb $chnb]])}]
+    set top [expr {max($top, [drawcolumn $r $xcl 6 $casl 0.47 [list $chnl $chl]])}]
+    set top [expr {max($top, [drawcolumn $r $xsl 20 $sinkl 0 [list $chl tie] $xmid])}]
+    set top [expr {max($top, [drawcolumn $r $xsr 20 $sinkr 0 [list tie $chr] $xmid])}]
+    set top [expr {max($top, [drawcolumn $r $xcr 6 $casr 0.47 [list $chr $chnr]])}]
     lappend arrayitems [list mid $xmid] [list mid [expr {$x + 0.3}]]
-    foreach chan [list $chna $cha $chb $chnb] {
+    foreach chan [list $chnl $chl $chr $chnr] {
         dict for {net tx} $chan {lappend arrayitems [list trunk $net $tx]}
     }
     return [list [expr {$x + 0.6 - $x0}] [expr {$top + 0.3}]]
@@ -537,8 +587,8 @@ foreach r $rows {
             set prev [dict get $res $name a]
             for {set i 0} {$i < $n} {incr i} {
                 set next [expr {$i == $n - 1 ? [dict get $res $name b] : "$name.$i"}]
-                # An even count starts at the top, so that both ends reach the top band: the
-                # array's avss trunks cross its bottom band.
+                # An even count starts at the top, so that both ends reach the top band:
+                # every net they join is wired above the array.
                 lassign [expr {($i + $n) % 2 ? [list $prev $next] : [list $next $prev]}] bottom top
                 foreach c $ends net [list $bottom $top] band [list $r.g $r.s] dir {down up} {
                     lassign $c cx0 cy0 cx1 cy1
@@ -605,14 +655,18 @@ set chancount {}
 foreach item $arrayitems {
     if {[lindex $item 0] eq "trunk"} {dict incr chancount [lindex $item 1]}
 }
-# A net that leaves the array for one band only jogs on metal5 to a trunk of its own.
+# A net that leaves the array for one band only jogs on metal5 to a trunk of its own;
+# one that only joins the two sink channels crosses the array on metal4.
 set trunks {}
 set taken {}
 set jogs {}
+set crossings {}
 foreach item $arrayitems {
     lassign $item kind net x
-    if {$kind ne "trunk" || $net eq "avss"} continue
-    if {[llength [bandsof $net]] == 1 && [dict get $chancount $net] == 1 && $net ni $ports} {
+    if {$kind ne "trunk"} continue
+    if {[bandsof $net] eq "" && [dict get $chancount $net] > 1 && $net ni $ports} {
+        dict lappend crossings $net $x
+    } elseif {[llength [bandsof $net]] == 1 && [dict get $chancount $net] == 1 && $net ni $ports} {
         dict set jogs $net $x
         lappend taken $x
     } elseif {[bandsof $net] ne "" || [dict get $chancount $net] > 1 || $net in $ports} {
@@ -813,11 +867,14 @@ foreach item $arrayitems {
             rect metal1 [expr {$x - 0.15}] [expr {$y - 0.13}] [expr {$x + 0.15}] [expr {$y + 0.13}]
             cut via1 $x $y 0.2 0.2
         }
-        strap {
-            lassign $item - x
-            rect metal2 [expr {$x - 0.1}] [expr {[dict get $arow yb] + 0.15}] [expr {$x + 0.1}] [expr {[dict get $arow yt] + $stripe - 0.15}]
-            cut via1 $x [expr {[dict get $arow yb] + $stripe / 2}] 0.2 0.3
-            cut via1 $x [expr {[dict get $arow yt] + $stripe / 2}] 0.2 0.3
+        tie {
+            lassign $item - cx cy tx
+            set cy [expr {$ayd + $cy}]
+            rect metal1 [expr {min($cx, $tx)}] [expr {$cy - 0.18}] [expr {max($cx, $tx)}] [expr {$cy + 0.18}]
+        }
+        patch {
+            lassign $item - layer x0 y0 x1 y1
+            rect $layer $x0 [expr {$ayd + $y0}] $x1 [expr {$ayd + $y1}]
         }
         mid {
             lassign $item - x
@@ -828,19 +885,29 @@ foreach item $arrayitems {
         }
     }
 }
+
+# crossings below the jogs
+set crossy {}
+set i [dict size $jogs]
+foreach net [dict keys $crossings] {
+    dict set crossy $net [expr {$atop - 1.6 - 0.6 * $i}]
+    incr i
+}
 foreach item $arrayitems {
     lassign $item kind net x
     if {$kind ne "trunk"} continue
     set lo [expr {[dict get $chanlow $x] - 0.15}]
-    if {$net eq "avss"} {
-        set ys [expr {[dict get $arow yb] + $stripe / 2}]
-        rect metal3 [expr {$x - 0.1}] [expr {$ys - 0.15}] [expr {$x + 0.1}] [expr {[dict get $chanhigh $x] + 0.15}]
-        rect metal2 [expr {$x - 0.15}] [expr {$ys - 0.3}] [expr {$x + 0.15}] [expr {$ys + 0.3}]
-        cut via2 $x $ys 0.2 0.2
-        cut via1 $x $ys
-        continue
+    set hi [expr {$atop + 0.05}]
+    if {[dict exists $crossy $net]} {
+        set lo [expr {min([dict get $chanlow $x], [dict get $crossy $net]) - 0.15}]
+        set hi [expr {max([dict get $chanhigh $x], [dict get $crossy $net]) + 0.15}]
+        cut via3 $x [dict get $crossy $net] 0.2 0.2
     }
-    rect metal3 [expr {$x - 0.1}] $lo [expr {$x + 0.1}] [expr {$atop + 0.05}]
+    rect metal3 [expr {$x - 0.1}] $lo [expr {$x + 0.1}] $hi
+}
+dict for {net xs} $crossings {
+    set y [dict get $crossy $net]
+    rect metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$y - 0.1}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$y + 0.1}]
 }
 
 # metal4 trunks
