@@ -9,13 +9,14 @@
 * drains (vcmfb, avdd - Vsg ~0.44 V at 1.08 V) leave it ~0.2 V. No level shift is needed on
 * this kit. (A 0.125 V shift was tried: it left the pair with 30 mV of Vds at ss, -10 C.)
 * Output CM accuracy: a ratio error dI between the CMFB tail and the stage-1 currents it
-* balances moves the output CM by dI over the CMFB transconductance (~75 uS a side, from
-* the trim DAC's shift in the design notes); so the stage-1 tail runs at the CMFB tails'
-* Vds (~0.32 V) through its 5 kohm, see abat_stage1. (The bias's vbp unit does not: see
+* balances moves the output CM by dI over the CMFB transconductance (~130 uS a fold, CM
+* loop below); so the stage-1 tail units sit behind 3.3 kohm, near the CMFB tails' Vds
+* (0.33 V against 0.28 V at tt), see abat_stage1. (The bias's vbp unit does not: see
 * abat_bias for why that error is small.)
-* CM loop: dI/dVcm = 1/(2/gm + Rdeg) = 1/10k per side of the pair, 1.1:1 in the steered
-* mirror: 100 uS into Cc = 2 pF gives ~5 MHz crossover (>= 2 MHz). The diode's 20 uA sets
-* the vcmfb pole (~150 uS over ~0.5 pF) above it (DR14).
+* CM loop: 1/(2/gm + Rdeg) ~ 1/10.6k a side of the pair, 1.4:1 in the steered mirror:
+* ~130 uS a fold, which with the sense's 0.83 into Cc = 2.8 pF crosses over near 6 MHz
+* (>= 2 MHz). The diode's ~165 uS over ~1.2 pF on vcmfb (0.87 pF of it the steered
+* gates) puts the vcmfb pole near 20 MHz, above it (DR14).
 .subckt abat_cmfb outp outn vocm vcmfb vpc vtn avdd avss
 * Sense: 250 kohm of rhigh a side (>= 200 kohm; 0.4 uA at full swing), 184 squares:
 * w 0.5u, l 92u. Shunt cap_cmim 0.25 pF across each (12.9 um square): the sense node's pole
@@ -35,12 +36,12 @@ xrdeg sa sb avss rppd w=1u l=19u
 * Split tails: 4 bias units (w 4u l 3u, 5 uA each) per side on vtn.
 xmta sa vtn avss avss sg13_lv_nmos w=4u l=3u m=4
 xmtb sb vtn avss avss sg13_lv_nmos w=4u l=3u m=4
-* PMOS diodes, 20 uA: 20u/2u, so each steered device (22u/2u in abat_stage1) mirrors
-* 1.1:1, which supplies the trim DAC's constant draw at balance, and the diode's gm holds
-* the vcmfb pole up against the steered devices' gates. Each is a wide-swing cascode
-* diode (cascode on vpc, a replica of the stage-1 PMOS cascode at its density, 32u/0.5u
-* at 20 uA): the diode sits at the fold nodes' Vsd, so the ratio holds. The vocm side's
-* diode matches it for balance.
+* PMOS diodes, 20 uA: 20u/2u, so each steered device (28u/2u in abat_stage1) mirrors
+* 1.4:1 (28 uA). With the fixed share that feeds the loads, the pair's half and the DAC's
+* constant draw at balance, and the diode's gm holds the vcmfb pole up against the
+* steered devices' gates. Each is a wide-swing cascode diode (cascode on vpc, a replica
+* of the stage-1 PMOS cascode at its density, 32u/0.5u at 20 uA): the diode sits at the
+* fold nodes' Vsd, so the ratio holds. The vocm side's diode matches it for balance.
 xmda pda vcmfb avdd avdd sg13_lv_pmos w=20u l=2u ng=4
 xmdac vcmfb vpc pda avdd sg13_lv_pmos w=32u l=0.5u ng=4
 xmdb pdb dref avdd avdd sg13_lv_pmos w=20u l=2u ng=4

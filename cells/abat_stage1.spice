@@ -10,7 +10,7 @@ xm1b fb xn tail avss sg13_lv_nmos w=96u l=0.6u ng=16
 * tail, 45 uA
 * nine 5 uA units: 40 uA for the pair and 5 uA from the trim DAC's level diode
 xmt tailu vtn avss avss sg13_lv_nmos w=4u l=3u m=9
-* 3.3 kohm drops 0.15 V so the units sit at the CMFB tails' Vds (output CM accuracy)
+* 3.3 kohm drops 0.15 V so the units sit near the CMFB tails' Vds (output CM accuracy)
 xrt tail tailu avss rppd w=1u l=12.6u
 
 * PMOS sources, fixed share
@@ -19,7 +19,8 @@ xmpfa fa vbp avdd avdd sg13_lv_pmos w=60u l=4u ng=12
 xmpfb fb vbp avdd avdd sg13_lv_pmos w=60u l=4u ng=12
 
 * PMOS sources, CMFB-steered share
-* 28u/2u against the CMFB's 20u/2u diode: 28 uA, the pair's half tail plus the DAC's draw
+* 28u/2u against the CMFB's 20u/2u diode: 28 uA, the loads, the pair's half and the DAC's
+* draw less the fixed share
 xmpsa fa vcmfb avdd avdd sg13_lv_pmos w=28u l=2u ng=5
 xmpsb fb vcmfb avdd avdd sg13_lv_pmos w=28u l=2u ng=5
 

@@ -4,8 +4,9 @@ measures at one corner (model_parameters.json)."""
 import argparse
 import json
 import math
+import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -29,6 +30,9 @@ DELVTO_MM = {"nmos": 3.9e-3, "pmos": 2.2e-3}
 
 STEP_V = 0.8
 BAND_V = 0.4e-3
+
+# a bit-half of the trim DAC is known by the net between its unit sinks and their cascode
+DAC_NET = re.compile(r"(?:^|_)c(\d)([ab]?)$")
 
 
 class ModelError(ValueError):
@@ -70,6 +74,16 @@ class Tail:
     shift: float               # V, the tail shift of the bench's runs
 
 
+@dataclass(frozen=True)
+class DacGroup:
+    """A bit-half's unit sinks, or their cascode, as the bench groups them."""
+    device: str
+    bit: int
+    half: str                  # a or b; empty for bit 0's single unit
+    kind: str                  # sink or cascode
+    steps: dict                # sign base -> d(step of the bit)/dVth (V/V)
+
+
 @dataclass
 class Parameters:
     source: str
@@ -87,6 +101,10 @@ class Parameters:
     tail: Tail
     noise_freq: np.ndarray
     noise_density: np.ndarray  # V/rtHz, input-referred
+    dac: list = field(init=False, repr=False)
+
+    def __post_init__(self):
+        self.dac = dac_groups(self)
 
 
 # reading the parameters
@@ -204,17 +222,57 @@ def load(path):
 
 # offset and trim
 
-def bit_steps(params, base):
-    """Each magnitude bit's step for one sign: trim(base | 2^k) - trim(base)."""
-    return [params.trim[base | (1 << bit)] - params.trim[base] for bit in range(BITS)]
+def dac_groups(params):
+    """The trim DAC's bit-halves among the devices, each with its bit's step sensitivity.
+
+    Unselected, half a of bits 1 to 5 sinks from fold a and half b from fold b; a selected
+    bit sends both halves to the sign's fold, so sign 0 moves half a to fold b and sign 1
+    moves half b to fold a. The folds reach the input with equal and opposite weight, so a
+    half's current error counts twice in its step: d(step)/dVth = -2 S, with S the bench's
+    code-0 sensitivity. Bit 0's unit dumps to avdd at code 0 and has no S there; it moves
+    from avdd into the sign's fold, so its step changes as its current, by the relative
+    sensitivity that the other groups of its kind show (every unit is the same device at
+    the same current)."""
+    groups = []
+    for device in params.devices:
+        nets = [match for net in device.ends if (match := DAC_NET.search(net))]
+        if device.block != "trimdac" or len(nets) != 1:
+            continue
+        bit, half = int(nets[0][1]), nets[0][2]
+        if not 0 <= bit < BITS or (bit == 0) != (half == ""):
+            raise ModelError(f"{params.source}: {device.name} on net {nets[0][0]} is no bit-half of the DAC")
+        kind = "sink" if device.bulk in device.ends else "cascode"
+        steps = {} if bit == 0 else {0 if half == "a" else SIGN: -2 * device.sensitivity}
+        groups.append(DacGroup(device.name, bit, half, kind, steps))
+
+    nominal = {base: bit_steps(params, base) for base in TRIM_BASES}
+    for number, group in enumerate(groups):
+        if group.bit:
+            continue
+        relative = [step / nominal[base][other.bit] for other in groups
+                    if other.bit and other.kind == group.kind for base, step in other.steps.items()]
+        if not relative:
+            raise ModelError(f"{params.source}: no other DAC {group.kind} to take {group.device}'s gm/I from")
+        groups[number] = DacGroup(group.device, 0, "", group.kind,
+                                  {base: float(nominal[base][0] * np.mean(relative)) for base in TRIM_BASES})
+    return sorted(groups, key=lambda group: group.device)
 
 
-def trim(params, code):
+def bit_steps(params, base, shifts=None):
+    """Each magnitude bit's step for one sign, trim(base | 2^k) - trim(base), moved by the
+    DAC halves' threshold shifts where given."""
+    steps = [params.trim[base | (1 << bit)] - params.trim[base] for bit in range(BITS)]
+    for group in (params.dac if shifts else ()):
+        steps[group.bit] += group.steps.get(base, 0.0) * shifts.get(group.device, 0.0)
+    return steps
+
+
+def trim(params, code, shifts=None):
     """V_os of a code as its sign's base plus the steps of its magnitude bits."""
     if not 0 <= code <= 127:
         raise ModelError(f"code {code} is not 0..127")
     base = code & SIGN
-    steps = bit_steps(params, base)
+    steps = bit_steps(params, base, shifts)
     return params.trim[base] + sum(step for bit, step in enumerate(steps) if code >> bit & 1)
 
 
@@ -224,7 +282,8 @@ def offset(params, shifts, code=0):
 
     The front is the input pair (a gate voltage) and the tail itself. Every other device,
     and the trim DAC, moves a current that the pair turns back into an input voltage
-    through its gm; the tail's shift changes that gm by -kappa dVth_tail relative."""
+    through its gm; the tail's shift changes that gm by -kappa dVth_tail relative. The
+    trim's bit steps carry the DAC halves' shifts (dac_groups)."""
     sensitivity = {device.name: device.sensitivity for device in params.devices}
     unknown = sorted(set(shifts) - set(sensitivity))
     if unknown:
@@ -233,7 +292,7 @@ def offset(params, shifts, code=0):
     direct = sum(sensitivity[name] * dvth for name, dvth in shifts.items() if name in front)
     behind = sum(sensitivity[name] * dvth for name, dvth in shifts.items() if name not in front)
     scale = 1 + params.tail.kappa * shifts.get(params.tail.device, 0.0)
-    return params.offset + direct + scale * (behind + trim(params, code) - trim(params, 0))
+    return params.offset + direct + scale * (behind + trim(params, code, shifts) - trim(params, 0, shifts))
 
 
 def superposition_gaps(params):
@@ -252,10 +311,14 @@ class Transfer:
     mean_step: dict            # sign base -> mean step (V, signed)
 
 
-def transfer(params):
+MAGNITUDE_BITS = (np.arange(64)[:, None] >> np.arange(BITS)) & 1
+
+
+def transfer(params, shifts=None):
     """All 128 codes with each sign's step, DNL and INL in LSB of its mean step."""
     codes = np.arange(128)
-    values = np.array([trim(params, code) for code in codes])
+    values = np.concatenate([params.trim[base] + MAGNITUDE_BITS @ np.array(bit_steps(params, base, shifts))
+                             for base in TRIM_BASES])
     step, dnl, inl = (np.full(128, np.nan) for _ in range(3))
     mean_step = {}
     for base in TRIM_BASES:
@@ -268,6 +331,55 @@ def transfer(params):
         dnl[base + 1:base + 64] = np.diff(sign) / lsb - 1
         inl[base:base + 64] = (sign - sign[0]) / lsb - np.arange(64)
     return Transfer(codes, values, step, dnl, inl, mean_step)
+
+
+def step_sigma(params, base):
+    """Sigma of each bit's step for one sign from the DAC halves' threshold mismatch."""
+    variance = np.zeros(BITS)
+    for group in params.dac:
+        variance[group.bit] += (group.steps.get(base, 0.0) * sigma_vth(device_named(params, group.device))) ** 2
+    return np.sqrt(variance)
+
+
+@dataclass
+class Linearity:
+    draws: int
+    seed: int
+    dnl: dict                  # sign base -> largest |DNL| of each draw (LSB)
+    inl: dict                  # sign base -> largest |INL| of each draw (LSB)
+
+
+def dac_shifts(params, draws, seed):
+    """(names, draws x groups) of Monte-Carlo threshold shifts of the DAC's groups, each with
+    sigma A_VT / sqrt(fingers w l): a half of n units is n independent draws."""
+    names = [group.device for group in params.dac]
+    sigmas = np.array([sigma_vth(device_named(params, name)) for name in names])
+    return names, np.random.default_rng(seed).normal(size=(draws, len(names))) * sigmas
+
+
+def linearity(params, draws, seed):
+    """Largest |DNL| and |INL| of each sign over Monte-Carlo draws of the DAC halves'
+    threshold shifts; the same seed draws the same dies at every corner."""
+    names, shifts = dac_shifts(params, draws, seed)
+    dnl = {base: np.empty(draws) for base in TRIM_BASES}
+    inl = {base: np.empty(draws) for base in TRIM_BASES}
+    for k, row in enumerate(shifts):
+        line = transfer(params, dict(zip(names, row)))
+        for base in TRIM_BASES:
+            dnl[base][k] = np.nanmax(np.abs(line.dnl[base:base + 64]))
+            inl[base][k] = np.nanmax(np.abs(line.inl[base:base + 64]))
+    return Linearity(draws, seed, dnl, inl)
+
+
+def missing_halves(params):
+    """Bit-halves of the DAC (bit 0's unit as 0) that have no sink group in the parameters."""
+    halves = [f"{bit}{half}" for bit in range(1, BITS) for half in "ab"]
+    found = {f"{group.bit}{group.half}" for group in params.dac if group.kind == "sink"}
+    return [name for name in ["0", *halves] if name not in found]
+
+
+def device_named(params, name):
+    return next(device for device in params.devices if device.name == name)
 
 
 # gain, settling, noise
@@ -410,16 +522,21 @@ def report(params, out=print):
         f"for one sigma of the tail")
 
     out("")
-    out("trim steps at the input (uV)")
-    out(f"  {'bit':<10} {'sign 0':>9} {'sign 1':>9}")
+    out("trim steps at the input (uV), with each step's sigma from the DAC units' mismatch")
+    out(f"  {'bit':<10} {'sign 0':>9} {'sigma':>7} {'sign 1':>9} {'sigma':>7}")
     steps = {base: bit_steps(params, base) for base in TRIM_BASES}
+    sigmas = {base: step_sigma(params, base) for base in TRIM_BASES}
     for bit in range(BITS):
-        out(f"  {bit:<10} {steps[0][bit] * 1e6:>+9.2f} {steps[SIGN][bit] * 1e6:>+9.2f}")
+        out(f"  {bit:<10} {steps[0][bit] * 1e6:>+9.2f} {sigmas[0][bit] * 1e6:>7.2f} "
+            f"{steps[SIGN][bit] * 1e6:>+9.2f} {sigmas[SIGN][bit] * 1e6:>7.2f}")
     line = transfer(params)
-    out(f"  {'mean step':<10} {line.mean_step[0] * 1e6:>+9.2f} {line.mean_step[SIGN] * 1e6:>+9.2f}")
-    out(f"  {'span (mV)':<10} {63 * line.mean_step[0] * 1e3:>+9.3f} {63 * line.mean_step[SIGN] * 1e3:>+9.3f}")
+    out(f"  {'mean step':<10} {line.mean_step[0] * 1e6:>+9.2f} {'':>7} {line.mean_step[SIGN] * 1e6:>+9.2f}")
+    out(f"  {'span (mV)':<10} {63 * line.mean_step[0] * 1e3:>+9.3f} {'':>7} {63 * line.mean_step[SIGN] * 1e3:>+9.3f}")
     out(f"  sign bit alone (code 64 - code 0) {(params.trim[SIGN] - params.trim[0]) * 1e6:+.2f} uV; "
-        f"largest |DNL| {np.nanmax(np.abs(line.dnl)):.3f} LSB, |INL| {np.nanmax(np.abs(line.inl)):.3f} LSB")
+        f"nominal largest |DNL| {np.nanmax(np.abs(line.dnl)):.3f} LSB, |INL| {np.nanmax(np.abs(line.inl)):.3f} LSB")
+    missing = missing_halves(params)
+    if missing:
+        out(f"  no sink group for DAC halves {', '.join(missing)}: they draw no mismatch")
     for code, gap in superposition_gaps(params).items():
         out(f"  code {code}: measured minus the sum of its bits {gap * 1e6:+.2f} uV")
 

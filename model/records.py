@@ -31,6 +31,7 @@ TRANSISTORS = ROOT / "build" / "signoff" / "spread100" / "spec" / "trim"   # mak
 SAMPLE_FIGURES = ("pre_uv", "post_uv", "code", "drift_uv")
 SAMPLES = 1000
 SPREAD_SEED = 20240501
+LINEARITY_PERCENTILE = 99
 OFFSET_LIMIT = 500e-6
 DRIFT_LIMIT = 1.5e-3
 STEP_LIMIT = 0.3e-3           # half the largest step plus its DNL
@@ -103,9 +104,54 @@ def transfer_summary(params):
         row += [f"{lsb * 1e6:+.2f}", f"{63 * lsb * 1e3:+.3f}", f"{dnl:.3f}",
                 f"{np.nanmax(np.abs(line.inl[base:base + 64])):.3f}",
                 f"{worst * 1e6:.1f}" + ("" if worst <= STEP_LIMIT else " (over 300)")]
-    gaps = abat_model.superposition_gaps(params)
-    row.append(", ".join(f"{code}: {gap * 1e6:+.1f}" for code, gap in gaps.items()) or "none measured")
     return row
+
+
+def linearity_summary(params, draws, seed):
+    found = abat_model.linearity(params, draws, seed)
+    row = [params.corner]
+    for base in (0, SIGN):
+        for values in (found.dnl[base], found.inl[base]):
+            row += [f"{np.max(values):.3f}", f"{np.percentile(values, LINEARITY_PERCENTILE):.3f}"]
+    return row
+
+
+def code_63_gaps(params):
+    """{sign base: (measured minus the sum of its bits (V), the same in LSB of the mean step)}
+    for each sign whose code 63 the bench measured."""
+    line = abat_model.transfer(params)
+    gaps = abat_model.superposition_gaps(params)
+    return {base: (gaps[base | 63], gaps[base | 63] / line.mean_step[base]) for base in (0, SIGN)
+            if base | 63 in gaps}
+
+
+def gap_rows(found):
+    rows = []
+    for params in found.values():
+        gaps = code_63_gaps(params)
+        row = [params.corner]
+        for base in (0, SIGN):
+            row += [f"{gaps[base][0] * 1e6:+.1f}", f"{gaps[base][1]:+.3f}"] if base in gaps else ["not measured", ""]
+        rows.append(row)
+    return rows
+
+
+def gap_sentence(found):
+    """The code-63 gap in one plain sentence: its range in uV and LSB, and which way it lies."""
+    gaps = [gap for params in found.values() for gap in code_63_gaps(params).values()]
+    if not gaps:
+        return "No parameter file here holds a measured code 63."
+    size = np.array([abs(volts) for volts, _ in gaps]) * 1e6
+    lsb = np.array([abs(share) for _, share in gaps])
+    beyond = sum(share > 0 for _, share in gaps)
+    if beyond == len(gaps):
+        where = "beyond the sum of its bits, so the measured span is wider than the bits add up to"
+    elif beyond == 0:
+        where = "short of the sum of its bits, so the measured span is narrower than the bits add up to"
+    else:
+        where = "on either side of the sum of its bits, depending on the corner and sign"
+    return (f"The measured code 63 lies {np.min(size):.1f} to {np.max(size):.1f} uV ({np.min(lsb):.2f} to "
+            f"{np.max(lsb):.2f} LSB) {where}.")
 
 
 def transfer_codes(params):
@@ -119,22 +165,55 @@ def transfer_codes(params):
     return rows
 
 
-def transfer_record(found, failed):
+def transfer_record(found, failed, draws=SAMPLES, seed=SPREAD_SEED):
     lines = ["# Trim transfer (model)", ""]
     lines += ["The trim DAC's 128 codes as the model builds them: each code's input-referred offset "
               "is its sign's code-0 offset plus the measured steps of its magnitude bits. DNL and INL "
               "are in LSB of each sign's mean step over 63 codes, INL against the line through "
-              "magnitudes 0 and 63. A bit's mismatch is not drawn here: the steps are the corner's "
-              "nominal ones.", ""]
-    lines += provenance(found, failed)
-    lines += ["", "## Summary", ""]
+              "magnitudes 0 and 63. The summary and the tables of all codes give the corner's nominal "
+              "steps; the DAC units' mismatch is drawn in its own section.", ""]
+    lines += provenance(found, failed, f", {draws} mismatch draws with seed {seed}")
+    lines += ["", "## Summary (nominal steps)", ""]
     header = ["corner"] + [f"sign {s} {name}" for s in (0, 1) for name in
                            ("mean step (uV)", "span (mV)", "max abs DNL", "max abs INL", "half step + DNL (uV)")]
-    lines += table(header + ["measured minus bits (uV)"], [transfer_summary(p) for p in found.values()])
+    lines += table(header, [transfer_summary(p) for p in found.values()])
     tracking = step_tracking(found)
     if tracking:
         lines += ["", "Mean step against tt's (the step tracks gm1 by design):", ""]
         lines += table(["corner", "sign 0", "sign 1"], tracking)
+
+    lines += ["", "## With the units' mismatch", ""]
+    lines += [f"{draws} Monte-Carlo draws of the threshold shifts of the DAC's unit sinks and their cascodes, "
+              f"numpy's default generator with seed {seed}, the same draws at every corner. A bit-half of n "
+              "units draws sigma A_VT / sqrt(n w l) with the kit's nMOS A_VT of 3.9 mV um (0.5u/20u "
+              "sinks: 1.23 mV over sqrt(n)). Unselected, half a of a bit sinks from fold a and half b "
+              "from fold b; a selected bit moves half a to fold b (sign 0) or half b to fold a (sign 1), "
+              "so a half's shift changes its own bit's step of its sign by -2 S dVth, with S the model "
+              "bench's code-0 sensitivity of that half's group. Bit 0's unit dumps to avdd at code 0, "
+              "where the bench reads no S, and takes the gm/I of the other units. Each figure is the "
+              f"largest magnitude over a sign's codes in one draw; the table gives the largest over the "
+              f"draws and the {LINEARITY_PERCENTILE}th percentile. The drawn steps also enter the offset "
+              "spread and its drift.", ""]
+    missing = [(params, abat_model.missing_halves(params)) for params in found.values()]
+    for params, halves in missing:
+        if halves:
+            lines.append(f"- {params.corner} ({relative(params.source)}): no sink group for DAC halves "
+                         f"{', '.join(halves)}, so those halves draw no mismatch here.")
+    if any(halves for _, halves in missing):
+        lines.append("")
+    header = ["corner"] + [f"sign {s} {name}" for s in (0, 1) for name in
+                           ("DNL largest", f"DNL {LINEARITY_PERCENTILE}th pct", "INL largest",
+                            f"INL {LINEARITY_PERCENTILE}th pct")]
+    lines += table(header, [linearity_summary(p, draws, seed) for p in found.values()])
+
+    lines += ["", "## Code 63 against the sum of its bits", ""]
+    lines += ["The model bench measures code 63 of each sign besides the single bits. " + gap_sentence(found)
+              + " Every code of the model is a sum of bit steps, so this gap is in neither the nominal "
+              "nor the drawn DNL and INL above: the bench measures no code between the bits and code 63, "
+              "and where along codes 1 to 62 the gap builds up is not known. Against the measured code "
+              "63 the model's code 63 is off by the gap itself.", ""]
+    lines += table(["corner"] + [f"sign {s} {name}" for s in (0, 1) for name in ("gap (uV)", "gap (LSB)")],
+                   gap_rows(found))
     for params in found.values():
         lines += ["", f"## All codes, {params.corner}", ""]
         lines += table(["code", "sign", "magnitude", "offset (uV)", "step (uV)", "DNL", "INL"],
@@ -169,7 +248,7 @@ def transfer_plot(found, path):
                title_fontsize=7)
     top.set_title("trim transfer by magnitude, each sign", fontsize=9)
     bottom.set_xlabel("magnitude (trim5..trim0)")
-    bottom.set_ylabel("DNL (LSB)")
+    bottom.set_ylabel("nominal DNL (LSB)")
     finish(fig, path, found)
 
 
@@ -193,8 +272,8 @@ def spread_record(params, found, failed, samples, seed, transistors=TRANSISTORS)
               "A_VT / sqrt(fingers w l) from the kit's mismatch constants, numpy's default generator "
               f"with seed {seed}. Each sample is trimmed by the production tester's search "
               "with the model as its plant. Stage 2, the CMFB, the bias and the feedback network draw "
-              "no mismatch here, nor do the kit's mobility, width and length terms, and a DAC unit's "
-              "mismatch moves only the code-0 offset, not the steps.", ""]
+              "no mismatch here, nor do the kit's mobility, width and length terms. A DAC half's "
+              "shift moves the code-0 offset and its own bit's step, as in the trim transfer record.", ""]
     lines += provenance({params.corner: params}, [], f", seed {seed}")
     lines += ["", "## Figures", ""]
     lines += table(["figure", "value"], spread_figures(params, result))
@@ -404,7 +483,7 @@ def main(argv=None):
         return 1
     args.out.mkdir(parents=True, exist_ok=True)
 
-    write(args.out / "trim_transfer.md", transfer_record(found, failed))
+    write(args.out / "trim_transfer.md", transfer_record(found, failed, args.samples, args.seed))
     transfer_plot(found, args.out / "trim_transfer.png")
     if "tt" not in found:
         print("records: no tt parameters, so no spread and no drift", file=sys.stderr)

@@ -17,6 +17,7 @@ from model.abat_model import ModelError
 CASES = Path(__file__).resolve().parent / "cases"
 KNOWN = CASES / "model_known.json"
 MADEUP = CASES / "model_madeup_tt.json"
+DAC = CASES / "model_dac_tt.json"
 
 # xs1.xm1a +2.0, xs1.xm1b -2.0, xs1.xmpfa +0.8, xs1.xmna -0.4, xdac.xs3a +0.01; 12.3 uV at no shift
 SHIFTS = {"xs1.xm1a": 1e-3, "xs1.xm1b": -0.5e-3, "xs1.xmpfa": 2e-3, "xs1.xmna": -3e-3, "xdac.xs3a": 1e-3}
@@ -129,6 +130,83 @@ def test_measured_codes_beyond_the_bits_give_the_superposition_gap():
     gaps = abat_model.superposition_gaps(abat_model.load(MADEUP))
     assert set(gaps) == {63, 127}
     assert gaps[63] == pytest.approx(1.7e-6, abs=1e-9) and gaps[127] == pytest.approx(1.7e-6, abs=1e-9)
+
+
+# trim DAC mismatch: on model_dac_tt.json every unit runs at gm/I = 12 /V and the steps are
+# -+300 uV x 2^k, so half a of bit k has S = -1.8 mV x 2^k / V and its cascode 1/80 of that
+
+@pytest.fixture
+def dac():
+    return abat_model.load(DAC)
+
+
+def all_steps(params, shifts=None):
+    return {base: abat_model.bit_steps(params, base, shifts) for base in (0, abat_model.SIGN)}
+
+
+# device, the sign and bit whose step it moves, the step's change (uV) at +2 mV: -2 S x 2 mV
+HALVES = [("xdac.xs1_00", 0, 1, +14.4), ("xdac.xs1_01", 64, 1, -14.4), ("xdac.xs4a", 0, 4, +115.2),
+          ("xdac.xs4b", 64, 4, -115.2), ("xdac.xs5a", 0, 5, +230.4), ("xdac.xc3b", 64, 3, -0.72)]
+
+
+@pytest.mark.parametrize("device, base, bit, change_uv", HALVES)
+def test_a_dac_halfs_shift_moves_its_own_bits_step_only(dac, device, base, bit, change_uv):
+    nominal, shifted = all_steps(dac), all_steps(dac, {device: 2e-3})
+    for sign in nominal:
+        for k in range(6):
+            expected = nominal[sign][k] + (change_uv * 1e-6 if (sign, k) == (base, bit) else 0.0)
+            assert shifted[sign][k] == pytest.approx(expected, abs=1e-12), (sign, k)
+
+
+def test_bit_zeros_unit_moves_both_signs_by_the_units_gm_over_i(dac):
+    # S = 0 at code 0 (it dumps to avdd); 12 /V x 2 mV of the 300 uV step, against its sign
+    nominal, shifted = all_steps(dac), all_steps(dac, {"xdac.xs0_00": 2e-3})
+    assert shifted[0][0] == pytest.approx(nominal[0][0] + 7.2e-6, abs=1e-12)
+    assert shifted[64][0] == pytest.approx(nominal[64][0] - 7.2e-6, abs=1e-12)
+    assert shifted[0][1:] == nominal[0][1:] and shifted[64][1:] == nominal[64][1:]
+
+
+def test_a_halfs_shift_reaches_the_codes_with_its_bit(dac):
+    # xs4b at +2 mV: 57.6 uV at every code (its S), and -115.2 uV more where sign 1 holds bit 4
+    shifts = {"xdac.xs4b": 2e-3}
+    for code in (0, 16, 31, 64, 79, 80, 95, 127):
+        moved = abat_model.offset(dac, shifts, code) - abat_model.offset(dac, {}, code)
+        expected = 57.6e-6 - (115.2e-6 if code & 64 and code & 16 else 0.0)
+        assert moved == pytest.approx(expected, abs=1e-12), code
+
+
+def test_step_sigma_from_the_halves_sizes(dac):
+    # bit 5, sign 0: half a 0.1152 x 3.9 mV um / sqrt(16 x 0.5 x 20 um2), cascode 0.00144 x
+    # 3.9 / sqrt(16 x 0.5 x 6); bit 1: one unit, 0.0072 x 3.9 / sqrt(10), and 0.00009 x 3.9 / sqrt(3)
+    sigma = abat_model.step_sigma(dac, 0)
+    assert sigma[5] == pytest.approx(math.hypot(0.1152 * 3.9e-3 / math.sqrt(160), 0.00144 * 3.9e-3 / math.sqrt(48)),
+                                     rel=1e-9)
+    assert sigma[1] == pytest.approx(math.hypot(0.0072 * 3.9e-3 / math.sqrt(10), 0.00009 * 3.9e-3 / math.sqrt(3)),
+                                     rel=1e-9)
+
+
+def test_the_drawn_steps_spread_as_their_sigma(dac):
+    names, shifts = abat_model.dac_shifts(dac, 4000, seed=3)
+    sigmas = np.array([abat_model.sigma_vth(abat_model.device_named(dac, name)) for name in names])
+    assert np.allclose(np.std(shifts, axis=0), sigmas, rtol=0.05)
+    steps = np.array([abat_model.bit_steps(dac, 0, dict(zip(names, row))) for row in shifts])
+    assert np.allclose(np.std(steps, axis=0), abat_model.step_sigma(dac, 0), rtol=0.05)
+    again = abat_model.linearity(dac, 200, seed=3)
+    assert np.array_equal(abat_model.linearity(dac, 200, seed=3).dnl[0], again.dnl[0])
+    assert not np.array_equal(abat_model.linearity(dac, 200, seed=4).dnl[0], again.dnl[0])
+
+
+def test_a_dac_without_sensitivities_draws_its_nominal_linearity(dac):
+    devices = [dataclasses.replace(d, sensitivity=0.0) if d.block == "trimdac" else d for d in dac.devices]
+    flat = dataclasses.replace(dac, devices=devices)
+    found = abat_model.linearity(flat, 50, seed=3)
+    line = abat_model.transfer(flat)
+    assert np.allclose(found.dnl[0], np.nanmax(np.abs(line.dnl[:64])), atol=1e-12)
+
+
+def test_the_halves_with_no_group_are_named():
+    assert abat_model.missing_halves(abat_model.load(DAC)) == []
+    assert abat_model.missing_halves(abat_model.load(MADEUP)) == ["2a", "2b", "3a", "3b", "4a", "4b"]
 
 
 # gain, settling, noise
@@ -271,6 +349,8 @@ def garble(tmp_path, case):
         del record["trim"]["codes"][index], record["trim"]["offset_uv"][index]
     elif case == "a device twice":
         record["devices"].append(record["devices"][0])
+    elif case == "dac net of no bit":
+        record["devices"][5]["ends"] = ["c7a", "avss"]
     if case not in ("not json", "truncated"):
         text = json.dumps(record)
     path = tmp_path / "model_parameters.json"
@@ -294,6 +374,7 @@ def garble(tmp_path, case):
     ("no devices", "no devices"),
     ("missing bit code", r"trim codes \[8\] are missing"),
     ("a device twice", "listed twice"),
+    ("dac net of no bit", "xdac.xs3a on net c7a is no bit-half"),
 ])
 def test_unusable_parameters_raise(tmp_path, case, message):
     with pytest.raises(ModelError, match=message):

@@ -10,6 +10,7 @@ from model import records
 from tester.abat_trim import BOX
 
 MADEUP = Path(__file__).resolve().parent / "cases" / "model_madeup_tt.json"
+DAC = Path(__file__).resolve().parent / "cases" / "model_dac_tt.json"
 # code-0 offset at each box point against tt's, sensitivities and steps unchanged: every
 # sample's trimmed offset moves by exactly this, so the drift is the largest, 610 uV
 MOVES_UV = dict(zip(BOX, [-420.0, 150.0, 610.0, -35.0, 240.0, -380.0, 90.0, 500.0]))
@@ -127,3 +128,31 @@ def test_no_transistor_samples_fail_the_records(tmp_path):
     code, found = run(tmp_path, [MADEUP], tmp_path / "none")
     assert code != 0
     assert "Not made: no trim-bench samples" in found["offset_spread.md"]
+
+
+def test_the_transfer_record_draws_the_units_mismatch(tmp_path):
+    code, found = run(tmp_path, [DAC])
+    assert code == 0
+    transfer = found["trim_transfer.md"]
+    assert "100 Monte-Carlo draws" in transfer and f"seed {records.SPREAD_SEED}" in transfer
+    assert "## Summary (nominal steps)" in transfer and "no sink group" not in transfer
+    # the made-up DAC is linear at its nominal steps; its units' mismatch is not
+    assert "| tt | -300.00 | -18.900 | 0.000 | 0.000 | 150.0 |" in transfer
+    row = next(line for line in transfer.split("## With the units' mismatch")[1].splitlines()
+               if line.startswith("| tt |"))
+    figures = [float(value) for value in row.strip("|").split("|")[1:]]
+    assert len(figures) == 8 and all(0.05 < value < 2 for value in figures)
+    assert figures[0] >= figures[1] and figures[2] >= figures[3]
+
+
+def test_the_code_63_gap_is_stated(tmp_path):
+    code, found = run(tmp_path, [DAC])
+    transfer = found["trim_transfer.md"]
+    # 95 uV beyond the sum of the bits, on 300 uV steps
+    assert "| tt | -95.0 | +0.317 | +95.0 | +0.317 |" in transfer
+    assert "lies 95.0 to 95.0 uV (0.32 to 0.32 LSB) beyond the sum of its bits" in transfer
+
+
+def test_halves_without_a_group_are_listed(tmp_path):
+    code, found = run(tmp_path, [MADEUP])
+    assert "no sink group for DAC halves 2a, 2b, 3a, 3b, 4a, 4b" in found["trim_transfer.md"]
