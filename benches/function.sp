@@ -14,7 +14,9 @@ vsp sp 0 pwl(0u 0.7 0.5u 0.7 0.501u 1.1 1.5u 1.1 1.501u 0.7 2.5u 0.7 2.501u 1 3.
 vsn sn 0 pwl(0u 1.1 0.5u 1.1 0.501u 0.7 1.5u 0.7 1.501u 1.1 2.5u 1.1 2.501u 0.8 3.5u 0.8 3.501u 0.925 4.5u 0.925 4.501u 0.875 5.5u 0.875 5.501u 1 6.5u 1 6.501u 1.1 7.5u 1.1 7.501u 0.7)
 .control
 save time v(inp) v(inn) v(lp) v(ln) v(vocm)
-tran 0.2n 8.5u 0 0.5n
+* steps of at most 2 ns: the pwl's breakpoints hold the edges, and 0.5 ns gave the same
+* err_uv, gain and CM figures at tt and ss_hot for three times the CPU time
+tran 0.2n 8.5u 0 2n
 let vd = v(lp) - v(ln)
 let vpins = v(inp) - v(inn)
 let vcm_error = (v(lp) + v(ln)) / 2 - v(vocm)
