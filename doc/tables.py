@@ -35,6 +35,7 @@ ROWS = [
     ("startup", "start-up after the supply ramp (us)", "{:.2f}", "<= 20"),
     ("startup_late_inputs", "start-up, inputs after avdd (us)", "{:.2f}", "<= 20"),
     ("function", "sampling-instant error, 1 MS/s sequence (uV)", "{:.1f}", "<= 400"),
+    ("thd", "distortion, 0.8 Vpp at 100 kHz, harmonics 2 to 5 (dB)", "{:.1f}", "<= -74"),
 ]
 CORE_ROWS = [("trim_span", "trim span at the buffer input, either sign (mV)", "{:.2f}", ">= 16")]
 
@@ -97,6 +98,36 @@ def cell(found, row, corner, fmt):
     return fmt.format(found[(row, corner)])
 
 
+# rows over fixed-seed mismatch samples: config, row, corner, words, format, limit
+SAMPLED = [
+    ("abat", "offset_trimmed", "tt", "offset after trim (uV)", "{:.1f}", "<= 500"),
+    ("abat", "offset_drift", "tt", "offset drift after trim over supply and temperature (uV)", "{:.1f}", "<= 1500"),
+    ("abat_core", "trim_span_mismatch", "ss_cold", "trim span at ss_cold (mV)", "{:.2f}", ">= 16"),
+    ("abat_core", "trim_span_mismatch", "ss_bcs_cold", "trim span at the cold fast-passive crossing (mV)", "{:.2f}",
+     ">= 16"),
+    ("abat", "psrr_1k", "tt", "supply rejection at 1 kHz (dB)", "{:.1f}", ">= 60, stretch"),
+    ("abat", "psrr_1m", "tt", "supply rejection at 1 MHz (dB)", "{:.1f}", ">= 40, stretch"),
+    ("abat", "cmrr_1k", "tt", "common-mode rejection at 1 kHz (dB)", "{:.1f}", ">= 60, stretch"),
+    ("abat", "cmrr_1m", "tt", "common-mode rejection at 1 MHz (dB)", "{:.1f}", ">= 40, stretch"),
+]
+
+
+def sampled_table(found):
+    """Each sampled row's worst sample and median over its samples."""
+    lines = ["", "Over 30 fixed-seed mismatch samples; the worst is the sample nearest the limit.", "",
+             "| figure | corner | worst | median | limit |", "|---|---|---|---|---|"]
+    for config, row, corner, words, fmt, limit in SAMPLED:
+        samples = [value for (name, where), value in found[config].items()
+                   if name == row and where.startswith(f"{corner} sample ")]
+        if len(samples) < 30:
+            sys.exit(f"tables: {row} has {len(samples)} samples at {corner}, not 30")
+        ordered = sorted(samples)
+        worst = ordered[-1] if limit.startswith("<=") else ordered[0]
+        middle = (ordered[len(ordered) // 2 - 1] + ordered[len(ordered) // 2]) / 2
+        lines.append(f"| {words} | {corner} | {fmt.format(worst)} | {fmt.format(middle)} | {limit} |")
+    return lines
+
+
 def model_table(found):
     """The model's figures by corner, and its agreement with the transistors (a locked row)."""
     params = {}
@@ -132,6 +163,7 @@ def main():
     for bench, name, words, fmt in PRINTED:
         config = "abat_core" if bench == "span" else "abat"
         lines.append(f"| {words} | " + " | ".join(fmt.format(printed(config, bench, c, name)) for c in CORNERS) + " | |")
+    lines += sampled_table({"abat": buffer, "abat_core": core})
     lines += model_table(buffer)
     lines += ["", END]
     text = DATASHEET.read_text()

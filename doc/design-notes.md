@@ -334,8 +334,12 @@ w=5u l=0.6u devices against 41 mV of V_R).
 ## Layout of the core
 
 layout/abat_core.tcl draws abat_core with the kit's Magic generators: the 63 DAC sink
-units in two mirrored columns either side of a substrate tie with each bit's units spread
-from the middle (the mirrors at the column ends, dummies at both ends of each group), the
+units in two columns either side of a substrate tie, each column's cells (the q mirror,
+the 32 rows of sink units, the reference units) with a dummy at the array's pitch at
+either end, a and b halves alternating row by row, the right column the left's order
+upside down, so that every half of bits 2 to 5 has its centroid on the array's centre
+and bits 0 and 1 sit in the two rows either side of it (bit 1's halves facing each other
+across the tie below the centre, bit 0 and a dummy above); the
 rppd resistors folded beside the array (xrv in four 44.15 um bars to its left, xrf in
 eight 60.875 um bars to its right, a tie column between), then the NMOS rows: the input
 pair as a cross-coupled quad (ABBA / BAAB in two-finger units) with the level diode at
@@ -352,6 +356,7 @@ script of its own for them.
 |---|---|---|---|---|---|---|---|---|
 | first cut | 79.6 x 248 um | 19,885 um2 | 2229 fF | 110.5 fF | 112.4 fF | 72.0 fF | 27.4 fF | 28.8 fF |
 | compacted | 96.7 x 165.9 um | 16,049 um2 | 1824 fF | 100.4 fF | 101.9 fF | 67.8 fF | 27.0 fF | 27.1 fF |
+| array as drawn now | 99.7 x 159.7 um | 15,930 um2 | 1848 fF | 100.5 fF | 101.9 fF | 67.9 fF | 27.0 fF | 27.1 fF |
 
 Areas are signoff's abat_core.area_um2, wiring its abat_core.wiring_fF, and a net's
 figure the sum of the extracted capacitances that touch it. The sink array with its
@@ -377,6 +382,36 @@ but put 8% more on fa and fb, so the pitch stays 0.6 um. Failures met while draw
 27. Trunks placed for the fewest slots pulled the tail's trunk 20 um across the loads
     (tail from 72 to 89 fF). Fix: fa, fb, tail, xp and xn take the shortest tracks, and
     the tail resistor sits between the tail units.
+
+The array was redrawn after the review of the drawn core (D2): before it, bits 0 and 1 sat
+at the column ends, each column held one half of every bit, and the dummies were cells a
+free pitch away. With the new plan the array is 3 um wider (13 and 12 trunks in the sink
+channels) and 6 um lower; its extra 24 fF of wiring is on the sink drains c2a to c5b,
+which cross the array on metal4. Bit 3's halves sit 0.5 rows off the centre within each
+column and bit 2's 7.5 rows, each cancelled by the other column; bit 1's centroid is on the
+vertical axis, 0.47 um below the centre, and each of its one-unit halves 11.2 um off in x
+(a diagonal placing would centre it but break the a/b alternation in one row). Failures met
+while drawing (cause, fix):
+
+43. A dummy with its own avss gate cannot sit at the array's 0.94 um pitch: the poly end
+    caps overlap. Fix: dummies share their cell's gate, both contacts tied on metal1 to a
+    gate strip, so LVS drops them as shorted.
+44. The avss strap over the sinks' sources would have shorted the dummies' contacts. Fix:
+    the sink sources reach the central tie on metal1, the tie side drawn without via1.
+45. Via pads left unwired on the dummies and the tie side gave 153 M2.d errors. Fix: no
+    via1 on the tie side, the dummies' channel-side pads 0.48 x 0.44 um.
+46. `gencell` names a cell by its parameter values only, so `viasrc 0` and `viadrn 0`
+    gave one name and the right column silently took the left column's cell. Fix: both
+    via parameters always given.
+47. The wider left channel put the nref and qm trunks on fb's place: fb rose from 101.9
+    to 113.0 fF. Fix: nref and qm follow the first 7 (left) or 3 (right) trunks.
+48. The first bit sequence left each half of bits 2 to 4 in one half of each column (8.5
+    rows off in each). Fix: the sequence 5 5 4 4 5 5 2 3 3 5 5 4 4 5 5 outward from the
+    centre.
+
+Checked on the redrawn core (`signoff run signoff/abat_core.toml --only drc,lvs,pex`,
+2026-12-25): zero DRC errors in the kit's deck (LU.b among them), 148 devices and 20 ports
+matched, C-only extraction; the planted sign-wire fault still applies and is caught by LVS.
 
 ## The drawn core in the buffer
 
@@ -603,3 +638,126 @@ A0 73.8 dB, GBW 26.0 MHz, p2 98.7 MHz, slew 12.6 V/us.
     small"). Without seeds Newton fails at tt's base point as well (note 8). So a seeded
     Newton op serves only points near its seeds, and would need seeds per code and per
     supply and temperature point and a clean fallback: not taken into the benches.
+
+## Seeded operating points
+
+The benches that take many operating points of one circuit (the trim tester, the model
+bench and the span bench) hold it in tester/ngspice.py's Circuit. The first point is
+ngspice's pseudo-transient op on the deck read with the point's .param values appended.
+Every later point is Newton alone (`optran 1 0 0 0 0 0`), started from .nodeset lines of a
+solved point that leave out the nodes that voltage sources drive and the trim inverters'
+outputs. Where a point changes only parameters that the deck's sources follow (the trim
+bits, vid, vdd), its temperature or a delvto, the circuit already read with seeds takes it
+with its sources altered; otherwise the deck is read again with the seeds of the nearest
+solved point. A seeded point is kept only when Newton converged, every node lies within
+avss - 0.1 V and avdd + 0.1 V and the outputs' CM within 20 mV of vocm; otherwise it is
+taken again by the pseudo-transient. Each bench prints op_points and op_fallbacks.
+
+35. Seeded Newton failed at once ("DC solution failed" with every node at its seed) after
+    `reset`, and after a `source` that followed an optran command, though the same seeds
+    converged in a deck read afresh. Cause: an optran given before a circuit is read does
+    not reach it (note 12 is the same at reset). Fix: no alterparam and no reset; each
+    reading of the deck gets its own optran line, and Newton's ops after the first in the
+    same reading converge from its seeds (0.12 to 0.2 s each at tt).
+36. A fresh reading per point with `.param` lines appended would take a misspelt name as a
+    new parameter without a word. Fix: the circuit checks every name against the deck's
+    .param lines and fails on an unknown one (tests/test_ngspice.py).
+37. Newton at the project's reltol of 1e-4 and ngspice's vntol of 1 uV stopped up to 0.6 uV
+    from the pseudo-transient's outputs (the model bench at ss_cold: agree_uv 178.96 uV
+    against 184.13 uV). Fix: Newton's points at reltol 1e-7 and vntol 1e-10. The
+    pseudo-transient's own points did not move with a tighter reltol (1e-6 gave the same
+    outputs to 1 nV), so it is Newton that was short.
+38. The first trim runs with seeding were voided by signoff: the bench quoted ngspice's
+    "Error: ... could not be simulated" in its output when a seed did not converge, and
+    signoff reads a command's output for ngspice's error words. Fix: the bench says only
+    "Newton gave no solution"; ngspice's own words stay in the bench's ngspice log.
+39. A reading of the deck costs 1.3 to 2 CPU-s (the extracted core's instances and their
+    mismatch draws), ten times a seeded Newton op. Fix: the in-place points above, so
+    that a trim sample reads the deck five to six times and the model bench about twenty.
+40. Newton from 1.2 V, 27 C to 1.08 V, -10 C failed at tt and ss_cold (one fallback a
+    trim sample). Fix: the drift box is walked round so that each point is one step of
+    supply or temperature from a solved neighbour; the 1.08 V, -10 C point still falls
+    back on some samples.
+
+The seeded points against the pseudo-transient, on the extracted core (`signoff sim
+signoff/abat.toml trim --samples 2` and `... model`, 2026-12-25, the same netlist and
+seeds as the CI run of e6c8a51, whose figures are the pseudo-transient's):
+
+| bench, corner | figure | pseudo-transient | seeded |
+|---|---|---|---|
+| trim, tt, sample 1 | pre_uv, post_uv, drift_uv, code | -1260.064, 0.050, 91.571, 4 | -1260.064, 0.052, 91.572, 4 |
+| trim, tt, sample 2 | pre_uv, post_uv, drift_uv, code | 1443.663, 139.395, 128.124, 69 | 1443.663, 139.397, 128.125, 69 |
+| trim, ss_cold, sample 1 | pre_uv, post_uv, drift_uv, code | -1264.042, 31.750, 96.597, 4 | -1264.043, 31.754, 96.598, 4 |
+| trim, ss_cold, sample 2 | pre_uv, post_uv, drift_uv, code | 1438.689, 142.183, 116.617, 68 | 1438.689, 142.179, 116.619, 68 |
+| model, tt | agree_uv, step, kappa | 162.578, 318.997, 10.787 | 162.235, 318.997, 10.781 |
+| model, ss_cold | agree_uv, step, kappa | 184.133, 303.888, 11.913 | 183.680, 303.889, 11.905 |
+
+The trim figures agree within 0.006 uV. The transistors' side of every agreement vector
+agrees within 0.01 uV; agree_uv moves by up to 0.45 uV, through kappa, which divides a
+difference of four 1 mV runs by 6 mV, so the 4 to 20 nV by which the pseudo-transient's
+points stand off Newton's (its 20 us leave a slow tail, note 34) reach it magnified. Both
+are inside 1 uV. The trim bench took 12 to 18 s a sample (1 or 2 fallbacks) against 116 s
+in the CI run of e6c8a51, and the model bench 77 to 80 CPU-s a corner against about 620.
+
+41. The function bench's 0.5 ns step limit cost 197 CPU-s at tt and ss_hot together; at
+    2 ns it took 63 CPU-s and gave the same err_uv (0.3 and 0.1 uV), gain miss and CM
+    miss within 0.5 uV (`signoff sim signoff/abat.toml function`, extracted core). Kept at
+    2 ns. The step bench was tried at 2 ns too and its settling time moved by 2.6 ns at tt
+    (96.4 to 99.0 ns): its 0.5 ns stays.
+
+## The span on every die
+
+The span is iref x rppd over gm-tracking, and the replica pair's own threshold mismatch
+(two 12u/0.6u devices, about 2 mV sigma between them against V_R) spreads every step. At
+the cold fast-passive crossing the nominal span was 16.6 mV, 0.6 mV over the limit, so no
+smaller spread alone would have held 30 dies.
+
+42. Attempt 1, kept: ibtr from 2 to 2.4 uA in abat_bias (xmtr1 4.8u, xmtr2 3.84u at the
+    cascode's density), V_R 50 to 60 mV. The span grew by 11 to 12%, not 20%, because the
+    replica pair runs further into its tanh; the relative replica spread falls as V_R
+    grows. Span bench, extracted core (`signoff sim signoff/abat_core.toml span`,
+    2026-12-25): 22.33 mV at tt, 21.06 at ss_cold, 18.55 at ss_bcs_cold, 23.02 at ff_hot.
+    Over 30 fixed-seed samples: 20.05 to 22.20 mV at ss_cold (sigma 0.53), 17.54 to 19.83
+    mV at ss_bcs_cold (sigma 0.55): every die holds 16 mV, the thinnest with 1.5 mV (2.8
+    sigma) to spare. The larger DAC draw moved the output CM by about 2.5 mV (the span's
+    CM miss 3.1 mV at tt against 0.5). The project row trim_span_mismatch (span bench,
+    30 samples at ss_cold and ss_bcs_cold) holds it in CI.
+
+## DAC linearity with unit mismatch
+
+The records' DNL and INL were sums of nominal bit steps. The model now draws each bit
+half's threshold shift (sigma 3.9 mV um / sqrt(10 um2 x n) for a half of n 0.5u/20u
+units) and moves only its own bit's step of its own sign, by -2 S dVth with S the model
+bench's code-0 sensitivity of that half (selecting a bit moves half a from fold a to fold b
+for sign 0, half b the other way for sign 1). Bit 0's unit, which dumps to avdd at code 0
+so that the bench reads S = 0 for it, takes the other units' gm/I. Checked on the extracted
+core at tt (a plain ngspice run of the model bench's deck, +3 mV on every finger of a
+half): xdac.xs4a moved sign 0's bit-4 step by +178.7 uV (model +179.9) and sign 1's by
+0.07 uV; bit 0's unit moved both signs by 11.16 uV (model 11.24). The records give the
+largest |DNL| and |INL| over 1000 fixed-seed draws with their 99th percentile, and state
+the gap between the measured code 63 and the sum of its bits, which the model carries as
+measured rather than spreading it over the codes.
+
+## Fresh plots
+
+49. The noise deck took inoise_total from whatever plot was current, so an analysis that
+    made no plot would have repeated the code before. Fix: a code reads 1e6 unless its
+    analysis made a new totals plot and a new 141-point spectrum just before it. Shown on
+    a copy of the tt deck whose code-63 analysis names a missing source (plain ngspice
+    with the run's start-up file, 2026-12-25): the old deck read 133.71 uVrms at code 63,
+    code 0's figure; the new one 1e6. A copy whose code-63 sweep is cut to one point also
+    reads 1e6. The span bench is a command now: every point goes through the session's
+    check of a new plot of its own kind (tests/test_ngspice.py), and a point without one
+    fails the bench, so the row has no figure.
+
+## The converter's figures
+
+The thd bench drives a 0.8 Vpp differential sine at 100 kHz, settles 2 us and records two
+coherent periods at steps of at most 10 ns; its post script resamples them onto 4096
+points and takes harmonics 2 to 5 by a rectangular-window FFT (tester/spectrum.py). Its
+source's own record through the same path reads -290 dB, and halving the step to 5 and
+2.5 ns moved no harmonic by more than -171 dB of the fundamental. The third harmonic
+dominates; without mismatch the even ones are below -150 dB. The psrr bench puts 1 V of ac
+on avdd (the fixture's pwl keeps its DC level) and then on the input common mode, and
+prints each rejection in positive dB; without mismatch both are nulls at low frequency,
+floored at 180 dB.
