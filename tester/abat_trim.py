@@ -117,8 +117,8 @@ def run(output, report=print):
         raise TrimError(f"alterparam did not reach the circuit: vid {GAIN_VID} V at code 127 gave "
                         f"{moved * 1e3:.6f} mV against {first * 1e3:.6f} mV")
     if abs(again - first) > SAME_POINT:
-        raise TrimError(f"the same point gave {first * 1e3:.9f} mV and then {again * 1e3:.9f} mV after the deck was read again: "
-                        "the mismatch sample (or the circuit) did not stay the same")
+        raise TrimError(f"the same point gave {first * 1e3:.9f} mV and then {again * 1e3:.9f} mV on the deck "
+                        "read again: the mismatch sample (or the circuit) did not stay the same")
     gain = (output(0, TRIM_VDD, TRIM_TEMP, GAIN_VID) - output(0, TRIM_VDD, TRIM_TEMP, -GAIN_VID)) / (2 * GAIN_VID)
     if not math.isfinite(gain) or gain == 0:
         raise TrimError(f"the buffer's DC gain is {gain}: no offset can be referred to its input")

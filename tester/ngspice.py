@@ -160,7 +160,8 @@ class NgSpice:
         """Run an analysis command on the loaded circuit; return the name of its new plot,
         which must begin with kind and be at the temperature asked for."""
         said = self.command(command)
-        if any(_TRANSIENT_OP.search(line) for line in said) and not any(_TRANSIENT_OP_DONE.search(line) for line in said):
+        transient = any(_TRANSIENT_OP.search(line) for line in said)
+        if transient and not any(_TRANSIENT_OP_DONE.search(line) for line in said):
             raise SpiceError(f"{command}: ngspice's pseudo-transient op did not report success")
         plot = self.current_plot()
         if not plot.startswith(kind) or plot in self.plots_seen:
