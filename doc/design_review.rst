@@ -2,8 +2,8 @@ Design review table
 ===================
 
 Each finding of the reviews of ABAT, its severity, the fix and the run or test that shows it.
-Runs are of 2026-12-24. "CI run" is `.ci/run` on a clean clone of 2792d9a: every row with the drawn core
-extracted and the other blocks as schematics ("extracted core").
+"CI run" is `.ci/run` on a clean clone of b3b74b7 (2026-12-25): every row with the drawn core
+extracted and the other blocks as schematics ("extracted core"). Other runs name their date.
 
 Review of the plan
 ------------------
@@ -21,7 +21,7 @@ Review of the plan
      - Stability probe at the pins breaks no loop
      - high
      - stab deck builds abat_ota + abat_fb + load with a Tian probe per side between o2 and out
-     - stab bench: pm_dm 68.6 to 73.8 deg, pm_cm 62.0 to 74.6 deg at the five corners (CI run, extracted core)
+     - stab bench: pm_dm 68.4 to 73.7 deg, pm_cm 62.0 to 74.7 deg at the five corners (CI run, extracted core)
    * - 2
      - Noise at code 0 only; inoise_total already Vrms
      - medium
@@ -41,7 +41,7 @@ Review of the plan
      - gm replica in abat_bias has no 0.75 V net
      - medium
      - replica and V_R in abat_trimdac; the replica's gate level now rebuilt from the pair's tail by a diode of the input devices' density
-     - span bench on the whole buffer, 19.1 to 20.8 mV at the five corners (CI run, extracted core)
+     - span bench on the whole buffer, 21.1 to 23.2 mV at the five corners (CI run, extracted core)
    * - 6
      - Start-up at code 0 cannot see a dead trim reference
      - medium
@@ -51,7 +51,7 @@ Review of the plan
      - Model agreement vacuous; stale op in the search
      - high
      - every op fresh and converged; device map by nets
-     - tester tests (tests/test_trim.py, tests/test_ngspice.py); the model bench's device finder and checks (tests/test_model_bench.py); model_agreement 132 to 188 uV against 300 at the five corners (CI run, extracted core) and 137 to 191 uV at the eight supply and temperature points at tt (make box, extracted core); design notes, agreement attempts 1 and 2
+     - tester tests (tests/test_trim.py, tests/test_ngspice.py); the model bench's device finder and checks (tests/test_model_bench.py); model_agreement 132 to 187 uV against 300 at the five corners (CI run, extracted core) and 135 to 190 uV at the eight supply and temperature points at tt (make box of 2026-12-25, extracted core); design notes, agreement attempts 1 and 2
    * - 8
      - @m[vdsat] voids runs; quiescent point misses swing ends
      - medium
@@ -66,17 +66,17 @@ Review of the plan
      - Settling budget misread tau and the input pole
      - high
      - w_u = gm1/(2 Cc) >= 2 pi 10 MHz at ss_hot, PM >= 65 deg
-     - step at ss_hot 111.9 ns, pm_dm 73.8 deg there (CI run, extracted core)
+     - step at ss_hot 110.8 ns, pm_dm 73.7 deg there (CI run, extracted core)
    * - 11
      - Noise shares do not add up
      - high
      - R 16 kohm, gm1 raised, OTA share cut
-     - noise bench: 154.6 uVrms worst (ss_hot, CI run, extracted core); breakdown in the design notes
+     - noise bench: 154.9 uVrms worst (ss_hot, CI run, extracted core); breakdown in the design notes
    * - 12
      - Stage 2 at 2 x 60 uA
      - medium
      - stage 2 at 2 x 115 uA
-     - ac a0_db 70.7 dB worst at ff_hot (CI run, extracted core)
+     - ac a0_db 70.6 dB worst at ff_hot (CI run, extracted core)
    * - 13
      - CMFB error amp headroom at ss_cold
      - medium
@@ -104,7 +104,7 @@ Second review of the plan
      - A buffer whose inputs arrive after avdd can latch low
      - high
      - fixed PMOS share below the NMOS load current (30 uA against 35 uA)
-     - startup_late_inputs row: 2.48 us worst at ss_cold (CI run, extracted core)
+     - startup_late_inputs row: 2.67 us worst at ss_cold (CI run, extracted core)
 
 Review of the first circuit
 ---------------------------
@@ -132,7 +132,7 @@ Review of the first circuit
      - Noise met only narrowly; OTA share too large
      - high
      - tail 40 uA in weak inversion (pair 96u/0.6u), sources and loads sized for it, no sense resistor across xp and xn
-     - noise 169.3 to 154.6 uVrms at ss_hot; OTA share 119.1 to 98.3 uV (per-device .noise breakdown in the design notes, schematic); with the extracted core 154.6 uVrms and supply 433.1 uA at tt (CI run)
+     - noise 169.3 to 154.6 uVrms at ss_hot; OTA share 119.1 to 98.3 uV (per-device .noise breakdown in the design notes, schematic); with the extracted core 154.9 uVrms at ss_hot and supply 434.9 uA at tt (CI run)
    * - L4
      - Headroom lost at the resistor-against-MOS crossings
      - high
@@ -142,7 +142,7 @@ Review of the first circuit
      - Nothing in CI measures the trim span
      - medium
      - span bench, locked trim_span row in signoff/abat_core.toml
-     - span at the five corners 19.1 to 20.8 mV (CI run, extracted core); crossings 16.6 to 23.8 mV (design notes, extracted core)
+     - span at the five corners 21.1 to 23.2 mV and at ss_bcs_cold 18.5 mV (CI run, extracted core); crossings 18.5 to 26.3 mV (design notes, "Crossings", extracted core)
    * - L6
      - Project words and fixed kit paths
      - low
@@ -153,3 +153,52 @@ Review of the first circuit
      - low
      - doc/ holds the documents; this table is doc/design_review.rst
      - this file
+
+Review of the drawn core
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 30
+
+   * - D
+     - failing case
+     - severity
+     - fix
+     - shown by
+   * - D1
+     - The span holds only without mismatch: 4 of 30 dies under 16 mV at the cold fast-passive crossing
+     - high
+     - ibtr 2 to 2.4 uA (V_R 50 to 60 mV): the nominal span up 11 to 12% and the replica's relative spread down; the span over mismatch as a project row at ss_cold and the crossing
+     - trim_span_mismatch (span bench, 30 fixed-seed samples at each corner): 20.05 mV worst at ss_cold, 17.54 mV at ss_bcs_cold (CI run, extracted core); every other row met at the five corners (CI run) and the crossings (design notes, "Crossings")
+   * - D2
+     - DAC array drawn with less matching than its comments say
+     - medium
+     - a and b halves alternating in each column, the right column the left's order upside down, bits 0 and 1 in the two rows either side of the centre, dummies at the array's pitch sharing their cell's gate
+     - layout/abat_core.tcl read against its comments; zero DRC errors, LVS match, extraction (CI run); trim_span, trim_span_mismatch and the offset rows on the redrawn core (CI run); design notes, "Layout of the core"
+   * - D3
+     - DNL and INL of the records are nominal sums, the code-63 gap left out
+     - medium
+     - each bit half's unit mismatch drawn in the model and moving only its own bit's step; the records give DNL and INL over 1000 draws and state the gap
+     - tests/test_model.py (a half's shift changes its own bit and sign by -2 S dVth and nothing else); doc/records/trim_transfer.md; a transistor check at tt in the design notes, "DAC linearity with unit mismatch"
+   * - D4
+     - Span and noise decks may read a stale plot
+     - medium
+     - the noise deck voids a code whose analysis made no fresh plot of 141 points; the span is a command bench whose every point must make a new plot
+     - a copy of the noise deck with its code-63 analysis broken reads 1e6 (design notes, 49); tests/test_ngspice.py (a command that makes no new plot fails)
+   * - D5
+     - CMFB size reasons stale
+     - low
+     - comments say what the cells hold (28u/2u steered devices at 1.4:1, Cc 2.8 pF, 3.3 kohm)
+     - cells/abat_cmfb.spice and cells/abat_stage1.spice read against the cells and their operating point at tt
+   * - D6
+     - .ci/run falls back to fixed machine folders
+     - low
+     - PDK_ROOT from the machine or a clear error; HOME falls back to a temporary folder
+     - .ci/run read; a run with PDK_ROOT unset stops at once with "ci: PDK_ROOT is not set"
+   * - D7
+     - Every operating point a 20 us pseudo-transient: 6,665 CPU-seconds a CI run
+     - high
+     - later points by Newton from .nodeset seeds of a solved point, in place where only the sources' parameters change, each checked (rails, output CM) with the pseudo-transient as fallback; fallbacks printed
+     - CPU time of .ci/run on clean clones, 8 cores, one after the other: e6c8a51 6,788 s, b3b74b7 3,194 s with the new rows; the seeded figures against the pseudo-transient's at tt and ss_cold (design notes, "Seeded operating points")
+

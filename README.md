@@ -13,11 +13,13 @@ State: every block is transistors (hand-written SPICE in cells/). The core (stag
 the trim DAC, abat_core) is drawn (layout/abat_core.tcl, `make layout`, picture in
 doc/abat_core_layout.png) and passes DRC, LVS and C-only extraction in signoff; every row
 simulates the extracted core, with the other blocks as schematics with estimated wire
-loads. The offset model (model/) and its command bench run in CI; the model agrees with the
-transistors within 188 uV at every corner (limit 300 uV; CI run of 2792d9a, extracted
-core), and its long records (all 128
-trim codes at every corner, a 1000-sample offset spread and its drift) are in doc/records/.
-What is not met or not built stands in signoff/pending.
+loads. The benches that take many operating points (the trim tester, the model bench and
+the span bench) solve the first by ngspice's pseudo-transient and every later one by
+Newton from seeds of a solved point, checked, with the pseudo-transient as fallback, so
+that a CI run costs half the CPU time it did. The trim span holds on each of 30 mismatch
+samples at the cold corner and at the cold fast-passive crossing, and the converter's
+figures (distortion, supply and common-mode rejection) are benches of their own. What is
+not met or not built stands in signoff/pending.
 
 ## Block diagram
 
@@ -50,52 +52,65 @@ Ports: `abat inp inn outp outn vocm iref trim6 trim5 trim4 trim3 trim2 trim1 tri
 
 ## Results
 
-From `.ci/run` on a clean clone of commit 2792d9a on 2026-12-24, HOME an empty folder:
+From `.ci/run` on a clean clone of commit b3b74b7 on 2026-12-25, HOME an empty folder:
 `signoff run signoff/abat.toml` and `signoff run signoff/abat_core.toml`, at all five
-corners (tt; ss and ff at -10 and 70 C with the supply at its ends), 30 fixed-seed
-mismatch samples at tt for the trim rows (build/signoff/*/spec/table.md of that run).
-Every figure is **extracted core**: stage 1 and the trim DAC from the drawn core's
-C-only extraction, the other blocks (network, stage 2, CMFB, bias) as schematics with
-estimated wire loads; signoff's table calls such a row "met on the schematic" because
-those blocks are not drawn. The buffer's verdict was SIGNOFF PASS (its lock check N/A in
-the clone, which has no lock beside it); the core's was SIGNOFF OPEN, with the span row
-open in signoff/pending until the other blocks are drawn. Only SIGNOFF PASS is a
-sign-off.
+corners (tt; ss and ff at -10 and 70 C with the supply at its ends) and, for the core's
+span, the cold fast-passive crossing (ss_bcs_cold: ss MOS, -10 C, 1.08 V, low-resistance
+passives), with 30 fixed-seed mismatch samples where a row asks for them
+(build/signoff/*/spec/table.md of that run). Every figure is **extracted core**: stage 1
+and the trim DAC from the drawn core's C-only extraction, the other blocks (network,
+stage 2, CMFB, bias) as schematics with estimated wire loads; signoff's table calls such
+a row "met on the schematic" because those blocks are not drawn. The buffer's verdict was
+SIGNOFF PASS (its lock check N/A in the clone, which has no lock beside it). The core's
+was SIGNOFF FAIL in that run, only because its new span row over mismatch, met, was not
+yet in signoff/pending beside the span row: both are held to the schematic until the
+other blocks are drawn (signoff/pending), and with that row the core's verdict is
+SIGNOFF OPEN. Only SIGNOFF PASS is a sign-off.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| sampling-instant error over a 1 MS/s sequence, typical corner | at most 400 | 0.2 | uV | tt | met, extracted core |
+| sampling-instant error over a 1 MS/s sequence, typical corner | at most 400 | 0.3 | uV | tt | met, extracted core |
 | the same, every corner | at most 400 | 0.4 | uV | ff_hot | met, extracted core |
-| 0.8 Vpp step to 0.1% (0.4 mV), 2 pF behind 200 ohm a side | at most 250 | 111.9 | ns | ss_hot | met, extracted core |
-| open-loop differential DC gain, loaded by the network | at least 60 | 70.7 | dB | ff_hot | met, extracted core |
-| phase margin, differential loop | at least 55 | 68.6 | deg | ff_cold | met, extracted core |
+| 0.8 Vpp step to 0.1% (0.4 mV), 2 pF behind 200 ohm a side | at most 250 | 110.8 | ns | ss_hot | met, extracted core |
+| open-loop differential DC gain, loaded by the network | at least 60 | 70.6 | dB | ff_hot | met, extracted core |
+| phase margin, differential loop | at least 55 | 68.4 | deg | ff_cold | met, extracted core |
 | phase margin, common-mode loop | at least 45 | 62.0 | deg | ff_hot | met, extracted core |
-| offset after trim, 27 C, 1.2 V | at most 500 | 158.4 | uV | tt, sample 8 of 30 | met, extracted core |
-| offset drift after trim over supply and temperature | at most 1500 | 321.2 | uV | tt, sample 10 of 30 | met, extracted core |
-| pre-trim offset sigma (stretch) | at most 3000 | 1543 | uV | tt, 30 samples | met, extracted core |
-| input-referred noise, 1 Hz to 10 MHz, codes 0, 63, 127 | at most 180 | 154.6 | uVrms | ss_hot | met, extracted core |
-| supply current at 1.2 V | at most 480 | 433.1 | uA | tt | met, extracted core |
-| start-up after a 10 us supply ramp, codes 0 and 127 | at most 20 | 11.10 | us | ss_cold | met, extracted core |
-| start-up with the inputs arriving after avdd (project's row) | at most 20 | 2.48 | us | ss_cold | met, extracted core |
+| offset after trim, 27 C, 1.2 V | at most 500 | 167.6 | uV | tt, worst of 30 samples | met, extracted core |
+| offset drift after trim over supply and temperature | at most 1500 | 309.1 | uV | tt, worst of 30 samples | met, extracted core |
+| pre-trim offset sigma (stretch) | at most 3000 | 1735 | uV | tt, 30 samples | met, extracted core |
+| input-referred noise, 1 Hz to 10 MHz, codes 0, 63, 127 | at most 180 | 154.9 | uVrms | ss_hot | met, extracted core |
+| supply current at 1.2 V | at most 480 | 434.9 | uA | tt | met, extracted core |
+| start-up after a 10 us supply ramp, codes 0 and 127 | at most 20 | 11.50 | us | ss_cold | met, extracted core |
+| start-up with the inputs arriving after avdd (project's row) | at most 20 | 2.67 | us | ss_cold | met, extracted core |
 | static gain error, settled levels of the step (project's row) | -0.1 to 0.1 | -0.060 | % | ff_hot | met, extracted core |
-| trim span at the buffer input, either sign (the core's row) | at least 16 | 19.14 | mV | ss_cold | met, extracted core; pending as the other blocks are not drawn |
-| model against transistors, offset (combined threshold shifts) | at most 300 | 187.9 | uV | ff_cold | met, extracted core (132.3 to 187.9 at the five corners) |
+| distortion, 0.8 Vpp at 100 kHz, harmonics 2 to 5 (project's row) | at most -74 | -90.3 | dB | ss_hot | met, extracted core |
+| supply rejection at 1 kHz / 1 MHz (stretch) | at least 60 / 40 | 72.4 / 53.0 | dB | tt, worst of 30 samples | met, extracted core |
+| common-mode rejection at 1 kHz (stretch) | at least 60 | 54.3 | dB | tt, worst of 30 samples | **missed** (15 of 30 under 60), extracted core; in signoff/pending |
+| common-mode rejection at 1 MHz (stretch) | at least 40 | 54.2 | dB | tt, worst of 30 samples | met, extracted core |
+| trim span at the buffer input, either sign (the core's row) | at least 16 | 18.55 | mV | ss_bcs_cold (21.06 at ss_cold) | met, extracted core; pending as the other blocks are not drawn |
+| the same on every die (the core's project row) | at least 16 | 17.54 | mV | ss_bcs_cold, worst of 30 samples (20.05 at ss_cold) | met, extracted core; pending as above |
+| model against transistors, offset (combined threshold shifts) | at most 300 | 187.3 | uV | ff_cold | met, extracted core (131.7 to 187.3 at the five corners) |
 
-The drawn core: 96.7 x 165.9 um (16,049 um2, signoff's abat_core.area_um2), zero DRC
-errors in the kit's deck, an LVS match, 1,824 fF of extracted wiring capacitance. The
+The drawn core: 99.7 x 159.7 um (15,930 um2, signoff's abat_core.area_um2), zero DRC
+errors in the kit's deck, an LVS match, 1,848 fF of extracted wiring capacitance. The
 planted faults of that run were all caught: Cc tenfold large by the settling row, the
 trim reference's decimal slip by the trim span row, the sign wires crossed in the layout
-script by LVS. At the crossings of the architecture
-every row was met too (doc/design-notes.md, "Crossings", signoff sim, outside CI).
+script by LVS. At the crossings of the architecture every row was met too
+(doc/design-notes.md, "Crossings", signoff sim, outside CI).
 
-Release bars (`signoff run CONFIG --release`, 2026-12-24, in this checkout with the lock
-beside it): the buffer, at the code of 2792d9a, **SIGNOFF PASS** (lock, spec 14 of 14 and
-its fault pass; the logic checks N/A, as ABAT has no synthesised logic: the trim bits are
-static pins). The core, at 246536e (its cells and layout unchanged since), **SIGNOFF
-FAIL** on one item: the span row is met with the extracted core but held as met on the
-schematic, because abat_fb, abat_stage2, abat_cmfb and abat_bias have no layout yet;
-its DRC, LVS, extraction and both faults pass. That item closes when the rest of the
-macro is drawn.
+CI's cost, measured with `/usr/bin/time -f "%e s wall, %U s user, %S s sys" bash .ci/run`
+on clean clones, HOME an empty folder, one after the other on this machine's 8 cores on
+2026-12-25: e6c8a51 (every operating point a pseudo-transient) 1,070 s wall and 6,788
+CPU-seconds (6,767 user, 21 sys); b3b74b7 442 s wall and 3,194 CPU-seconds (3,162 user,
+33 sys) with the new rows (distortion, the two rejections over 30 samples, the span over
+60 samples), 47% of e6c8a51's. The trim bench took 585 operating points over its 30
+samples with 15 fallbacks to the pseudo-transient, the model bench 385 over its five
+corners and the span bench 330 over its 66 runs, neither with any.
+
+Release bars: `signoff run CONFIG --release` was last run on 2026-12-24, at the code of
+2792d9a (the buffer SIGNOFF PASS; the core SIGNOFF FAIL on its span row, held to the
+schematic while the other leaves are undrawn). It was not run again for this code; the
+core's release stays failed on its two span rows until the rest of the macro is drawn.
 
 The datasheet (doc/datasheet.md) gives the same run's figures by corner.
 
@@ -108,10 +123,8 @@ last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
 is listed in signoff/pending.
 
 - The main job, the core's GDS and then the whole sign-off of every configuration in
-  signoff/, side by side, with its tables (build/signoff/NAME/spec/table.md), about 40
-  minutes on this machine's 8 cores (CI run of 2792d9a: 2428 s for all of .ci/run,
-  2299 s for the buffer's rows, of which the model bench, the last to start and the
-  longest, took 935 to 1084 s a corner; 84 s for its fault; the core's run beside it):
+  signoff/, side by side, with its tables (build/signoff/NAME/spec/table.md), about 7
+  minutes on this machine's 8 cores (442 s for all of .ci/run of b3b74b7):
 
       make signoff
 
@@ -124,23 +137,26 @@ While designing: `make sim BENCH=step CORNER=ss_hot` runs one bench at one corne
 redraws doc/*.png and `make tables` the datasheet's tables from the last whole run.
 
 The model's long records, outside CI: `make box` runs the model bench at the eight
-supply and temperature points of the typical process (25 to 30 minutes with 8 workers on
-2026-12-24), `make spread100` the trim bench on 100 fixed-seed mismatch samples at tt
-(50 to 55 minutes with 8 workers the same day), and `make records` writes doc/records/
-from the last whole run's parameter files, the box's and the 100 samples (15 seconds).
+supply and temperature points of the typical process (3 minutes with 4 workers on
+2026-12-25), `make spread100` the trim bench on 100 fixed-seed mismatch samples at tt
+(7 minutes with 4 workers the same day, beside the box), and `make records` writes
+doc/records/ from the last whole run's parameter files, the box's and the 100 samples
+(15 seconds).
 
 ## Repository
 
 - cells/: one block a file, hand-written SPICE subcircuits (leaves abat_fb, abat_stage1,
   abat_trimdac, abat_stage2, abat_cmfb, abat_bias; parents abat_core, abat_ota, abat).
 - benches/: the ngspice decks of each row (function, step, ac, stab, noise, supply,
-  startup, span), their post scripts, the margins generator, the crossings'
-  configuration (crossings.toml) and the trim DAC's block bench (benches/blocks/).
+  startup, thd, psrr), their post scripts, the span bench (span.py, a command on the
+  seeded circuit), the margins generator, the crossings' configuration (crossings.toml)
+  and the trim DAC's block bench (benches/blocks/).
 - model/: the offset model (abat_model.py), its command bench (bench.py) and the long
   records' generator (records.py, `make records`).
 - tester/: the production tester (tester/abat_trim.py: trim direction, sign, 6-bit
   search, keep-best, drift over the supply and temperature box) and the measurement
-  code (raw files, settling, the ngspice shared-library session).
+  code (raw files, settling, harmonic distortion, and the ngspice shared-library session
+  with its seeded operating points).
 - layout/: abat_core.tcl (the core drawn on the kit's Magic generators), the GDS post-step
   (rppd's EXTBlock) and the picture's script.
 - signoff/: abat.toml (the buffer) and abat_core.toml (the drawn core), each with its

@@ -444,38 +444,44 @@ signoff/abat_core.toml`).
 
 ## Crossings
 
-Every bench of the buffer but the trim search ran once at each crossing of the
-architecture's "Crossings": `signoff sim benches/crossings.toml BENCH --corner C`, on
-2026-12-24 at commit ad72ca2 (the compacted core, extracted, and the MOS-referred bias),
-the other blocks as schematics, outside CI. ss_cold is the slow, cold corner at 1.08 V;
-ff_hot_1v08 is ff, 70 C, 1.08 V; the ss_bcs corners put ss MOS against bcs resistors and
-capacitors at 1.08 V, the ff_wcs ones ff MOS against wcs at 1.32 V and at 1.08 V. Each
-block's shortest bench is among them: ac and stab (stage 1, stage 2, CMFB), step (the
-network, CMFB, the fold's low point), supply and start-up (bias), span (trim DAC).
+Every bench of the buffer but the trim search and the rejections (whose rows take
+mismatch samples at tt) ran once at each crossing of the architecture's "Crossings":
+`signoff sim benches/crossings.toml BENCH --corner C`, on 2026-12-25 at commit b3b74b7
+(the redrawn core, extracted, with ibtr at 2.4 uA), the other blocks as schematics,
+outside CI. ss_cold is the slow, cold corner at 1.08 V; ff_hot_1v08 is ff, 70 C, 1.08 V;
+the ss_bcs corners put ss MOS against bcs resistors and capacitors at 1.08 V, the ff_wcs
+ones ff MOS against wcs at 1.32 V and at 1.08 V. Each block's shortest bench is among
+them: ac and stab (stage 1, stage 2, CMFB), step (the network, CMFB, the fold's low
+point), supply and start-up (bias), span (trim DAC), thd (the whole signal path).
 
 | figure | ss_cold | ff_hot_1v08 | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold | ff_wcs_hot | ff_wcs_cold_1v08 | ff_wcs_hot_1v08 |
 |---|---|---|---|---|---|---|---|---|
-| DC gain (dB) | 73.6 | 69.0 | 72.5 | 70.0 | 76.4 | 71.9 | 73.8 | 70.1 |
-| pm_dm (deg) | 73.5 | 69.4 | 68.3 | 69.4 | 74.1 | 74.4 | 73.5 | 74.0 |
-| pm_cm (deg) | 74.6 | 62.1 | 66.9 | 64.6 | 74.2 | 70.5 | 74.2 | 70.5 |
-| settling (ns) | 100.7 | 98.0 | 91.9 | 98.8 | 96.2 | 110.3 | 95.6 | 111.0 |
-| static gain error (%) | -0.0436 | -0.0742 | -0.049 | -0.0667 | -0.031 | -0.0522 | -0.0426 | -0.0653 |
-| output CM (mV) | 601.1 | 596.3 | 600.2 | 596.2 | 603.9 | 600.7 | 601.0 | 597.3 |
-| lowest fold node (V) | 0.636 | 0.783 | 0.633 | 0.686 | 0.963 | 1.02 | 0.723 | 0.785 |
-| noise (uVrms) | 128.6 | 143.9 | 119.7 | 144.4 | 127.4 | 153.8 | 127.5 | 154.1 |
-| supply (uA) | 421.4 | 435.8 | 417.3 | 419.2 | 448.2 | 446.9 | 440.3 | 440.0 |
-| start-up (us) | 11.1 | 10.1 | 10.5 | 10.2 | 10.1 | 9.89 | 10.9 | 10.8 |
-| late inputs (us) | 2.48 | 1.14 | 2.21 | 1.93 | 1.7 | 1.2 | 1.86 | 1.3 |
-| trim span (mV) | 19.1 | 19.5 | 16.6 | 17.9 | 22.1 | 23.8 | 21.0 | 22.6 |
-| function (uV) | 0.1 | 0.5 | 0.2 | 0.6 | 0.2 | 0.4 | 0.1 | 0.4 |
+| DC gain (dB) | 73.6 | 68.9 | 72.5 | 70.0 | 76.4 | 71.8 | 73.8 | 70.0 |
+| pm_dm (deg) | 73.4 | 69.3 | 68.2 | 69.2 | 74.0 | 74.2 | 73.4 | 73.9 |
+| pm_cm (deg) | 74.7 | 62.2 | 67.0 | 64.7 | 74.2 | 70.6 | 74.3 | 70.6 |
+| settling (ns) | 99.8 | 98.7 | 92.5 | 99.7 | 95.6 | 109.7 | 94.9 | 110.3 |
+| static gain error (%) | -0.044 | -0.075 | -0.049 | -0.067 | -0.031 | -0.052 | -0.043 | -0.066 |
+| output CM (mV) | 603.4 | 598.7 | 602.3 | 598.5 | 606.1 | 603.5 | 603.3 | 600.1 |
+| lowest fold node (V) | 0.637 | 0.783 | 0.633 | 0.687 | 0.963 | 1.025 | 0.723 | 0.785 |
+| noise (uVrms) | 128.8 | 144.2 | 119.9 | 144.6 | 127.6 | 154.2 | 127.7 | 154.4 |
+| supply (uA) | 423.1 | 437.5 | 419.0 | 420.9 | 450.0 | 448.7 | 442.0 | 441.8 |
+| start-up (us) | 11.50 | 10.61 | 10.90 | 10.78 | 10.39 | 10.41 | 11.20 | 11.20 |
+| late inputs (us) | 2.67 | 1.17 | 2.37 | 2.08 | 1.78 | 1.25 | 1.97 | 1.36 |
+| distortion (dB) | -94.2 | -92.0 | -95.1 | -91.2 | -104.0 | -101.1 | -94.9 | -91.0 |
+| trim span (mV) | 21.1 | 21.9 | 18.5 | 20.1 | 24.0 | 26.3 | 22.9 | 25.1 |
+| function (uV) | 0.3 | 0.5 | 0.2 | 0.6 | 0.5 | 0.3 | 0.3 | 0.2 |
 
-Every row is met at every crossing, and no block stopped working, so no crossing became a
-project corner. An earlier pass (the first-cut layout and the resistor-referred bias) was
-met everywhere too; against it the DC gain moved by up to 2.4 dB, the phase margins
-by up to 1.8 deg, settling by up to 2.1 ns and the output CM by up to 2.8 mV. The thinnest is the trim span at
-ss_bcs_cold, 16.6 mV against at least 16 mV (note 16). The supply row is the
+Every row is met at every crossing, and no block stopped working. The cold fast-passive
+crossing, where the span is thinnest (18.5 mV), is a project corner of the core's
+configuration, where the span row over mismatch holds it on each of 30 samples (note 42).
+The largest step is 417.6 uV at the buffer input (ff_wcs_hot), so half a step plus the
+DNL stays under 0.3 mV. Against the pass of 2026-12-24 (ad72ca2, ibtr at 2 uA, the
+earlier array) the span rose by 1.9 to 2.5 mV and the output CM by 2.1 to 2.8 mV (the
+DAC's larger constant draw), start-up by 0.3 to 0.6 us and the late-input start-up by up
+to 0.19 us; the gain, the margins, settling and noise moved by at most 0.1 dB, 0.2 deg,
+0.9 ns and 0.6 uV. The supply row is the
 specification's at 1.2 V and tt; at the crossings its figure only shows that no bias
-branch runs away (417 to 448 uA). The trim search (offset after trim, drift) was not run
+branch runs away (419 to 450 uA). The trim search (offset after trim, drift) was not run
 at the crossings.
 
 ## Headroom with MOS-referred shifts
@@ -721,7 +727,15 @@ smaller spread alone would have held 30 dies.
     mV at ss_bcs_cold (sigma 0.55): every die holds 16 mV, the thinnest with 1.5 mV (2.8
     sigma) to spare. The larger DAC draw moved the output CM by about 2.5 mV (the span's
     CM miss 3.1 mV at tt against 0.5). The project row trim_span_mismatch (span bench,
-    30 samples at ss_cold and ss_bcs_cold) holds it in CI.
+    30 samples at ss_cold and ss_bcs_cold) holds it in CI. The cost is in the step's
+    tracking: over the supply and temperature box at tt the mean step moves -7.1 to
+    +6.8% from tt's (records of 2026-12-25, model), against -6.5 to +6.2% with V_R at
+    50 mV, both outside the architecture's +-5% budget (already before this change); the
+    drift row holds with 309 uV worst on 30 samples (CI run of b3b74b7) and 370 uV on 100
+    (`make spread100`). The largest step, 417.6 uV at ff_wcs_hot, keeps half a step plus
+    the nominal DNL under 0.3 mV. The DAC's sinks, carrying 20% more, lost 7 to 8 mV of
+    headroom: 44 mV at ff_hot and 35 mV at ff_wcs_hot (`make margins`, 2026-12-25,
+    schematic), in signoff/pending with the other groups under 50 mV; every row holds.
 
 ## DAC linearity with unit mismatch
 
