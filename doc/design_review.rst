@@ -185,7 +185,7 @@ Review of the drawn core
      - Span and noise decks may read a stale plot
      - medium
      - the noise deck voids a code whose analysis made no fresh plot of 141 points; the span is a command bench whose every point must make a new plot
-     - a copy of the noise deck with its code-63 analysis broken reads 1e6 (design notes, 49); tests/test_ngspice.py (a command that makes no new plot fails)
+     - a copy of the noise deck with its code-63 analysis broken reads 1e6, and a copy of the span bench's fixture on which no op can run leaves trim_span not measured (design notes, 49); tests/test_ngspice.py (a command that makes no new plot fails)
    * - D5
      - CMFB size reasons stale
      - low

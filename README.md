@@ -64,8 +64,8 @@ a row "met on the schematic" because those blocks are not drawn. The buffer's ve
 SIGNOFF PASS (its lock check N/A in the clone, which has no lock beside it). The core's
 was SIGNOFF FAIL in that run, only because its new span row over mismatch, met, was not
 yet in signoff/pending beside the span row: both are held to the schematic until the
-other blocks are drawn (signoff/pending), and with that row the core's verdict is
-SIGNOFF OPEN. Only SIGNOFF PASS is a sign-off.
+other blocks are drawn, and with that row listed the core's verdict is SIGNOFF OPEN (run
+of abd1058 below). Only SIGNOFF PASS is a sign-off.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -105,7 +105,10 @@ CPU-seconds (6,767 user, 21 sys); b3b74b7 442 s wall and 3,194 CPU-seconds (3,16
 33 sys) with the new rows (distortion, the two rejections over 30 samples, the span over
 60 samples), 47% of e6c8a51's. The trim bench took 585 operating points over its 30
 samples with 15 fallbacks to the pseudo-transient, the model bench 385 over its five
-corners and the span bench 330 over its 66 runs, neither with any.
+corners and the span bench 330 over its 66 runs, neither with any. A clean clone of
+abd1058 (the results written in, the code unchanged but for two messages) gave every
+value of both configurations' spec/values.csv again, value for value, with SIGNOFF PASS
+for the buffer and SIGNOFF OPEN for the core, in 399 s wall and 2,843 CPU-seconds.
 
 Release bars: `signoff run CONFIG --release` was last run on 2026-12-24, at the code of
 2792d9a (the buffer SIGNOFF PASS; the core SIGNOFF FAIL on its span row, held to the

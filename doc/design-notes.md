@@ -762,7 +762,13 @@ measured rather than spreading it over the codes.
     code 0's figure; the new one 1e6. A copy whose code-63 sweep is cut to one point also
     reads 1e6. The span bench is a command now: every point goes through the session's
     check of a new plot of its own kind (tests/test_ngspice.py), and a point without one
-    fails the bench, so the row has no figure.
+    fails the bench, so the row has no figure. Shown once on a copy of abd1058 whose
+    fixture holds two voltage sources of 1 and 2 V on one node, so that no op can run:
+    `signoff sim signoff/abat_core.toml span --corner tt` read "row trim_span, not
+    measured: 1 of 1 runs gave no value" (the bench exited 1 at code 0). A copy with a
+    floating node pair in place of the clash still ran: its pseudo-transient points
+    converged, all four seeded points fell back to the pseudo-transient, and the span read
+    22.33 mV, as the clean deck does.
 
 ## The converter's figures
 
