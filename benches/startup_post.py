@@ -106,16 +106,8 @@ def figures(folder):
 
 
 def main():
-    try:
-        found, lines = figures(Path(os.environ["SIGNOFF_DIR"]))
-    except (KeyError, OSError, rawfile.RawError, settle.SettleError) as problem:
-        print(f"startup_post: {type(problem).__name__}: {problem}", file=sys.stderr)
-        return 1
-    for line in lines:
-        print(line)
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return rawfile.post("startup_post", lambda: figures(Path(os.environ["SIGNOFF_DIR"])),
+                        (settle.SettleError,))
 
 
 if __name__ == "__main__":

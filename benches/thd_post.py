@@ -37,16 +37,8 @@ def figures(path):
 
 
 def main():
-    try:
-        found, lines = figures(Path(os.environ["SIGNOFF_DIR"]) / "thd.raw")
-    except (KeyError, OSError, rawfile.RawError, spectrum.SpectrumError) as problem:
-        print(f"thd_post: {type(problem).__name__}: {problem}", file=sys.stderr)
-        return 1
-    for line in lines:
-        print(line)
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return rawfile.post("thd_post", lambda: figures(Path(os.environ["SIGNOFF_DIR"]) / "thd.raw"),
+                        (spectrum.SpectrumError,))
 
 
 if __name__ == "__main__":

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 from tester.abat_trim import bits, circuit, deck  # noqa: E402
-from tester.ngspice import NgSpice, SpiceError  # noqa: E402
+from tester.ngspice import NgSpice, SpiceError, spice_number  # noqa: E402
 
 FORMAT = "abat-model-parameters 2"
 CORE = "abat_core"
@@ -62,8 +62,6 @@ SLEW_TRAN = "tran 0.2n 150n"
 # seeded points: a threshold shift of 1 mV, or the slew run's step, counts one step apart
 MODEL_SCALES = {"shift": 1e-3, "vstep": 0.8}
 
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$")
 
 
 class BenchError(RuntimeError):
@@ -71,10 +69,10 @@ class BenchError(RuntimeError):
 
 
 def number(text):
-    match = NUMBER.match(text.lower())
-    if not match:
+    found = spice_number(text)
+    if found is None:
         raise BenchError(f"'{text}' is not a number")
-    return float(match[1]) * SUFFIX.get(match[2], 1.0)
+    return found
 
 
 # netlist reading

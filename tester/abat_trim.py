@@ -12,8 +12,8 @@ ngspice's start-up file.
 One ngspice session reads the deck afresh for every point with the point's b0..b6, vid
 and vdd (tester/ngspice.py, Circuit); the run's mismatch sample is drawn from the deck's
 seed at each reading, and the check below shows that a repeated point reads the same.
-The first point is the pseudo-transient op, every later one Newton seeded from the
-nearest point solved, kept only when it passes buffer_check. The offset is
+The first point is the pseudo-transient op, every later one Newton from the seeds of a
+solved point, kept only when it passes buffer_check. The offset is
 referred to the input by the buffer's DC gain magnitude, measured once at code 0 from
 vid = +-0.1 V at the trim condition. The search and the box take a plant(code, vdd,
 temp) -> offset callable, so that they can be tested on known plants.

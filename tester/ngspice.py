@@ -253,7 +253,7 @@ class DeckParameters:
         match = re.fullmatch(r"pwl\s*\((.*)\)", value, re.I)
         if match:
             items = match[1].split()
-            if all(_BRACED.fullmatch(item) or _number(item) is not None for item in items):
+            if all(_BRACED.fullmatch(item) or spice_number(item) is not None for item in items):
                 return "pwl", items
         return None
 
@@ -263,7 +263,7 @@ class DeckParameters:
         values = {**self.values, **{name.lower(): value for name, value in params.items()}}
 
         def number(item):
-            found = self.evaluate(item[1:-1], values) if item.startswith("{") else _number(item)
+            found = self.evaluate(item[1:-1], values) if item.startswith("{") else spice_number(item)
             if found is None:
                 raise SpiceError(f"cannot evaluate {item} at {params}")
             return found
@@ -280,7 +280,8 @@ class DeckParameters:
         return commands, levels
 
 
-def _number(text):
+def spice_number(text):
+    """A SPICE number with its scale suffix (10u, 1.5meg, 3k), or None."""
     suffix = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
     match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
     return float(match[1]) * suffix.get(match[2], 1.0) if match else None

@@ -7,6 +7,8 @@ line, each point led by its index). Only real data is read. Anything the reader 
 not understand raises RawError: it never returns a partial result.
 """
 
+import sys
+
 import numpy as np
 
 
@@ -191,3 +193,19 @@ def transient(names, columns, title="synthetic"):
 def operating_point(values, title="synthetic"):
     """An operating-point plot from {name: volts}."""
     return Plot(title, "Operating Point", list(values), ["voltage"] * len(values), [list(values.values())])
+
+
+def post(name, figures, problems=()):
+    """A bench's post script: figures() -> ({figure: value}, lines). Prints the lines and then
+    each figure as 'name = value'; returns 1 with the problem on stderr when figures raises
+    KeyError, OSError, RawError or one of problems, else 0."""
+    try:
+        found, lines = figures()
+    except (KeyError, OSError, RawError, *problems) as problem:
+        print(f"{name}: {type(problem).__name__}: {problem}", file=sys.stderr)
+        return 1
+    for line in lines:
+        print(line)
+    for key, value in found.items():
+        print(f"{key} = {value:.6g}")
+    return 0

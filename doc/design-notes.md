@@ -679,7 +679,8 @@ taken again by the pseudo-transient. Each bench prints op_points and op_fallback
     "Newton gave no solution"; ngspice's own words stay in the bench's ngspice log.
 39. A reading of the deck costs 1.3 to 2 CPU-s (the extracted core's instances and their
     mismatch draws), ten times a seeded Newton op. Fix: the in-place points above, so
-    that a trim sample reads the deck five to six times and the model bench about twenty.
+    that a trim sample reads the deck four or five times, the model bench eight times a
+    corner and the span bench twice a run (the ngspice logs of the CI run of abd1058).
 40. Newton from 1.2 V, 27 C to 1.08 V, -10 C failed at tt and ss_cold (one fallback a
     trim sample). Fix: the drift box is walked round so that each point is one step of
     supply or temperature from a solved neighbour; the 1.08 V, -10 C point still falls
