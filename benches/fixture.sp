@@ -6,4 +6,4 @@
 * Nets: sp sn (source side), inp inn (buffer pins), outp outn (buffer pins),
 *       lp ln (load capacitor nodes: the ADC's sampling caps), vocm, iref, avdd, avss.
 .include surroundings.sp
-xdut inp inn outp outn vocm iref trim6 trim5 trim4 trim3 trim2 trim1 trim0 avdd avss abat
+xdut inp inn outp outn vocm iref trim6 trim5 trim4 trim3 trim2 trim1 trim0 pd avdd avss abat

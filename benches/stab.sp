@@ -10,7 +10,7 @@
 .include cells.inc
 vsp sp 0 0.9
 vsn sn 0 0.9
-xota xp xn o2p o2n outp outn vocm iref trim6 trim5 trim4 trim3 trim2 trim1 trim0 avdd avss abat_ota
+xota xp xn o2p o2n outp outn vocm iref trim6 trim5 trim4 trim3 trim2 trim1 trim0 pd avdd avss abat_ota
 xfb inp inn outp outn xp xn avss abat_fb
 xwxp xp avss cparasitic c=10f
 xwxn xn avss cparasitic c=10f

@@ -6,7 +6,7 @@
 *
 * Nets: sp sn (source side), inp inn (buffer pins), outp outn (buffer pins),
 *       lp ln (load capacitor nodes: the ADC's sampling caps), vocm, iref, avdd, avss.
-.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 ramp=0
+.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 ramp=0 pd0=0 pd1=0 tpd=1
 
 * Supply follows the corner's vdd; supply current is the current into avdd. With ramp=1
 * (the startup bench) it rises from 0 to vdd over the first 10 us.
@@ -40,4 +40,8 @@ vtrim3 trim3 0 {b3*vdd}
 vtrim4 trim4 0 {b4*vdd}
 vtrim5 trim5 0 {b5*vdd}
 vtrim6 trim6 0 {b6*vdd}
+
+* Power-down pin: at level pd0 (0: avss, active; 1: avdd, powered down) until tpd, then at
+* pd1 after a 1 ns edge; both 0 unless a deck sets them (the powerdown and wake benches).
+vpd pd 0 pwl(0 {pd0*vdd} {tpd} {pd0*vdd} {tpd+1e-9} {pd1*vdd})
 

@@ -1,7 +1,9 @@
 * abat_bias: cascode and current-source bias lines from the 10 uA reference
 * Both cascode gates are set by MOS replicas alone, so the fold-to-o1 gap and the loads'
 * Vds follow the MOS corner and temperature, not the resistor corner.
-.subckt abat_bias iref vtn vbn vnc vbp vpc ibtr avdd avss
+* Power-down (architecture: Power-down mode): pd at avdd sinks iref to avss and pulls vtn,
+* vbn, vnc to avss and vbp, vpc to avdd, which turns off every branch fed from these lines.
+.subckt abat_bias iref vtn vbn vnc vbp vpc ibtr pd avdd avss
 
 * reference diode
 * two 4u/3u units take the 10 uA
@@ -59,6 +61,24 @@ xmnc vpc vtn avss avss sg13_lv_nmos w=4u l=30u
 xmtr1 ptr vbp avdd avdd sg13_lv_pmos w=4.8u l=4u
 xmtr2 ibtr vpc ptr avdd sg13_lv_pmos w=3.84u l=0.5u
 
+* power-down
+* pd's inverter: npd for the PMOS pull-ups; l 0.5u keeps its off device's leakage small
+* (4 nA at ff, 70 C; a static pin, so its speed does not matter)
+xmpdn npd pd avss avss sg13_lv_nmos w=0.5u l=0.5u
+xmpdp npd pd avdd avdd sg13_lv_pmos w=1u l=0.5u
+* iref's sink: 2u/0.5u holds the pin at 8 mV with 10 uA at tt, so the reference diode is off;
+* off, it leaks 8 nA at ff, 70 C, 0.08% of iref
+xsiref iref pd avss avss sg13_lv_nmos w=2u l=0.5u
+* pull-downs and pull-ups: each line carries no current once its sources are off, so the
+* smallest long device does; off, at ff, 70 C, the NMOS leak 2 to 3 nA (a thousandth of
+* their lines' 5 to 10 uA) and the PMOS 0.1 nA (vpc's 0.75 uA the least); each adds
+* under 1 fF (its drain, an estimate) to a line of several pF
+xsvtn vtn pd avss avss sg13_lv_nmos w=0.5u l=0.5u
+xsvbn vbn pd avss avss sg13_lv_nmos w=0.5u l=0.5u
+xsvnc vnc pd avss avss sg13_lv_nmos w=0.5u l=0.5u
+xsvbp vbp npd avdd avdd sg13_lv_pmos w=0.5u l=0.5u
+xsvpc vpc npd avdd avdd sg13_lv_pmos w=0.5u l=0.5u
+
 * estimated wire loads
 xw1 vncd avss cparasitic c=3f
 xw2 r1 avss cparasitic c=3f
@@ -66,4 +86,5 @@ xw4 pbp avss cparasitic c=3f
 xw5 pbn avss cparasitic c=3f
 xw6 nbn avss cparasitic c=3f
 xw8 ptr avss cparasitic c=3f
+xw9 npd avss cparasitic c=3f
 .ends abat_bias

@@ -17,7 +17,9 @@
 * ~130 uS a fold, which with the sense's 0.83 into Cc = 2.8 pF crosses over near 6 MHz
 * (>= 2 MHz). The diode's ~165 uS over ~1.2 pF on vcmfb (0.87 pF of it the steered
 * gates) puts the vcmfb pole near 20 MHz, above it (DR14).
-.subckt abat_cmfb outp outn vocm vcmfb vpc vtn avdd avss
+* Power-down: pd at avdd pulls vcmfb to avdd (the steered share and the diodes off); the
+* tails are off with vtn at avss.
+.subckt abat_cmfb outp outn vocm vcmfb vpc vtn pd avdd avss
 * Sense: 250 kohm of rhigh a side (>= 200 kohm; 0.4 uA at full swing), 184 squares:
 * w 0.5u, l 92u. Shunt cap_cmim 0.25 pF across each (12.9 um square): the sense node's pole
 * (125 kohm with 0.5 pF + the pair's gate) and the zero (250 kohm x 0.25 pF) nearly cancel,
@@ -46,6 +48,12 @@ xmda pda vcmfb avdd avdd sg13_lv_pmos w=20u l=2u ng=4
 xmdac vcmfb vpc pda avdd sg13_lv_pmos w=32u l=0.5u ng=4
 xmdb pdb dref avdd avdd sg13_lv_pmos w=20u l=2u ng=4
 xmdbc dref vpc pdb avdd sg13_lv_pmos w=32u l=0.5u ng=4
+* Power-down: pd's inverter (l 0.5u, low leakage; a static pin) and the vcmfb pull-up, the
+* smallest long device: it carries no current once the tails are off, and off it leaks
+* 0.1 nA at ff, 70 C against the diodes' 20 uA and adds under 1 fF (its drain, an estimate) to vcmfb's 1.2 pF.
+xmpdn npd pd avss avss sg13_lv_nmos w=0.5u l=0.5u
+xmpdp npd pd avdd avdd sg13_lv_pmos w=1u l=0.5u
+xsvcm vcmfb npd avdd avdd sg13_lv_pmos w=0.5u l=0.5u
 * --- estimated wire loads (until drawn) ---
 xw1 cms avss cparasitic c=3f
 xw3 sa avss cparasitic c=3f
@@ -53,4 +61,5 @@ xw4 sb avss cparasitic c=3f
 xw5 dref avss cparasitic c=3f
 xw6 pda avss cparasitic c=3f
 xw7 pdb avss cparasitic c=3f
+xw8 npd avss cparasitic c=3f
 .ends abat_cmfb

@@ -1,6 +1,9 @@
 * abat_stage2: PMOS common source per side, NMOS sink, Miller Cc with nulling Rz
 * Polarity: o1a, the xp branch of stage 1, drives o2n.
-.subckt abat_stage2 o1a o1b o2p o2n vtn avdd avss
+* Power-down: pd at avdd pulls o1a and o1b to avdd. With stage 1 off they would float, and a
+* common-source device left on drives its output to avdd and about 9 uA a side through the
+* network into the inputs' source; the sinks are off with vtn at avss.
+.subckt abat_stage2 o1a o1b o2p o2n vtn pd avdd avss
 
 * common source
 * 30u/0.3u at about 110 uA: Vsg2 sets the room of stage 1's PMOS side, gm2 about 1.1 mS
@@ -20,7 +23,18 @@ xccn zn o2n cap_cmim w=43.2u l=43.2u
 xrzp o1b zp avss rppd w=1u l=5.5u
 xccp zp o2p cap_cmim w=43.2u l=43.2u
 
+* power-down
+* pd's inverter: l 0.5u for low leakage (4 nA at ff, 70 C; a static pin)
+xmpdn npd pd avss avss sg13_lv_nmos w=0.5u l=0.5u
+xmpdp npd pd avdd avdd sg13_lv_pmos w=1u l=0.5u
+* o1 pull-ups: no current to carry once stage 1 is off, so the smallest long device; off,
+* it leaks 0.1 nA into o1 at ff, 70 C (under a microvolt of offset through gm1) and adds
+* under 1 fF (its drain, an estimate) beside o1's Miller-multiplied Cc
+xsoa o1a npd avdd avdd sg13_lv_pmos w=0.5u l=0.5u
+xsob o1b npd avdd avdd sg13_lv_pmos w=0.5u l=0.5u
+
 * estimated wire loads
 xw1 zn avss cparasitic c=3f
 xw2 zp avss cparasitic c=3f
+xw3 npd avss cparasitic c=3f
 .ends abat_stage2

@@ -36,6 +36,9 @@ ROWS = [
     ("startup_late_inputs", "start-up, inputs after avdd (us)", "{:.2f}", "<= 20"),
     ("function", "sampling-instant error, 1 MS/s sequence (uV)", "{:.1f}", "<= 400"),
     ("thd", "distortion, 0.8 Vpp at 100 kHz, harmonics 2 to 5 (dB)", "{:.1f}", "<= -74"),
+    ("idd_pd", "supply current powered down, 20 us after pd rises (uA)", "{:.3f}", "<= 1"),
+    ("t_wake", "wake-up from power-down, codes 0 and 127 (us)", "{:.2f}", "<= 5, missed"),
+    ("t_wake_code0", "wake-up from power-down, code 0 (us)", "{:.2f}", "<= 5"),
 ]
 CORE_ROWS = [("trim_span", "trim span at the buffer input, either sign (mV)", "{:.2f}", ">= 16")]
 
@@ -48,7 +51,20 @@ PRINTED = [
     ("stab", "ugf_cm_mhz", "common-mode loop crossover (MHz)", "{:.1f}"),
     ("span", "step_pos_uv", "trim step, positive sign (uV at the input)", "{:.0f}"),
     ("span", "step_neg_uv", "trim step, negative sign (uV at the input)", "{:.0f}"),
+    ("powerdown", "idd_on_ua", "supply current active, code 0, inputs at the CM (uA)", "{:.1f}"),
 ]
+
+# duty-cycled use (architecture, Power-down mode): a burst of 16 conversions at 1 MS/s every
+# millisecond, the driver woken this long before each burst and powered down in between
+DUTY_PERIOD_US = 1000.0
+DUTY_BURST_US = 16.0
+DUTY_LEAD_US = 5.0
+
+
+def duty_mean(active_ua, down_ua):
+    """Mean current into avdd over one period of the duty-cycled use."""
+    awake = DUTY_LEAD_US + DUTY_BURST_US
+    return (awake * active_ua + (DUTY_PERIOD_US - awake) * down_ua) / DUTY_PERIOD_US
 
 # the model's own figures at each corner, from that corner's parameter file: words, format, figure
 MODEL_ROWS = [
@@ -163,6 +179,10 @@ def main():
     for bench, name, words, fmt in PRINTED:
         config = "abat_core" if bench == "span" else "abat"
         lines.append(f"| {words} | " + " | ".join(fmt.format(printed(config, bench, c, name)) for c in CORNERS) + " | |")
+    means = [duty_mean(printed("abat", "powerdown", c, "idd_on_ua"), float(cell(buffer, "idd_pd", c, "{:.17g}")))
+             for c in CORNERS]
+    lines.append(f"| mean supply current, {DUTY_BURST_US:.0f} conversions at 1 MS/s each ms, woken "
+                 f"{DUTY_LEAD_US:.0f} us before (uA) | " + " | ".join(f"{m:.2f}" for m in means) + " | |")
     lines += sampled_table({"abat": buffer, "abat_core": core})
     lines += model_table(buffer)
     lines += ["", END]

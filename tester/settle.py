@@ -18,6 +18,8 @@ START_REL = 0.10          # differential output within 10% of its settled value 
 START_FLOOR = 0.4e-3      # ... or 0.4 mV, whichever is wider: the project's reading for code 0,
                           # where the settled differential is near zero and 10% of it no window
 START_RECORD = 40e-6      # simulated span; a run not settled by its end reads this
+WAKE_BAND = 0.4e-3        # wake-up: differential output within 0.4 mV of its settled value
+WAKE_RECORD = 40e-6       # recorded after pd's falling edge; a run not settled by then reads this
 
 
 class SettleError(ValueError):
@@ -156,4 +158,40 @@ def first_rise(t, v, level):
     k = int(above[0])
     if k == 0:
         raise SettleError(f"the signal is above {level * 1e3:g} mV from the record's start")
+    return float(_crossing(t[k - 1], t[k], v[k - 1], v[k], level))
+
+
+def wake_time(t, lp, ln, settled_diff, t_edge, vocm=START_VOCM):
+    """Wake-up time from pd's falling edge at t_edge (architecture, "Power-down mode"): the
+    last time the differential output is outside its settled value +- 0.4 mV or the output
+    common mode outside vocm +- 20 mV. Returns (seconds, settled); a record whose last sample
+    is outside reads WAKE_RECORD. The record must run WAKE_RECORD past the edge."""
+    t, lp, ln = (np.asarray(x, dtype=float) for x in (t, lp, ln))
+    check_waveform(t, lp, ln)
+    if not np.isfinite(settled_diff):
+        raise SettleError("the settled differential output is not finite")
+    if t[-1] < t_edge + WAKE_RECORD * (1 - 1e-6):
+        raise SettleError(f"the record ends {(t[-1] - t_edge) * 1e6:g} us after the edge, "
+                          f"not {WAKE_RECORD * 1e6:g} us")
+    after = t >= t_edge
+    t, lp, ln = t[after], lp[after], ln[after]
+    exits = [last_exit(t, lp - ln, settled_diff, WAKE_BAND),
+             last_exit(t, (lp + ln) / 2, vocm, START_CM_WINDOW)]
+    if not all(settled for _, settled in exits):
+        return WAKE_RECORD, False
+    times = [time for time, _ in exits if time is not None]
+    return (max(0.0, max(times) - t_edge) if times else 0.0), True
+
+
+def falling_edge(t, v):
+    """Time at which v first falls through half of its first value (pd's falling edge)."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    check_waveform(t, v)
+    level = v[0] / 2
+    if v[0] <= 0:
+        raise SettleError("the signal starts at or below zero, so it has no falling edge")
+    below = np.nonzero(v < level)[0]
+    if not below.size:
+        raise SettleError(f"the signal never falls below {level:g} V")
+    k = int(below[0])
     return float(_crossing(t[k - 1], t[k], v[k - 1], v[k], level))

@@ -38,6 +38,8 @@ not met or not built stands in signoff/pending.
             +---| abat_cmfb   rhigh sense of outp/outn vs vocm, NMOS pair   |
             |   |             -> vcmfb, gate of the steered PMOS share      |
             |   | abat_bias   iref 10 uA -> vbp vpc vbn vnc vtn ibtr        |
+            |   |  pd --> inverters and switches in abat_bias, abat_cmfb,   |
+            |   |         abat_stage2: every line to its off rail, iref sunk|
             |   +---------------------------------------------------------+
  inn --Rin--+-- xn                                           o2p/outp -----+-- outp
             |                                                              |
@@ -48,7 +50,8 @@ outp - outn = -(inp - inn). The xp device's branch (fold a, o1a) drives outn; th
 error amplifier inverts; trim6 = 1 sinks from fold a and lowers outp - outn (polarity as
 in the architecture, "Block diagram").
 
-Ports: `abat inp inn outp outn vocm iref trim6 trim5 trim4 trim3 trim2 trim1 trim0 avdd avss`.
+Ports: `abat inp inn outp outn vocm iref trim6 trim5 trim4 trim3 trim2 trim1 trim0 pd avdd avss`;
+pd at avss is active, at avdd powered down (a static pin).
 
 ## Results
 

@@ -26,6 +26,7 @@ takes from the transistors at the same corner.
 | iref | analog in | 10 uA into the pin | bias reference, not counted in the supply current |
 | trim6 | static digital | avss or avdd | offset sign: 1 sinks from the xp side's fold and lowers outp - outn |
 | trim5 to trim0 | static digital | avss or avdd | offset magnitude, binary, trim0 the LSB; codes 0 and 64 are both zero |
+| pd | static digital | avss or avdd | power-down: at avdd every branch is off and the iref pin is sunk to avss; at avss active |
 | avdd, avss | supply | 1.08 to 1.32 V | |
 
 SPICE order: `abat inp inn outp outn vocm iref trim6 trim5 trim4 trim3 trim2 trim1 trim0 avdd avss`.

@@ -1,8 +1,9 @@
 # Design notes
 
 Each design failure met while building ABAT, with its cause and fix, and the checks made
-on the kit before relying on it. Figures are schematic figures (no layout exists yet); each
-names the run or bench that made it. "Harness" means a plain ngspice run of a bench deck
+on the kit before relying on it. Figures from before the core was drawn are schematic;
+later runs simulate the extracted core unless a note says schematic. Each figure names
+the run or bench that made it. "Harness" means a plain ngspice run of a bench deck
 with the kit's models at one corner, outside signoff, made while designing.
 
 ## Checks on the kit
@@ -782,3 +783,88 @@ dominates; without mismatch the even ones are below -150 dB. The psrr bench puts
 on avdd (the fixture's pwl keeps its DC level) and then on the input common mode, and
 prints each rejection in positive dB; without mismatch both are nulls at low frequency,
 floored at 180 dB.
+
+## Power-down mode
+
+pd (after trim0 in abat's and abat_ota's ports; avss active, avdd powered down) turns
+every branch off through switches in three leaves, so the drawn core is not redrawn. In
+abat_bias an inverter makes npd; NMOS switches sink the iref pin to avss and pull vtn,
+vbn and vnc to avss, PMOS switches pull vbp and vpc to avdd. abat_cmfb has its own
+inverter and pulls vcmfb to avdd; abat_stage2 has its own and pulls o1a and o1b to avdd.
+The switches carry no current once the sources of their line are off, so each is the
+smallest long device (0.5u/0.5u; the iref sink 2u/0.5u, about 2 kohm at 1.08 V, holds
+the pin near 20 mV with 10 uA). The inverters are 0.5u/0.5u and 1u/0.5u, long for low
+leakage, since pd is a static pin. The benches' fixture drives pd from a source at avss
+unless a deck sets pd0 and pd1 (its level before and after tpd), so every locked row runs
+with pd at avss, and the start-up bench ramps avdd with pd at avss.
+
+Two benches, each a project row at the five corners: powerdown (from the active point, pd
+rises at 100 ns; the mean current into avdd over 20 to 21 us after the edge, inputs at
+the CM, codes 0 and 127: idd_pd, at most 1 uA) and wake (+0.4 V differential held at the
+input; the active operating point gives each code's settled value, then a transient from
+the powered-down point in which pd falls at 1 us and 40.1 us follow; t_wake runs from
+pd's falling edge until the differential output at the load capacitors stays within
+0.4 mV of its settled value and the output CM within 20 mV of vocm; unsettled by 40 us
+reads 40, and every figure reads 40 when the settled code-0 level is not -(input) within
+1%, its CM not within 20 mV of vocm, or code 127 less than 8 mV from code 0, as the
+function and start-up benches guard theirs). Its post script, benches/wake_post.py, is
+tested on synthetic records in tests/test_wake.py.
+
+Where the current goes when powered down (plain ngspice op with pd at avdd, ff_hot,
+extracted core, the devices' ids): 318 nA into avdd, of which 135 nA through the vcmfb
+pull-up (the CMFB pair, its gates at the floating outputs' 0.9 V, feeds its tail units'
+leakage), 2 x 29 nA through the o1 pull-ups (the stage-1 NMOS cascodes' and loads'
+leakage), 21 and 23 nA through the vbp and vpc pull-ups and 19 nA through the bias's
+stage-2 replica xmr; the stage-2 PMOS leak 6 nA each.
+
+50. The fixture's pd source was first written with its edge at {tpd+1n}. The tester's
+    parameter reader evaluates a source's braced items as Python expressions, so every
+    seeded point that changes vdd would have stopped on "cannot evaluate". Found by
+    reading the fixture's alters (tester/ngspice.py, DeckParameters) before any run. Fix:
+    {tpd+1e-9}.
+51. abat_cmfb already has a net pdb (the vocm side's diode), so the inverters' output is
+    npd in all three cells.
+52. The first wake record ended 39.9995 us after pd's edge, which the post script times at
+    its half level, 1.0005 us: it refused the record. Fix: 41.1 us simulated.
+53. A coarser step limit in the wake transient (200 ns against 50 ns) saved no CPU time
+    (34 s a corner either way, signoff sim at tt and ss_hot) and moved t_wake by 0.04 us:
+    the 50 ns limit stays.
+54. With the pd ports in abat_stage2 and abat_bias, the Cc and ibtr fault patches no
+    longer matched their cells line for line; signoff's patch still applied them, with an
+    offset and fuzz. Fix: both regenerated, and tests/test_faults.py now holds every
+    planted patch to its cell at its stated line with no fuzz.
+
+### The wake-up at full trim code (t_wake, missed)
+
+The wake row is met at code 0 (0.63 to 1.64 us at the five corners, row t_wake_code0)
+and missed at code 127 (6.82 to 8.23 us; signoff sim of the wake bench at the five
+corners, extracted core, 2026-12-25). Every bias line is at its final level within about
+1 us of the edge; the last node is the trim DAC's gate line ng, inside the drawn core:
+250 kohm of rppd (xrf) in front of the 63 sinks' gates. Its constant is about 1.5 us at
+tt: in a plain ngspice run of the wake deck at code 127 the output's error falls by e
+every 1.53 to 1.58 us from 3 to 7 us after the edge, and ng's lag behind nref by e every
+1.47 to 1.52 us (so the gates hold about 6 pF). The full-code share of the output (21 to
+23 mV) must come within 0.4 mV of its settled value: four constants. At code 0 the 63 units split
+between the folds in common mode, so ng's delay does not reach the differential output.
+
+1. The switches alone, as above: 6.82 (ff_cold) to 8.23 us (ss_hot) at the five corners,
+   6.63 to 8.46 us at the crossings (ff_wcs_hot, where rppd is high). Kept.
+2. An ideal kick into ibtr (a current source in a copy of the netlist, plain ngspice, tt,
+   not a product circuit): the DAC's reference raised for a set time after the edge, so
+   that ng is driven past its level and arrives sooner. Doubling ibtr (+2.4 uA) for
+   1.5, 2.0, 2.5, 3.0 and 3.5 us after the edge gave 6.95, 6.51, 5.59, 3.65 and 6.45 us;
+   +4.8 uA for 1.5 and 2 us 6.55 and 5.61 us; +7.2 uA for 1 and 2 us 6.85 and 5.03 us.
+3. The best setting of attempt 2 (+2.4 uA for 3.0 us) at ss_hot and ff_cold: 3.94 and
+   3.47 us, but 6.26 / 5.00 us at 2.5 us and 6.75 / 6.11 us at 3.5 us. Analysis: the kick
+   meets 5 us only while its length stays inside a window narrower than 2.5 to 3.5 us
+   (+-17%), because ng must end the kick within a few mV of its level, and the window
+   moves with ng's own constant, which the resistor corner alone moves by about 20%
+   (8.46 us at ff_wcs_hot against 7.08 us at ff_hot in attempt 1). A timer that tracks
+   the core's filter that closely over supply and temperature is not a switch and an RC
+   outside the core; no kick was built into the product.
+
+The fix belongs in the core, whose cells this step leaves unchanged: a switch across xrf
+for the first microsecond or so after the edge (ng then follows nref through the
+reference diode's own impedance, far below 250 kohm), or the filter with less resistance
+and more capacitance at the same corner. The row stays in signoff/pending
+with its figure.
