@@ -18,8 +18,11 @@ the span bench) solve the first by ngspice's pseudo-transient and every later on
 Newton from seeds of a solved point, checked, with the pseudo-transient as fallback, so
 that a CI run costs half the CPU time it did. The trim span holds on each of 30 mismatch
 samples at the cold corner and at the cold fast-passive crossing, and the converter's
-figures (distortion, supply and common-mode rejection) are benches of their own. What is
-not met or not built stands in signoff/pending.
+figures (distortion, supply and common-mode rejection) are benches of their own. A static
+pin pd powers the buffer down (at most 0.32 uA, leakage at ff, 70 C) for duty-cycled use;
+it wakes within 1.64 us at trim code 0 and within 8.23 us at full code (make signoff of
+1c94ba9, extracted core), over the 5 us target, because the trim DAC's gate-line filter inside the drawn core is the last to
+settle. What is not met or not built stands in signoff/pending.
 
 ## Block diagram
 
@@ -55,7 +58,7 @@ pd at avss is active, at avdd powered down (a static pin).
 
 ## Results
 
-From `.ci/run` on a clean clone of commit b3b74b7 on 2026-12-25, HOME an empty folder:
+From `make signoff` of commit 1c94ba9 on 2026-12-25 (the power-down mode's code):
 `signoff run signoff/abat.toml` and `signoff run signoff/abat_core.toml`, at all five
 corners (tt; ss and ff at -10 and 70 C with the supply at its ends) and, for the core's
 span, the cold fast-passive crossing (ss_bcs_cold: ss MOS, -10 C, 1.08 V, low-resistance
@@ -63,43 +66,47 @@ passives), with 30 fixed-seed mismatch samples where a row asks for them
 (build/signoff/*/spec/table.md of that run). Every figure is **extracted core**: stage 1
 and the trim DAC from the drawn core's C-only extraction, the other blocks (network,
 stage 2, CMFB, bias) as schematics with estimated wire loads; signoff's table calls such
-a row "met on the schematic" because those blocks are not drawn. The buffer's verdict was
-SIGNOFF PASS (its lock check N/A in the clone, which has no lock beside it). The core's
-was SIGNOFF FAIL in that run, only because its new span row over mismatch, met, was not
-yet in signoff/pending beside the span row: both are held to the schematic until the
-other blocks are drawn, and with that row listed the core's verdict is SIGNOFF OPEN (run
-of abd1058 below). Only SIGNOFF PASS is a sign-off.
+a row "met on the schematic" because those blocks are not drawn. Both verdicts were
+SIGNOFF OPEN: the buffer's on the wake-up row t_wake alone (missed at code 127, in
+signoff/pending), the core's on its two span rows, held to the schematic until the other
+blocks are drawn. Only SIGNOFF PASS is a sign-off; the buffer's verdict was SIGNOFF PASS
+before the power-down mode's rows.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
 | sampling-instant error over a 1 MS/s sequence, typical corner | at most 400 | 0.3 | uV | tt | met, extracted core |
 | the same, every corner | at most 400 | 0.4 | uV | ff_hot | met, extracted core |
 | 0.8 Vpp step to 0.1% (0.4 mV), 2 pF behind 200 ohm a side | at most 250 | 110.8 | ns | ss_hot | met, extracted core |
-| open-loop differential DC gain, loaded by the network | at least 60 | 70.6 | dB | ff_hot | met, extracted core |
+| open-loop differential DC gain, loaded by the network | at least 60 | 70.7 | dB | ff_hot | met, extracted core |
 | phase margin, differential loop | at least 55 | 68.4 | deg | ff_cold | met, extracted core |
 | phase margin, common-mode loop | at least 45 | 62.0 | deg | ff_hot | met, extracted core |
-| offset after trim, 27 C, 1.2 V | at most 500 | 167.6 | uV | tt, worst of 30 samples | met, extracted core |
-| offset drift after trim over supply and temperature | at most 1500 | 309.1 | uV | tt, worst of 30 samples | met, extracted core |
-| pre-trim offset sigma (stretch) | at most 3000 | 1735 | uV | tt, 30 samples | met, extracted core |
+| offset after trim, 27 C, 1.2 V | at most 500 | 183.7 | uV | tt, worst of 30 samples | met, extracted core |
+| offset drift after trim over supply and temperature | at most 1500 | 307.2 | uV | tt, worst of 30 samples | met, extracted core |
+| pre-trim offset sigma (stretch) | at most 3000 | 1731 | uV | tt, 30 samples | met, extracted core |
 | input-referred noise, 1 Hz to 10 MHz, codes 0, 63, 127 | at most 180 | 154.9 | uVrms | ss_hot | met, extracted core |
 | supply current at 1.2 V | at most 480 | 434.9 | uA | tt | met, extracted core |
 | start-up after a 10 us supply ramp, codes 0 and 127 | at most 20 | 11.50 | us | ss_cold | met, extracted core |
 | start-up with the inputs arriving after avdd (project's row) | at most 20 | 2.67 | us | ss_cold | met, extracted core |
 | static gain error, settled levels of the step (project's row) | -0.1 to 0.1 | -0.060 | % | ff_hot | met, extracted core |
 | distortion, 0.8 Vpp at 100 kHz, harmonics 2 to 5 (project's row) | at most -74 | -90.3 | dB | ss_hot | met, extracted core |
-| supply rejection at 1 kHz / 1 MHz (stretch) | at least 60 / 40 | 72.4 / 53.0 | dB | tt, worst of 30 samples | met, extracted core |
-| common-mode rejection at 1 kHz (stretch) | at least 60 | 54.3 | dB | tt, worst of 30 samples | **missed** (15 of 30 under 60), extracted core; in signoff/pending |
-| common-mode rejection at 1 MHz (stretch) | at least 40 | 54.2 | dB | tt, worst of 30 samples | met, extracted core |
+| supply rejection at 1 kHz / 1 MHz (stretch) | at least 60 / 40 | 72.1 / 52.9 | dB | tt, worst of 30 samples | met, extracted core |
+| common-mode rejection at 1 kHz (stretch) | at least 60 | 51.8 | dB | tt, worst of 30 samples | **missed** (11 of 30 under 60), extracted core; in signoff/pending |
+| common-mode rejection at 1 MHz (stretch) | at least 40 | 51.8 | dB | tt, worst of 30 samples | met, extracted core |
 | trim span at the buffer input, either sign (the core's row) | at least 16 | 18.55 | mV | ss_bcs_cold (21.06 at ss_cold) | met, extracted core; pending as the other blocks are not drawn |
-| the same on every die (the core's project row) | at least 16 | 17.54 | mV | ss_bcs_cold, worst of 30 samples (20.05 at ss_cold) | met, extracted core; pending as above |
-| model against transistors, offset (combined threshold shifts) | at most 300 | 187.3 | uV | ff_cold | met, extracted core (131.7 to 187.3 at the five corners) |
+| the same on every die (the core's project row) | at least 16 | 17.58 | mV | ss_bcs_cold, worst of 30 samples (20.23 at ss_cold) | met, extracted core; pending as above |
+| model against transistors, offset (combined threshold shifts) | at most 300 | 187.3 | uV | ff_cold | met, extracted core (131.8 to 187.3 at the five corners) |
+| supply current powered down, pd at avdd, 20 us after its edge (project's row) | at most 1 | 0.318 | uA | ff_hot | met, extracted core |
+| wake-up from power-down, codes 0 and 127 (project's row) | at most 5 | 8.23 | us | ss_hot (6.82 to 8.23) | **missed** at code 127, extracted core; in signoff/pending with three attempts |
+| the same at code 0 (project's row) | at most 5 | 1.64 | us | ss_hot | met, extracted core |
 
 The drawn core: 99.7 x 159.7 um (15,930 um2, signoff's abat_core.area_um2), zero DRC
 errors in the kit's deck, an LVS match, 1,848 fF of extracted wiring capacitance. The
 planted faults of that run were all caught: Cc tenfold large by the settling row, the
 trim reference's decimal slip by the trim span row, the sign wires crossed in the layout
-script by LVS. At the crossings of the architecture every row was met too
-(doc/design-notes.md, "Crossings", signoff sim, outside CI).
+script by LVS, and the NMOS load line's power-down switch on pd's wrong phase by the
+code-0 wake-up row. At the crossings of the architecture every row was met too, but for
+the wake-up at code 127 (6.63 to 8.46 us) (design notes, "Crossings", signoff sim,
+outside CI).
 
 CI's cost, measured with `/usr/bin/time -f "%e s wall, %U s user, %S s sys" bash .ci/run`
 on clean clones, HOME an empty folder, one after the other on this machine's 8 cores on
@@ -129,8 +136,8 @@ last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
 is listed in signoff/pending.
 
 - The main job, the core's GDS and then the whole sign-off of every configuration in
-  signoff/, side by side, with its tables (build/signoff/NAME/spec/table.md), about 7
-  minutes on this machine's 8 cores (442 s for all of .ci/run of b3b74b7):
+  signoff/, side by side, with its tables (build/signoff/NAME/spec/table.md), about 9
+  minutes on this machine's 8 cores (523 s for 1c94ba9's):
 
       make signoff
 
@@ -154,7 +161,7 @@ doc/records/ from the last whole run's parameter files, the box's and the 100 sa
 - cells/: one block a file, hand-written SPICE subcircuits (leaves abat_fb, abat_stage1,
   abat_trimdac, abat_stage2, abat_cmfb, abat_bias; parents abat_core, abat_ota, abat).
 - benches/: the ngspice decks of each row (function, step, ac, stab, noise, supply,
-  startup, thd, psrr), their post scripts, the span bench (span.py, a command on the
+  startup, thd, psrr, powerdown, wake), their post scripts, the span bench (span.py, a command on the
   seeded circuit), the margins generator, the crossings' configuration (crossings.toml)
   and the trim DAC's block bench (benches/blocks/).
 - model/: the offset model (abat_model.py), its command bench (bench.py) and the long

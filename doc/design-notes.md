@@ -485,6 +485,22 @@ specification's at 1.2 V and tt; at the crossings its figure only shows that no 
 branch runs away (419 to 450 uA). The trim search (offset after trim, drift) was not run
 at the crossings.
 
+The power-down mode's benches ran once at the same crossings on 2026-12-25, on the
+circuit of 1c94ba9 (a working tree that differed from it only in comments of the cells;
+`signoff sim benches/crossings.toml powerdown|wake --corner ...`, extracted core), with
+ss_cold from the five-corner `make signoff` of 1c94ba9:
+
+| figure | ss_cold | ff_hot_1v08 | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold | ff_wcs_hot | ff_wcs_cold_1v08 | ff_wcs_hot_1v08 |
+|---|---|---|---|---|---|---|---|---|
+| powered down (uA) | 0.003 | 0.311 | 0.003 | 0.039 | 0.014 | 0.317 | 0.013 | 0.309 |
+| active before pd (uA) | 423.0 | 437.0 | 418.9 | 420.8 | 449.9 | 448.2 | 442.0 | 441.3 |
+| wake-up, code 0 (us) | 1.29 | 1.11 | 0.63 | 1.18 | 0.65 | 1.31 | 1.32 | 1.58 |
+| wake-up, code 127 (us) | 7.91 | 7.00 | 6.63 | 6.94 | 8.19 | 8.46 | 8.10 | 8.37 |
+
+The power-down current and the code-0 wake-up are met at every crossing; the code-127
+wake-up misses everywhere, longest with the high-resistance passives (the trim DAC's
+filter is rppd; see "Power-down mode").
+
 ## Headroom with MOS-referred shifts
 
 ### Attempts on the cells before note 15
@@ -837,8 +853,8 @@ stage-2 replica xmr; the stage-2 PMOS leak 6 nA each.
 ### The wake-up at full trim code (t_wake, missed)
 
 The wake row is met at code 0 (0.63 to 1.64 us at the five corners, row t_wake_code0)
-and missed at code 127 (6.82 to 8.23 us; signoff sim of the wake bench at the five
-corners, extracted core, 2026-12-25). Every bias line is at its final level within about
+and missed at code 127 (6.82 to 8.23 us; make signoff of 1c94ba9, extracted core,
+2026-12-25). Every bias line is at its final level within about
 1 us of the edge; the last node is the trim DAC's gate line ng, inside the drawn core:
 250 kohm of rppd (xrf) in front of the 63 sinks' gates. Its constant is about 1.5 us at
 tt: in a plain ngspice run of the wake deck at code 127 the output's error falls by e
@@ -863,7 +879,7 @@ between the folds in common mode, so ng's delay does not reach the differential 
    the core's filter that closely over supply and temperature is not a switch and an RC
    outside the core; no kick was built into the product.
 
-The fix belongs in the core, whose cells this step leaves unchanged: a switch across xrf
+The fix belongs in the core, whose cells the power-down mode leaves unchanged: a switch across xrf
 for the first microsecond or so after the edge (ng then follows nref through the
 reference diode's own impedance, far below 250 kohm), or the filter with less resistance
 and more capacitance at the same corner. The row stays in signoff/pending
