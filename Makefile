@@ -2,7 +2,7 @@
 # committed) and, for recorded sweeps, in doc/.
 #
 #   make signoff          the main job: the core's GDS (make layout), then `signoff run` on
-#                         each configuration in signoff/, whole and side by side (tables in
+#                         each configuration in signoff/, whole, one after the other (tables in
 #                         build/signoff/NAME/spec/table.md)
 #   make test             the project's tests (pytest)
 #   make check            what CI runs (.ci/run): the tests, then the whole sign-off
@@ -33,17 +33,17 @@ CORNER ?= tt
 
 .PHONY: signoff test check pending sim margins plots tables box spread100 records layout layout-plot clean
 
-# The configurations run side by side, each printing into build/NAME.signoff.log, shown
-# whole once all have ended: the buffer's run leaves cores idle while its last benches end,
-# and the core's run fits in them. Any run that fails fails the target.
+# The configurations run one after the other, each on all the machine's cores, printing
+# into build/NAME.signoff.log, shown whole once all have ended. Side by side, each took all
+# the cores too, so twice as many ngspice runs as cores ran at once. Any run that fails
+# fails the target.
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 signoff: layout
-	@mkdir -p build; status=0; pids=""; \
+	@mkdir -p build; status=0; \
 	for c in $(RUN_CONFIGS); do \
-		signoff run $$c > build/$$(basename $$c .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+		signoff run $$c > build/$$(basename $$c .toml).signoff.log 2>&1 || status=1; \
 	done; \
-	for p in $$pids; do wait $$p || status=1; done; \
 	for c in $(RUN_CONFIGS); do echo "== signoff run $$c"; cat build/$$(basename $$c .toml).signoff.log; done; \
 	exit $$status
 

@@ -10,6 +10,9 @@
 vsp sp 0 dc 0.9 ac 0.5
 vsn sn 0 dc 0.9 ac -0.5
 .control
+* one thread a run, as in signoff's start-up file, so that a plain ngspice run of this deck
+* does not spread the device models over threads (more CPU time for the same figures)
+set num_threads=1
 save v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(lp) v(ln) v(sp) v(sn)
 ac dec 20 1 1g
 let aol = (v(outp) - v(outn)) / (v(xdut.xp) - v(xdut.xn))

@@ -13,6 +13,9 @@
 vsp sp 0 pwl(0u 0.7 0.5u 0.7 0.501u 1.1 1.5u 1.1 1.501u 0.7 2.5u 0.7 2.501u 1 3.5u 1 3.501u 0.875 4.5u 0.875 4.501u 0.925 5.5u 0.925 5.501u 0.8 6.5u 0.8 6.501u 0.7 7.5u 0.7 7.501u 1.1)
 vsn sn 0 pwl(0u 1.1 0.5u 1.1 0.501u 0.7 1.5u 0.7 1.501u 1.1 2.5u 1.1 2.501u 0.8 3.5u 0.8 3.501u 0.925 4.5u 0.925 4.501u 0.875 5.5u 0.875 5.501u 1 6.5u 1 6.501u 1.1 7.5u 1.1 7.501u 0.7)
 .control
+* one thread a run, as in signoff's start-up file, so that a plain ngspice run of this deck
+* does not spread the device models over threads (more CPU time for the same figures)
+set num_threads=1
 save time v(inp) v(inn) v(lp) v(ln) v(vocm)
 * steps of at most 2 ns: the pwl's breakpoints hold the edges, and 0.5 ns gave the same
 * err_uv, gain and CM figures at tt and ss_hot for three times the CPU time

@@ -110,7 +110,7 @@ def deck(found):
              "* DC points with the outputs at 0.4, 0.6 and 0.8 V per side; for each MOS device",
              "* Vds - Vdsat in mV (PSP's vds and vdss, both positive for either type).",
              ".include fixture.sp", ".include cells.inc", ".param vid=0",
-             "vsp sp 0 {0.9+vid/2}", "vsn sn 0 {0.9-vid/2}", ".control"]
+             "vsp sp 0 {0.9+vid/2}", "vsn sn 0 {0.9-vid/2}", ".control", "set num_threads=1"]
     for tag, vid in POINTS.items():
         lines += [f"alterparam vid={vid}", "reset", "op"]
         for n, (name, model) in enumerate(found):

@@ -12,6 +12,9 @@ vcmi cmi 0 0.9
 esp sp cmi vd 0 0.5
 esn sn cmi vd 0 -0.5
 .control
+* one thread a run, as in signoff's start-up file, so that a plain ngspice run of this deck
+* does not spread the device models over threads (more CPU time for the same figures)
+set num_threads=1
 let vn_uv = vector(3)
 let k = 0
 set last = $curplot

@@ -11,6 +11,9 @@
 vsp sp 0 0.9
 vsn sn 0 0.9
 .control
+* one thread a run, as in signoff's start-up file, so that a plain ngspice run of this deck
+* does not spread the device models over threads (more CPU time for the same figures)
+set num_threads=1
 save i(vavdd)
 tran 20n 21.1u 0 500n
 meas tran ion avg i(vavdd) from=50n to=100n

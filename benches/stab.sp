@@ -20,6 +20,9 @@ vprn outn o2n dc 0 ac 0
 iprp 0 outp dc 0 ac 0
 iprn 0 outn dc 0 ac 0
 .control
+* one thread a run, as in signoff's start-up file, so that a plain ngspice run of this deck
+* does not spread the device models over threads (more CPU time for the same figures)
+set num_threads=1
 save v(o2p) v(o2n) v(outp) v(outn) i(vprp) i(vprn)
 * differential loop: antiphase
 alter vprp ac=1

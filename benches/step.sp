@@ -9,6 +9,9 @@
 vsp sp 0 pwl(0 0.7 0.5u 0.7 0.501u 1.1 1.5u 1.1 1.501u 0.7)
 vsn sn 0 pwl(0 1.1 0.5u 1.1 0.501u 0.7 1.5u 0.7 1.501u 1.1)
 .control
+* one thread a run, as in signoff's start-up file, so that a plain ngspice run of this deck
+* does not spread the device models over threads (more CPU time for the same figures)
+set num_threads=1
 save time v(sp) v(sn) v(inp) v(inn) v(lp) v(ln) v(xdut.xota.xcore.fa) v(xdut.xota.xcore.fb) v(xdut.xota.o1a) v(xdut.xota.o1b)
 tran 0.2n 2.5u 0 0.5n
 write step.raw v(sp) v(sn) v(inp) v(inn) v(lp) v(ln)

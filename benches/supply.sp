@@ -7,6 +7,9 @@
 vsp sp 0 0.9
 vsn sn 0 0.9
 .control
+* one thread a run, as in signoff's start-up file, so that a plain ngspice run of this deck
+* does not spread the device models over threads (more CPU time for the same figures)
+set num_threads=1
 save i(vavdd)
 tran 10n 5u
 meas tran i0 avg i(vavdd) from=4u to=5u

@@ -10,6 +10,9 @@ vsp sp 0 sin(0.9 0.2 100k)
 vsn sn 0 sin(0.9 -0.2 100k)
 
 .control
+* one thread a run, as in signoff's start-up file, so that a plain ngspice run of this deck
+* does not spread the device models over threads (more CPU time for the same figures)
+set num_threads=1
 save time v(sp) v(sn) v(lp) v(ln)
 * steps of at most 10 ns: at 5 and 2.5 ns no harmonic moved by more than -170 dB of the
 * fundamental (tt), and the record ends at 22 us exactly, as the post script's window needs

@@ -11,6 +11,9 @@
 vsp sp 0 {0.9+vid/2}
 vsn sn 0 {0.9-vid/2}
 .control
+* one thread a run, as in signoff's start-up file, so that a plain ngspice run of this deck
+* does not spread the device models over threads (more CPU time for the same figures)
+set num_threads=1
 save time v(pd) v(inp) v(inn) v(lp) v(ln)
 * code 0
 op

@@ -136,8 +136,8 @@ last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
 is listed in signoff/pending.
 
 - The main job, the core's GDS and then the whole sign-off of every configuration in
-  signoff/, side by side, with its tables (build/signoff/NAME/spec/table.md), about 9
-  minutes on this machine's 8 cores (523 s for 1c94ba9's):
+  signoff/, one after the other, with its tables (build/signoff/NAME/spec/table.md), about
+  10 minutes on this machine's 8 cores:
 
       make signoff
 
