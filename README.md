@@ -110,15 +110,25 @@ outside CI).
 
 CI's cost, measured with `/usr/bin/time -f "%e s wall, %U s user, %S s sys" bash .ci/run`
 on clean clones, HOME an empty folder, one after the other on this machine's 8 cores on
-2026-12-25: e6c8a51 (every operating point a pseudo-transient) 1,070 s wall and 6,788
-CPU-seconds (6,767 user, 21 sys); b3b74b7 442 s wall and 3,194 CPU-seconds (3,162 user,
-33 sys) with the new rows (distortion, the two rejections over 30 samples, the span over
-60 samples), 47% of e6c8a51's. The trim bench took 585 operating points over its 30
-samples with 15 fallbacks to the pseudo-transient, the model bench 385 over its five
-corners and the span bench 330 over its 66 runs, neither with any. A clean clone of
-abd1058 (the results written in, the code unchanged but for two messages) gave every
-value of both configurations' spec/values.csv again, value for value, with SIGNOFF PASS
-for the buffer and SIGNOFF OPEN for the core, in 399 s wall and 2,843 CPU-seconds.
+2026-12-25. The architecture's budget is half of e6c8a51's CPU time (every operating
+point a pseudo-transient), measured beside the clone in question:
+
+| pair | e6c8a51 | this project | share |
+|---|---|---|---|
+| earlier in the day, before the power-down mode | 6,788 CPU-s (1,070 s wall) | 961b0bc: 2,841 CPU-s (399 s wall) | 42% |
+| ad5387e, the configurations side by side | 7,069 CPU-s (1,123 s wall) | 4,291 CPU-s (604 s wall) | 61% |
+| c650bbf, the configurations one after the other | 7,883 CPU-s (1,230 s wall) | 3,939 CPU-s (578 s wall) | 50.0% |
+
+The same code's CPU time moved by up to a quarter from one run to the next on this
+machine the same day (design notes, "CI's CPU time"), so the last pair meets the budget
+only at its edge; the power-down mode's benches and fault cost about 500 CPU-s of it.
+Both clones of the power-down code gave the values of `make signoff` of 1c94ba9 (all 319
+rows of the buffer's and the core's spec/values.csv; in c650bbf's run the model's
+agreement at ss_hot read 136.71 against 136.711 uV), exit 0, SIGNOFF OPEN for both
+configurations. The trim
+bench took 585 operating points over its 30 samples with 15 fallbacks to the
+pseudo-transient, the model bench 385 over its five corners and the span bench 330 over
+its 66 runs, neither with any.
 
 Release bars: `signoff run CONFIG --release` was last run on 2026-12-24, at the code of
 2792d9a (the buffer SIGNOFF PASS; the core SIGNOFF FAIL on its span row, held to the

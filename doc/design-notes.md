@@ -884,3 +884,32 @@ for the first microsecond or so after the edge (ng then follows nref through the
 reference diode's own impedance, far below 250 kohm), or the filter with less resistance
 and more capacitance at the same corner. The row stays in signoff/pending
 with its figure.
+
+## CI's CPU time
+
+The power-down mode's benches and fault added about 500 CPU-s to CI (signoff sim at the
+five corners with 8 workers: wake 254 s, powerdown 105 s; the fault runs the wake bench at
+the five corners on the broken buffer). Measured on clean clones, one after the other
+(README, "Results"): e6c8a51 7,069 and ad5387e 4,291 CPU-s (61% of it); then c650bbf
+3,939 and e6c8a51 7,883 CPU-s (50.0%). Earlier the same day 961b0bc had spent 2,841 against
+6,788 (42%).
+
+55. The CPU time of one run moves a lot on this machine: the model bench at tt, one
+    worker, 106 s for 961b0bc's code and 82 s for 1c94ba9's right after it; the function
+    bench at five corners with 8 workers, 188, 194, 203 and 240 s over four runs of two
+    codes; e6c8a51's whole CI 6,788, 7,069 and 7,883 CPU-s on the same day. A single pair
+    of CI runs tells the share no closer than that spread.
+56. Side by side, `make signoff` gave each configuration all 8 cores, so up to 16 ngspice
+    runs shared them; the configurations now run one after the other, each on all the
+    cores (4,291 CPU-s side by side, 3,939 one after the other, a pair each, inside the
+    spread of note 55). The decks now set num_threads=1 as signoff's start-up file
+    already does: a plain ngspice run of the function deck at tt spread the device models
+    over threads and spent 58 CPU-s for 30 s of wall time, against 36 CPU-s on one
+    thread, with the same figures; under signoff nothing changes.
+57. Tried and not kept: the wake transient's step limit at 200 and 500 ns against 50 ns
+    (plain ngspice at tt, three runs side by side) spent 34 and 36 CPU-s against 43 (in
+    signoff sim, note 53, 200 ns had saved nothing), and moved the code-127 wake-up from
+    7.486 to 7.443 and 7.220 us. Not tried: taking the
+    settled values from the transients' ends instead of operating points (an unsettled
+    record would then never read 40), and waking from a 20 us power-down instead of the
+    powered-down operating point (its floating nodes would not have decayed).
