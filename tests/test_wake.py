@@ -119,6 +119,21 @@ def test_wake_post_fails_when_no_figure_can_be_computed(tmp_path, run_post, case
     assert re.search(message, stderr), stderr
 
 
+def test_a_dead_code_0_point_reads_40_without_the_transients(tmp_path, run_post):
+    """The deck stops after a grossly wrong code-0 point: that file alone must give 40."""
+    write_wake(tmp_path, {}, settled={0: -0.05}, cm=0.14)
+    code, found, stdout, stderr = run_post("wake_post.py", tmp_path)
+    assert code == 0, stderr
+    assert found == {"t_wake_c0_us": 40, "t_wake_c127_us": 40, "t_wake_us": 40}
+
+
+def test_a_good_code_0_point_without_the_transients_fails(tmp_path, run_post):
+    write_wake(tmp_path, {}, settled=SETTLED)
+    code, found, stdout, stderr = run_post("wake_post.py", tmp_path)
+    assert code != 0 and not found
+    assert re.search("wake_c0.raw|No such file", stderr), stderr
+
+
 def test_falling_edge_and_wake_time_directly():
     plot = good_runs()[0]
     t = plot["time"]

@@ -913,3 +913,9 @@ the five corners on the broken buffer). Measured on clean clones, one after the 
     settled values from the transients' ends instead of operating points (an unsettled
     record would then never read 40), and waking from a 20 us power-down instead of the
     powered-down operating point (its floating nodes would not have decayed).
+58. The planted fault's runs simulated both codes' 41 us wake-ups of a dead buffer at each
+    corner, about 35 CPU-s a corner to read 40. The wake deck now stops after a grossly
+    wrong code-0 point (over 10% off -(input), or its CM over 100 mV off vocm; the post
+    script's own check is 1% and 20 mV), and the post script reads 40 from that point
+    alone, while a good code-0 point without its transients fails the run. The faulted
+    run at tt took 10 CPU-s; the clean run's figures did not move (signoff sim at tt).
