@@ -145,10 +145,11 @@ keep flowing), the NMOS bias lines go to avss and the PMOS lines, the CMFB's gat
 stage 2's gates to avdd; the outputs are not driven and rest at the inputs' level through
 the network. pd is a static pin with its own inverters in the bias, the CMFB and stage 2.
 The power-down current and the wake-up times by corner are in the table of figures by
-corner above (powerdown and wake benches; extracted core, make signoff of 1c94ba9). The current powered
-down is leakage, largest at ff, 70 C; there 318 nA of it runs through the pull-ups of
-the CMFB's gate line (135 nA, its tail units' leakage) and of o1 and the bias lines
-(design notes, "Power-down mode").
+corner above (powerdown and wake benches; extracted core, make signoff of 1c94ba9). The
+current powered down is leakage, largest at ff, 70 C (318 nA); there most of it runs
+through the pull-ups of the CMFB's gate line (135 nA, its tail units' leakage), of o1
+(2 x 29 nA) and of vbp and vpc (44 nA) (a plain ngspice operating point, design notes,
+"Power-down mode").
 
 Wake-up is timed from pd's falling edge with avdd settled and +0.4 V differential at the
 input, until the differential output stays within 0.4 mV of its settled value and the
@@ -158,16 +159,16 @@ the trim DAC's gate line in the core settles with a constant of about 1.5 us, an
 trim's share of the output (21 to 23 mV at full code) must come within 0.4 mV. The wait
 is the trim's share alone, which grows with the code's magnitude; only codes 0 and 127
 were simulated, and waking the driver 9 us before the first conversion of a burst covers
-both at every corner. The row stays open in signoff/pending; the fix is in the core. Powering up from the
-supply ramp with pd at avss is the start-up figure above.
+both at every corner. The row stays open in signoff/pending; the fix is in the core.
+Powering up from the supply ramp with pd at avss is the start-up figure above.
 
 ![Wake-up from power-down, codes 0 and 127, tt and ss_hot](wake.png)
 
 Duty-cycled use, a burst of 16 conversions at 1 MS/s every millisecond with the driver
 woken 5 us before each burst (21 us awake in each 1000 us): the mean supply current is in
-the table above, 9.15 uA at tt against 434.9 uA always on (the awake current times 21/1000,
-plus the powered-down current for the rest). Woken 9 us before the burst instead, as full
-code needs, the mean is 10.9 uA at tt.
+the table above, 9.15 uA at tt against 434.9 uA always on (the awake current times
+21/1000, plus the powered-down current for the rest). Woken 9 us before the burst
+instead, as full code needs, the mean is 10.9 uA at tt (the same run's currents).
 
 ## Offset and trim
 
