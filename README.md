@@ -118,17 +118,21 @@ point a pseudo-transient), measured beside the clone in question:
 | earlier in the day, before the power-down mode | 6,788 CPU-s (1,070 s wall) | 961b0bc: 2,841 CPU-s (399 s wall) | 42% |
 | ad5387e, the configurations side by side | 7,069 CPU-s (1,123 s wall) | 4,291 CPU-s (604 s wall) | 61% |
 | c650bbf, the configurations one after the other | 7,883 CPU-s (1,230 s wall) | 3,939 CPU-s (578 s wall) | 50.0% |
+| 4d6a711, the planted fault's wake runs stopped early (8572e24) | 6,206 CPU-s (965 s wall) | 3,135 CPU-s (485 s wall) | 50.5% |
+| d913721, operating points at steps of up to 100 ns | 6,734 CPU-s (1,049 s wall) | 2,980 CPU-s (456 s wall) | 44.3% |
 
-The same code's CPU time moved by up to a quarter from one run to the next on this
-machine the same day (design notes, "CI's CPU time"), so the last pair meets the budget
-only at its edge; the power-down mode's benches and fault cost about 500 CPU-s of it.
-Both clones of the power-down code gave the values of `make signoff` of 1c94ba9 (all 319
-rows of the buffer's and the core's spec/values.csv; in c650bbf's run the model's
-agreement at ss_hot read 136.71 against 136.711 uV), exit 0, SIGNOFF OPEN for both
-configurations. The trim
-bench took 585 operating points over its 30 samples with 15 fallbacks to the
-pseudo-transient, the model bench 385 over its five corners and the span bench 330 over
-its 66 runs, neither with any.
+The last pair meets the budget; the one before it missed it by 32 CPU-s, and the same
+code's CPU time moved by up to a quarter from one run to the next on this machine the same
+day (design notes, "CI's CPU time"). The power-down mode's benches and fault cost about
+500 CPU-s; the pseudo-transient operating point at steps of up to 100 ns in place of 50 ns
+gave about 150 CPU-s back. Every clone of the power-down code up to 4d6a711 gave the values
+of `make signoff` of 1c94ba9 (all 319 rows of the buffer's and the core's spec/values.csv;
+in c650bbf's run the model's agreement at ss_hot read 136.71 against 136.711 uV), exit 0,
+SIGNOFF OPEN for both configurations. d913721's run gave the same verdicts and every one
+of the 319 values within 1.1e-4 of 4d6a711's (the largest move t_wake_code0 at ff_cold,
+0.628278 to 0.628209 us; the span rows unchanged). In both, the trim bench took 585
+operating points over its 30 samples with 15 fallbacks to the pseudo-transient, the model
+bench 385 over its five corners and the span bench 330 over its 66 runs, neither with any.
 
 Release bars: `signoff run CONFIG --release` was last run on 2026-12-24, at the code of
 2792d9a (the buffer SIGNOFF PASS; the core SIGNOFF FAIL on its span row, held to the

@@ -891,8 +891,9 @@ The power-down mode's benches and fault added about 500 CPU-s to CI (signoff sim
 five corners with 8 workers: wake 254 s, powerdown 105 s; the fault runs the wake bench at
 the five corners on the broken buffer). Measured on clean clones, one after the other
 (README, "Results"): e6c8a51 7,069 and ad5387e 4,291 CPU-s (61% of it); then c650bbf
-3,939 and e6c8a51 7,883 CPU-s (50.0%). Earlier the same day 961b0bc had spent 2,841 against
-6,788 (42%).
+3,939 and e6c8a51 7,883 CPU-s (50.0%); then 4d6a711 3,135 and e6c8a51 6,206 CPU-s (50.5%,
+32 CPU-s over); then d913721 2,980 and e6c8a51 6,734 CPU-s (44.3%, note 59). Earlier the
+same day 961b0bc had spent 2,841 against 6,788 (42%).
 
 55. The CPU time of one run moves a lot on this machine: the model bench at tt, one
     worker, 106 s for 961b0bc's code and 82 s for 1c94ba9's right after it; the function
@@ -919,3 +920,21 @@ the five corners on the broken buffer). Measured on clean clones, one after the 
     script's own check is 1% and 20 mV), and the post script reads 40 from that point
     alone, while a good code-0 point without its transients fails the run. The faulted
     run at tt took 10 CPU-s; the clean run's figures did not move (signoff sim at tt).
+59. The pair of 4d6a711 missed the half by 32 CPU-s. Where its CPU time went, read off the
+    run folders' first and last file times (each run on one thread): the model bench 571
+    s, the span runs 535, trim 374, startup 297, the sampled rejection 291, wake 160, step
+    148, function 145, the Cc fault 124, the rest under 90 each; 336 of the runs'
+    operating points were the 20 us pseudo-transient, about 4 CPU-s each at full supply
+    (plain ngspice with signoff's start-up file, tt, 4.6 s with loading; the wake deck's
+    four points 18.5 of its 34.6 s). The pseudo-transient at steps of up to 100 ns in
+    place of 50 ns (tried and dropped in note 34, when a saving of about 15% was not
+    enough) took the wake deck's four points (run as operating points alone, with loading)
+    from 14.5 to 11.1 s at ss_cold and from 14.8 to 12.2 s at ff_hot, with the outputs
+    within 23 nV; in CI the whole run went from 3,135 to 2,980 CPU-s, every one of the 319
+    values within 1.1e-4 (relative) of the earlier run's (the largest, t_wake_code0 at
+    ff_cold, 69 ps), the span rows unchanged, and the same operating-point counts and
+    fallbacks. Not taken: 200 ns (2.8 s against 4.6 s at tt, outputs within 9 nV, never
+    run at the other corners), a shorter pseudo-transient (10 us left v(lp) 82 uV short on
+    the startup deck at tt; note 34 had the CM 40 uV short), and transients from uic (the
+    startup deck's four supply ramps start from a cheap zero-supply point already: 44.8
+    against 46.0 s).
