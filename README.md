@@ -21,8 +21,8 @@ samples at the cold corner and at the cold fast-passive crossing, and the conver
 figures (distortion, supply and common-mode rejection) are benches of their own. A static
 pin pd powers the buffer down (at most 0.32 uA, leakage at ff, 70 C) for duty-cycled use;
 it wakes within 1.64 us at trim code 0 and within 8.23 us at full code (make signoff of
-1c94ba9, extracted core), over the 5 us target, because the trim DAC's gate-line filter inside the drawn core is the last to
-settle. What is not met or not built stands in signoff/pending.
+1c94ba9, extracted core), over the 5 us target, because the trim DAC's gate-line filter
+inside the drawn core is the last to settle. What is not met or not built stands in signoff/pending.
 
 ## Block diagram
 

@@ -148,8 +148,8 @@ The power-down current and the wake-up times by corner are in the table of figur
 corner above (powerdown and wake benches; extracted core, make signoff of 1c94ba9). The
 current powered down is leakage, largest at ff, 70 C (318 nA); there most of it runs
 through the pull-ups of the CMFB's gate line (135 nA, its tail units' leakage), of o1
-(2 x 29 nA) and of vbp and vpc (44 nA) (a plain ngspice operating point, design notes,
-"Power-down mode").
+(2 x 29 nA) and of vbp and vpc (44 nA) (a plain ngspice operating point with pd at avdd,
+ff, 70 C, extracted core; design notes, "Power-down mode").
 
 Wake-up is timed from pd's falling edge with avdd settled and +0.4 V differential at the
 input, until the differential output stays within 0.4 mV of its settled value and the

@@ -808,11 +808,13 @@ abat_bias an inverter makes npd; NMOS switches sink the iref pin to avss and pul
 vbn and vnc to avss, PMOS switches pull vbp and vpc to avdd. abat_cmfb has its own
 inverter and pulls vcmfb to avdd; abat_stage2 has its own and pulls o1a and o1b to avdd.
 The switches carry no current once the sources of their line are off, so each is the
-smallest long device (0.5u/0.5u; the iref sink 2u/0.5u, about 2 kohm at 1.08 V, holds
-the pin near 20 mV with 10 uA). The inverters are 0.5u/0.5u and 1u/0.5u, long for low
-leakage, since pd is a static pin. The benches' fixture drives pd from a source at avss
-unless a deck sets pd0 and pd1 (its level before and after tpd), so every locked row runs
-with pd at avss, and the start-up bench ramps avdd with pd at avss.
+smallest long device (0.5u/0.5u; the iref sink 2u/0.5u holds the pin at 8.0 to 11.4 mV
+with 10 uA, under 1.2 kohm: plain ngspice ops with pd at avdd at tt, ss_cold, ss_hot and
+ff_hot, extracted core, the netlists of the CI run of 83bfe55). The inverters are
+0.5u/0.5u and 1u/0.5u, long for low leakage, since pd is a static pin. The benches'
+fixture drives pd from a source at avss unless a deck sets pd0 and pd1 (its level before
+and after tpd), so every locked row runs with pd at avss, and the start-up bench ramps
+avdd with pd at avss.
 
 Two benches, each a project row at the five corners: powerdown (from the active point, pd
 rises at 100 ns; the mean current into avdd over 20 to 21 us after the edge, inputs at
@@ -860,8 +862,9 @@ and missed at code 127 (6.82 to 8.23 us; make signoff of 1c94ba9, extracted core
 tt: in a plain ngspice run of the wake deck at code 127 the output's error falls by e
 every 1.53 to 1.58 us from 3 to 7 us after the edge, and ng's lag behind nref by e every
 1.47 to 1.52 us (so the gates hold about 6 pF). The full-code share of the output (21 to
-23 mV) must come within 0.4 mV of its settled value: four constants. At code 0 the 63 units split
-between the folds in common mode, so ng's delay does not reach the differential output.
+23 mV) must come within 0.4 mV of its settled value: four constants. At code 0 the 63
+units split between the folds in common mode, so ng's delay does not reach the
+differential output.
 
 1. The switches alone, as above: 6.82 (ff_cold) to 8.23 us (ss_hot) at the five corners,
    6.63 to 8.46 us at the crossings (ff_wcs_hot, where rppd is high). Kept.
@@ -879,11 +882,11 @@ between the folds in common mode, so ng's delay does not reach the differential 
    the core's filter that closely over supply and temperature is not a switch and an RC
    outside the core; no kick was built into the product.
 
-The fix belongs in the core, whose cells the power-down mode leaves unchanged: a switch across xrf
-for the first microsecond or so after the edge (ng then follows nref through the
-reference diode's own impedance, far below 250 kohm), or the filter with less resistance
-and more capacitance at the same corner. The row stays in signoff/pending
-with its figure.
+The fix belongs in the core, whose cells the power-down mode leaves unchanged: a switch
+across xrf for the first microsecond or so after the edge (ng then follows nref through
+the reference diode's own impedance, far below 250 kohm), or the filter with less
+resistance and more capacitance at the same corner. The row stays in signoff/pending with
+its figure.
 
 ## CI's CPU time
 
@@ -925,16 +928,16 @@ same day 961b0bc had spent 2,841 against 6,788 (42%).
     s, the span runs 535, trim 374, startup 297, the sampled rejection 291, wake 160, step
     148, function 145, the Cc fault 124, the rest under 90 each; 336 of the runs'
     operating points were the 20 us pseudo-transient, about 4 CPU-s each at full supply
-    (plain ngspice with signoff's start-up file, tt, 4.6 s with loading; the wake deck's
-    four points 18.5 of its 34.6 s). The pseudo-transient at steps of up to 100 ns in
-    place of 50 ns (tried and dropped in note 34, when a saving of about 15% was not
-    enough) took the wake deck's four points (run as operating points alone, with loading)
-    from 14.5 to 11.1 s at ss_cold and from 14.8 to 12.2 s at ff_hot, with the outputs
-    within 23 nV; in CI the whole run went from 3,135 to 2,980 CPU-s, every one of the 319
-    values within 1.1e-4 (relative) of the earlier run's (the largest, t_wake_code0 at
-    ff_cold, 69 ps), the span rows unchanged, and the same operating-point counts and
-    fallbacks. Not taken: 200 ns (2.8 s against 4.6 s at tt, outputs within 9 nV, never
-    run at the other corners), a shorter pseudo-transient (10 us left v(lp) 82 uV short on
-    the startup deck at tt; note 34 had the CM 40 uV short), and transients from uic (the
-    startup deck's four supply ramps start from a cheap zero-supply point already: 44.8
-    against 46.0 s).
+    (plain ngspice with signoff's start-up file, tt, extracted core, 4.6 s with loading;
+    the wake deck's four points 18.5 of its 34.6 s). The pseudo-transient at steps of up
+    to 100 ns in place of 50 ns (tried and dropped in note 34, when a saving of about 15%
+    was not enough) took the wake deck's four points (run as operating points alone, with
+    loading) from 14.5 to 11.1 s at ss_cold and from 14.8 to 12.2 s at ff_hot, with the
+    outputs within 23 nV; in CI the whole run went from 3,135 to 2,980 CPU-s, every one of
+    the 319 values within 1.1e-4 (relative) of the earlier run's (the largest,
+    t_wake_code0 at ff_cold, 69 ps), the span rows unchanged, and the same operating-point
+    counts and fallbacks. Not taken: 200 ns (2.8 s against 4.6 s at tt, outputs within 9
+    nV, never run at the other corners), a shorter pseudo-transient (10 us left v(lp) 82
+    uV short on the startup deck at tt; note 34 had the CM 40 uV short), and transients
+    from uic (the startup deck's four supply ramps start from a cheap zero-supply point
+    already: 44.8 against 46.0 s).
