@@ -22,9 +22,10 @@
 #                         `make box`, or from MODEL_PARAMETERS="a.json b.json ..."; RUN_NAME
 #                         names those runs on the records, as on the tables and plots
 
-#   make layout           the core's GDS, build/layout/abat_core.gds, by Magic from
-#                         layout/abat_core.tcl
-#   make layout-plot      the picture of the drawn core, doc/abat_core_layout.png
+#   make layout           every drawn block's GDS, build/layout/BLOCK.gds, by Magic from
+#                         layout/BLOCK.tcl
+#   make layout-plot      the pictures of the drawn core (doc/abat_core_layout.png) and of the
+#                         five drawn blocks side by side (doc/abat_blocks_layout.png)
 
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
@@ -83,23 +84,25 @@ spread100: layout
 records:
 	$(PYTHON) model/records.py $(MODEL_PARAMETERS)
 
-# Magic writes its generated cells beside the script's output, so it runs in a folder of
-# its own under build/; HOME points there too, away from any user's .magicrc.
+# Magic writes its generated cells beside the script's output, so each block runs in a
+# folder of its own under build/layout/; HOME points there too, away from any user's .magicrc.
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+BLOCKS := abat_core abat_fb abat_stage2 abat_cmfb abat_bias
 
-layout: build/layout/abat_core.gds
+layout: $(BLOCKS:%=build/layout/%.gds)
 
-build/layout/abat_core.gds: layout/abat_core.tcl layout/extblock.py
-	rm -rf build/layout/work
-	mkdir -p build/layout/work
-	cd build/layout/work && HOME=$$PWD magic -dnull -noconsole -rcfile $(MAGICRC) \
-		$(CURDIR)/layout/abat_core.tcl < /dev/null > magic.log 2>&1
-	@if grep -q "^Error" build/layout/work/magic.log || [ ! -s build/layout/work/abat_core.gds ]; then \
-		tail -20 build/layout/work/magic.log; exit 1; fi
-	klayout -zz -r layout/extblock.py -rd source=build/layout/work/abat_core.gds -rd target=$@
+build/layout/%.gds: layout/%.tcl layout/extblock.py
+	rm -rf build/layout/$*
+	mkdir -p build/layout/$*
+	cd build/layout/$* && HOME=$$PWD magic -dnull -noconsole -rcfile $(MAGICRC) \
+		$(CURDIR)/layout/$*.tcl < /dev/null > magic.log 2>&1
+	@if grep -q "^Error" build/layout/$*/magic.log || [ ! -s build/layout/$*/$*.gds ]; then \
+		tail -20 build/layout/$*/magic.log; exit 1; fi
+	klayout -zz -r layout/extblock.py -rd source=build/layout/$*/$*.gds -rd target=$@
 
-layout-plot: build/layout/abat_core.gds
-	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/abat_core_layout.png
+layout-plot: layout
+	klayout -zz -r layout/plot.py -rd gds=build/layout/abat_core.gds -rd png=doc/abat_core_layout.png
+	klayout -zz -r layout/plot.py -rd gds="$(BLOCKS:%=build/layout/%.gds)" -rd png=doc/abat_blocks_layout.png
 
 clean:
 	rm -rf build

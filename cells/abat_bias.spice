@@ -12,11 +12,12 @@ xmref iref vtn avss avss sg13_lv_nmos w=4u l=3u m=2
 xrref iref vtn avss rppd w=1u l=77u
 
 * PMOS source line
-* xmbp1: one 10u/4u unit of the stage-1 fixed sources (5 uA); the long channel for matching
+* xmbp1: one 10u/4u unit of the stage-1 fixed sources (5 uA), in their 5u fingers; the long
+* channel for matching
 * and low flicker noise
-xmbp1 pbp vbp avdd avdd sg13_lv_pmos w=10u l=4u
+xmbp1 pbp vbp avdd avdd sg13_lv_pmos w=10u l=4u ng=2
 * 8u/0.5u at 5.4 uA: the stage-1 PMOS cascode's density, so pbp sits at the fold level
-xmbp2 vbp vpc pbp avdd sg13_lv_pmos w=8u l=0.5u
+xmbp2 vbp vpc pbp avdd sg13_lv_pmos w=8u l=0.5u ng=2
 * Keep this vtn unit uncascoded: a cascode on vnc, which itself needs vbp, gave the bias a
 * zero-current state.
 * Runs at Vds = vbp, a few % above the reference's current: that scales the fixed share
@@ -25,8 +26,10 @@ xmnbp vbp vtn avss avss sg13_lv_nmos w=4u l=3u
 
 * NMOS load line
 * xmpbn1: a PMOS source unit, 5 uA into the load unit
+* One 10u finger, unlike the sources' 5u fingers: the loads' current against the fixed
+* share is part of the output CM's balance, and two 5u fingers put the CM 8.5 mV higher.
 xmpbn1 pbn vbp avdd avdd sg13_lv_pmos w=10u l=4u
-xmpbn2 vbn vpc pbn avdd sg13_lv_pmos w=8u l=0.5u
+xmpbn2 vbn vpc pbn avdd sg13_lv_pmos w=8u l=0.5u ng=2
 * 1.7u/0.5u at 5.4 uA: the stage-1 NMOS cascode's density
 * Goes into triode at ff, 70 C, where the load unit's Vgs is below the loads' drain level
 * plus this device's vdss; no cascode here fits there.
@@ -37,7 +40,7 @@ xmbn1 nbn vbn avss avss sg13_lv_nmos w=2u l=4u
 * NMOS cascode gate
 * self-cascode: vncd is where the stage-1 cascodes put the loads' drains
 * xmpnc1: a PMOS source unit, 5 uA; vnc needs no accuracy in current
-xmpnc1 vnc vbp avdd avdd sg13_lv_pmos w=10u l=4u
+xmpnc1 vnc vbp avdd avdd sg13_lv_pmos w=10u l=4u ng=2
 * 1.7u/0.5u at 5.4 uA: the stage-1 NMOS cascode's density and body bias
 xmbnt vnc vnc vncd avss sg13_lv_nmos w=1.7u l=0.5u
 * 0.5u/3u in triode: vncd follows the loads' vdss, about 50 mV above it at the cold corners
@@ -56,10 +59,10 @@ xmc vpc vpc r1 r1 sg13_lv_pmos w=66u l=0.5u ng=11
 xmnc vpc vtn avss avss sg13_lv_nmos w=4u l=30u
 
 * trim DAC reference
-* 2.4 uA, a 12/25 copy of the PMOS unit, cascoded like the sources: V_R 60 mV, so the span
-* keeps 16 mV on every die with low-resistance passives against slow MOS
-xmtr1 ptr vbp avdd avdd sg13_lv_pmos w=4.8u l=4u
-xmtr2 ibtr vpc ptr avdd sg13_lv_pmos w=3.84u l=0.5u
+* half a PMOS unit, one of its 5u fingers (2.7 uA at tt), cascoded like the sources: V_R
+* 60 mV, so the span keeps 16 mV on every die with low-resistance passives against slow MOS
+xmtr1 ptr vbp avdd avdd sg13_lv_pmos w=5u l=4u
+xmtr2 ibtr vpc ptr avdd sg13_lv_pmos w=4u l=0.5u
 
 * power-down
 * pd's inverter: npd for the PMOS pull-ups; l 0.5u keeps its off device's leakage small
@@ -78,13 +81,4 @@ xsvbn vbn pd avss avss sg13_lv_nmos w=0.5u l=0.5u
 xsvnc vnc pd avss avss sg13_lv_nmos w=0.5u l=0.5u
 xsvbp vbp npd avdd avdd sg13_lv_pmos w=0.5u l=0.5u
 xsvpc vpc npd avdd avdd sg13_lv_pmos w=0.5u l=0.5u
-
-* estimated wire loads
-xw1 vncd avss cparasitic c=3f
-xw2 r1 avss cparasitic c=3f
-xw4 pbp avss cparasitic c=3f
-xw5 pbn avss cparasitic c=3f
-xw6 nbn avss cparasitic c=3f
-xw8 ptr avss cparasitic c=3f
-xw9 npd avss cparasitic c=3f
 .ends abat_bias

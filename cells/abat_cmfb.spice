@@ -54,12 +54,4 @@ xmdbc dref vpc pdb avdd sg13_lv_pmos w=32u l=0.5u ng=4
 xmpdn npd pd avss avss sg13_lv_nmos w=0.5u l=0.5u
 xmpdp npd pd avdd avdd sg13_lv_pmos w=1u l=0.5u
 xsvcm vcmfb npd avdd avdd sg13_lv_pmos w=0.5u l=0.5u
-* --- estimated wire loads (until drawn) ---
-xw1 cms avss cparasitic c=3f
-xw3 sa avss cparasitic c=3f
-xw4 sb avss cparasitic c=3f
-xw5 dref avss cparasitic c=3f
-xw6 pda avss cparasitic c=3f
-xw7 pdb avss cparasitic c=3f
-xw8 npd avss cparasitic c=3f
 .ends abat_cmfb

@@ -12,6 +12,4 @@ xrinp inp  xp avss rppd w=2u l=123.2u   ; Rin, p side
 xrfp  outp xp avss rppd w=2u l=123.2u   ; Rf, p side: same size as Rin so gain is set by a ratio
 xrinn inn  xn avss rppd w=2u l=123.2u   ; Rin, n side
 xrfn  outn xn avss rppd w=2u l=123.2u   ; Rf, n side
-* --- estimated wire loads (until drawn) ---
-* abat_fb has no internal nets: its nets are between blocks, loaded in the parent (abat).
 .ends abat_fb

@@ -32,9 +32,4 @@ xmpdp npd pd avdd avdd sg13_lv_pmos w=1u l=0.5u
 * under 1 fF (its drain, an estimate) beside o1's Miller-multiplied Cc
 xsoa o1a npd avdd avdd sg13_lv_pmos w=0.5u l=0.5u
 xsob o1b npd avdd avdd sg13_lv_pmos w=0.5u l=0.5u
-
-* estimated wire loads
-xw1 zn avss cparasitic c=3f
-xw2 zp avss cparasitic c=3f
-xw3 npd avss cparasitic c=3f
 .ends abat_stage2

@@ -13,20 +13,24 @@ HUNK = re.compile(r"^@@ -(\d+)(?:,(\d+))? \+(\d+)(?:,(\d+))? @@")
 
 
 def hunks(text):
-    """(target path, [(old start line, [old lines])]) of a unified diff of one file."""
-    lines = text.splitlines()
-    target = next(line[6:] for line in lines if line.startswith("--- a/"))
-    found, current = [], None
-    for line in lines[lines.index(f"--- a/{target}") + 2:]:
+    """{target path: [(old start line, [old lines])]} of a unified diff of one or more files."""
+    found, current = {}, None
+    for line in text.splitlines():
+        if line.startswith("--- a/"):
+            target, current = line[6:], None
+            found[target] = []
+            continue
+        if line.startswith("+++ b/"):
+            continue
         match = HUNK.match(line)
         if match:
             current = (int(match[1]), [])
-            found.append(current)
+            found[target].append(current)
         elif current is not None and line[:1] in (" ", "-"):
             current[1].append(line[1:])
         elif current is not None and line == "":
             current[1].append("")
-    return target, found
+    return found
 
 
 def test_there_are_planted_faults():
@@ -40,8 +44,16 @@ def test_each_patch_says_it_is_a_deliberate_test_bug(patch):
 
 @pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.name)
 def test_each_hunk_applies_at_its_line_without_fuzz(patch):
-    target, found = hunks(patch.read_text())
-    lines = (ROOT / target).read_text().splitlines()
-    assert found, f"{patch.name}: no hunk"
-    for start, old in found:
-        assert lines[start - 1:start - 1 + len(old)] == old, f"{patch.name}: the hunk at line {start} does not match {target}"
+    found = hunks(patch.read_text())
+    assert found, f"{patch.name}: no file"
+    for target, file_hunks in found.items():
+        lines = (ROOT / target).read_text().splitlines()
+        assert file_hunks, f"{patch.name}: no hunk for {target}"
+        for start, old in file_hunks:
+            assert lines[start - 1:start - 1 + len(old)] == old, \
+                f"{patch.name}: the hunk at line {start} does not match {target}"
+
+
+def test_a_patch_of_two_files_is_read_as_two_targets():
+    text = "--- a/x\n+++ b/x\n@@ -2,2 +2,2 @@\n a\n-b\n+c\n--- a/y\n+++ b/y\n@@ -5 +5 @@\n-d\n+e\n"
+    assert hunks(text) == {"x": [(2, ["a", "b"])], "y": [(5, ["d"])]}
