@@ -66,7 +66,7 @@ def step_plot():
     bottom.set_xlabel("time (us)")
     bottom.set_ylabel("|output - final| (mV)")
     bottom.legend(loc="upper right", fontsize=8)
-    save(fig, f"extracted core, {RUN_NAME} (step bench)", "step", bottom=0.02)
+    save(fig, f"extracted blocks, {RUN_NAME} (step bench)", "step", bottom=0.02)
 
 
 def startup_plot():
@@ -86,7 +86,7 @@ def startup_plot():
         axis.set_xlabel("time (us)")
     axes[0].set_ylabel("V")
     axes[1].legend(fontsize=7, loc="lower right")
-    save(fig, f"extracted core, tt, {RUN_NAME} (startup bench)", "startup")
+    save(fig, f"extracted blocks, tt, {RUN_NAME} (startup bench)", "startup")
 
 
 def wake_plot():
@@ -113,7 +113,7 @@ def wake_plot():
     axis.set_ylabel("|output - settled| (mV)")
     axis.set_title("wake-up, +0.4 V differential held at the input (dotted: the 5 us target)", fontsize=9)
     axis.legend(fontsize=7)
-    save(fig, f"extracted core, {RUN_NAME} (wake bench)", "wake")
+    save(fig, f"extracted blocks, {RUN_NAME} (wake bench)", "wake")
 
 
 def table(bench, corner, name):
@@ -137,7 +137,7 @@ def loop_plot():
     axes[0, 0].set_ylabel("|T| (dB)")
     axes[1, 0].set_ylabel("phase of T (deg)")
     axes[0, 1].legend(fontsize=7)
-    save(fig, f"extracted core, {RUN_NAME} (stab bench, Tian probe)", "loop")
+    save(fig, f"extracted blocks, {RUN_NAME} (stab bench, Tian probe)", "loop")
 
 
 def noise_plot():
@@ -149,7 +149,7 @@ def noise_plot():
     axis.set_ylabel("input noise (nV/rtHz)")
     axis.set_title("input-referred noise density, code 0", fontsize=9)
     axis.legend(fontsize=7)
-    save(fig, f"extracted core, {RUN_NAME} (noise bench)", "noise")
+    save(fig, f"extracted blocks, {RUN_NAME} (noise bench)", "noise")
 
 
 def sample_curves(name):
@@ -197,13 +197,13 @@ def psrr_plot():
     fig, (left, right) = plt.subplots(1, 2, figsize=(7.2, 3.2))
     count = samples_axis(left, "psrr.txt", True, {1e3: 60, 1e6: 40}, "PSRR, differential output")
     samples_axis(right, "psrr_cm.txt", False, {}, "output common mode per volt of avdd")
-    save(fig, f"extracted core, tt, {count} mismatch samples, {RUN_NAME} (psrr bench)", "psrr")
+    save(fig, f"extracted blocks, tt, {count} mismatch samples, {RUN_NAME} (psrr bench)", "psrr")
 
 
 def cmrr_plot():
     fig, axis = plt.subplots(figsize=(6.4, 3.4))
     count = samples_axis(axis, "cmrr.txt", True, {1e3: 60, 1e6: 40}, "CMRR, differential output per volt of input CM")
-    save(fig, f"extracted core, tt, {count} mismatch samples, {RUN_NAME} (psrr bench)", "cmrr")
+    save(fig, f"extracted blocks, tt, {count} mismatch samples, {RUN_NAME} (psrr bench)", "cmrr")
 
 
 if __name__ == "__main__":

@@ -171,7 +171,7 @@ def model_table(found):
 
 def main():
     buffer, core = values("abat"), values("abat_core")
-    lines = [BEGIN, "", f"Extracted core, {os.environ.get('RUN_NAME', 'last signoff run')}.", "",
+    lines = [BEGIN, "", f"Extracted blocks, {os.environ.get('RUN_NAME', 'last signoff run')}.", "",
              "| figure | " + " | ".join(CORNERS) + " | limit |", "|---|" + "---|" * (len(CORNERS) + 1)]
     for found, rows in ((buffer, ROWS), (core, CORE_ROWS)):
         for row, words, fmt, limit in rows:

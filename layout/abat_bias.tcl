@@ -117,8 +117,8 @@ strip cascode 31.6 pmos 4 0.5 {pbn vbn pbn} {vpc vpc}
 strip cascode 10.4 pmos 3 0.3 {avdd r1} {r1}
 strip cascode 40.0 pmos 6 0.5 {r1 vpc r1 vpc r1 vpc r1 vpc r1 vpc r1 vpc} [lrepeat 11 vpc]
 
-# xrref as eleven equal rppd bars in series, from the first bar's foot to the last one's head
-set bar [gencell rppd {w 1 l 7 guard 0 bar 0}]
+# xrref as five equal rppd bars in series, from the first bar's foot to the last one's head
+set bar [gencell rppd {w 1 l 15.4 guard 0 bar 0}]
 set heads [lsort -real -index 1 [dict get $cells($bar) polyc]]
 proc head {i end} {
     global heads
@@ -126,11 +126,11 @@ proc head {i end} {
     return [list [expr {1.4 + $i * 1.6 + ($cx0 + $cx1) / 2}] [expr {($cy0 + $cy1) / 2}]]
 }
 set links {}
-for {set i 0} {$i < 11} {incr i} {
+for {set i 0} {$i < 5} {incr i} {
     lappend draws $bar long [expr {1.4 + $i * 1.6}]
-    if {$i < 10} {lappend links long {*}[head $i [expr {1 - $i % 2}]]}
+    if {$i < 4} {lappend links long {*}[head $i [expr {1 - $i % 2}]]}
 }
-lappend risers vtn long {*}[head 0 0] down iref long {*}[head 10 1] up
+lappend risers vtn long {*}[head 0 0] down iref long {*}[head 4 1] up
 
 # rows bottom up with their rail and the tracks below and above the devices, nets that
 # share a track listed together

@@ -1,13 +1,14 @@
-# abat_fb: Rin and Rf of both sides as sixteen equal rppd segments in one row, four in
-# series each, interleaved ABCD DCBA ABCD DCBA so that all four share one centroid, with a
-# dummy segment at each end; series links and ports on metal3 tracks above and below
+# abat_fb: Rin and Rf of both sides as eight equal rppd segments in one row, two in
+# series each, interleaved ABCD DCBA so that all four share one centroid, with a dummy
+# segment at each end; series links on metal3 tracks below, ports and the virtual grounds'
+# links above
 
-# segments from the left, dummies on 0 and 17: A xrinp, B xrfp, C xrinn, D xrfn
-set order {dum A B C D D C B A A B C D D C B A dum}
+# segments from the left, dummies at the ends: A xrinp, B xrfp, C xrinn, D xrfn
+set order {dum A B C D D C B A dum}
 
-# 123.2 um a resistor in four segments, each drawn at its PCell length
+# 123.2 um a resistor in two segments, each drawn at its PCell length
 set seg_w 2
-set seg_l 30.8
+set seg_l 61.6
 set pitch 2.6
 set track 0.6
 set margin 1.6
@@ -78,19 +79,18 @@ proc link {i j y pad} {
 
 # series links below, nested: D, C, B, A from the row outwards
 set ypad_bottom [expr {$y_row + $pad_bottom}]
-foreach k {1 2 3 4} pairs {{4 5 12 13} {3 6 11 14} {2 7 10 15} {1 8 9 16}} {
-    foreach {i j} $pairs {link $i $j [ybottom $k] $ypad_bottom}
+foreach k {1 2 3 4} pair {{4 5} {3 6} {2 7} {1 8}} {
+    link {*}$pair [ybottom $k] $ypad_bottom
 }
 
-# series links above: A, B, C, D from the row outwards, the virtual grounds on the first
+# the virtual grounds above: xn joins D and C, xp joins B and A
 set ypad_top [expr {$y_row + $pad_top}]
-foreach k {1 2 3 4} pairs {{8 9 13 14 15 16} {7 10} {6 11} {5 12}} {
-    foreach {i j} $pairs {link $i $j [ytop $k] $ypad_top}
-}
+link 5 6 [ytop 1] $ypad_top
+link 7 8 [ytop 1] $ypad_top
 
 # ports on metal2 stubs at the top edge
-set y_label [ytop 5]
-foreach net {inp outp inn outn xn xp} s {1 2 3 4 14 16} {
+set y_label [ytop 2]
+foreach net {inp outp inn outn xn xp} s {1 2 3 4 6 8} {
     set x [xseg $s]
     rect metal2 [expr {$x - 0.15}] [expr {$ypad_top - 0.15}] [expr {$x + 0.15}] [expr {$y_label + 0.15}]
     box values [snap [expr {$x - 0.15}]] [snap [expr {$y_label - 0.15}]] [snap [expr {$x + 0.15}]] [snap [expr {$y_label + 0.15}]]

@@ -20,6 +20,8 @@ FORMAT = "abat-model-parameters 2"
 CORE = "abat_core"
 CORE_PATH = "xdut.xota.xcore"
 BLOCKS = {"abat_stage1": "stage1", "abat_trimdac": "trimdac"}
+# the buffer's drawn leaves, as signoff heads each extracted one in the netlist
+LEAVES = ("abat_fb", "abat_core", "abat_stage2", "abat_cmfb", "abat_bias")
 SCHEMATIC = ("cells/abat_core.spice", "cells/abat_stage1.spice", "cells/abat_trimdac.spice")
 MOS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 INPUT_DEVICES = ("xs1.xm1a", "xs1.xm1b")
@@ -600,9 +602,11 @@ def main(argv=None):
         schematic = subcircuits("\n".join((ROOT / name).read_text() for name in SCHEMATIC))
         devices = find_devices(schematic_devices(schematic), netlist)
         drawn = not any(model in netlist for model in BLOCKS)
+        extracted = [leaf for leaf in LEAVES if f"* {leaf}, extracted by Magic" in netlist_path.read_text()]
+        label = "extracted blocks" if len(extracted) == len(LEAVES) else "extracted core" if drawn else "schematic"
         environment = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "process": os.environ.get("SIGNOFF_PROCESS", ""),
                        "seed": int(os.environ["SIGNOFF_SEED"]) if os.environ.get("SIGNOFF_SEED") else None,
-                       "netlist": "extracted core" if drawn else "schematic"}
+                       "netlist": label}
         vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
         print(f"corner {environment['corner']}, {vdd:g} V, {temp:g} C, {environment['netlist']}: "
               f"{len(devices)} devices, {sum(len(d.instances) for d in devices)} instances; "

@@ -35,7 +35,7 @@ LINEARITY_PERCENTILE = 99
 OFFSET_LIMIT = 500e-6
 DRIFT_LIMIT = 1.5e-3
 STEP_LIMIT = 0.3e-3           # half the largest step plus its DNL
-SIMULATED = ("extracted core", "schematic")
+SIMULATED = ("extracted blocks", "extracted core", "schematic")
 RUN_NAME = os.environ.get("RUN_NAME", "last signoff run")
 
 
