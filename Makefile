@@ -1,7 +1,7 @@
 # ABAT: the project's jobs. Each target says what it runs; results land in build/ (not
 # committed) and, for recorded sweeps, in doc/.
 #
-#   make signoff          the main job: the core's GDS (make layout), then `signoff run` on
+#   make signoff          the main job: the blocks' GDS (make layout), then `signoff run` on
 #                         each configuration in signoff/, whole, one after the other (tables in
 #                         build/signoff/NAME/spec/table.md)
 #   make test             the project's tests (pytest)

@@ -9,20 +9,22 @@ whose step tracks the input pair's gm. It settles a 0.8 Vpp differential step to
 250 ns into 2 pF per side from 1.08 to 1.32 V over -10 to 70 C; input common mode
 0.9 V, output common mode 0.6 V; offset trimmed in production within 0.5 mV.
 
-State: every block is transistors (hand-written SPICE in cells/). The core (stage 1 and
-the trim DAC, abat_core) is drawn (layout/abat_core.tcl, `make layout`, picture in
-doc/abat_core_layout.png) and passes DRC, LVS and C-only extraction in signoff; every row
-simulates the extracted core, with the other blocks as schematics with estimated wire
-loads. The benches that take many operating points (the trim tester, the model bench and
-the span bench) solve the first by ngspice's pseudo-transient and every later one by
-Newton from seeds of a solved point, checked, with the pseudo-transient as fallback, so
-that a CI run costs half the CPU time it did. The trim span holds on each of 30 mismatch
-samples at the cold corner and at the cold fast-passive crossing, and the converter's
-figures (distortion, supply and common-mode rejection) are benches of their own. A static
-pin pd powers the buffer down (at most 0.32 uA, leakage at ff, 70 C) for duty-cycled use;
-it wakes within 1.64 us at trim code 0 and within 8.23 us at full code (make signoff of
-1c94ba9, extracted core), over the 5 us target, because the trim DAC's gate-line filter
-inside the drawn core is the last to settle. What is not met or not built stands in signoff/pending.
+State: every block is transistors (hand-written SPICE in cells/) and every block is
+drawn: the core (stage 1 and the trim DAC, abat_core), the network, stage 2, the CMFB and
+the bias each have a short hand-placed Magic script in layout/ (`make layout`, picture in
+doc/abat_blocks_layout.png), pass DRC, LVS and C-only extraction in signoff, and every row
+simulates all five extracted, with estimated 10 fF loads on the nets between blocks until
+the macro's top (floorplan, pins, LEF) is drawn. Each drawn block has a short bench and
+row of its own (signoff/abat_blocks.toml). The benches that take many operating points
+(the trim tester, the model bench and the span bench) solve the first by ngspice's
+pseudo-transient and every later one by Newton from seeds of a solved point, checked,
+with the pseudo-transient as fallback. The trim span holds on each of 30 mismatch samples
+at the cold corner and at the cold fast-passive crossing, and the converter's figures
+(distortion, supply and common-mode rejection) are benches of their own. A static pin pd
+powers the buffer down for duty-cycled use; it wakes within 1.7 us at trim code 0 but
+only within 8.2 us at full code, over the 5 us target, because the trim DAC's gate-line
+filter inside the drawn core is the last to settle. What is not met or not built stands
+in signoff/pending.
 
 ## Block diagram
 
@@ -144,12 +146,12 @@ The datasheet (doc/datasheet.md) gives the same run's figures by corner.
 ## Commands
 
 Tools this project needs on the machine: ngspice 45 (program and shared library), Magic
-and KLayout (the core's GDS), the IHP SG13G2 kit in $PDK_ROOT, Python 3.11 with numpy, scipy, matplotlib and pytest, GNU
+and KLayout (the blocks' GDS), the IHP SG13G2 kit in $PDK_ROOT, Python 3.11 with numpy, scipy, matplotlib and pytest, GNU
 make and patch, and **`signoff`**, the sign-off command (`signoff help`). Only a run whose
 last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
 is listed in signoff/pending.
 
-- The main job, the core's GDS and then the whole sign-off of every configuration in
+- The main job, the blocks' GDS and then the whole sign-off of every configuration in
   signoff/, one after the other, with its tables (build/signoff/NAME/spec/table.md), about
   10 minutes on this machine's 8 cores:
 
@@ -177,17 +179,20 @@ doc/records/ from the last whole run's parameter files, the box's and the 100 sa
 - benches/: the ngspice decks of each row (function, step, ac, stab, noise, supply,
   startup, thd, psrr, powerdown, wake), their post scripts, the span bench (span.py, a command on the
   seeded circuit), the margins generator, the crossings' configuration (crossings.toml)
-  and the trim DAC's block bench (benches/blocks/).
+  and the blocks' own benches (benches/blocks/: the network, stage 2, the CMFB, the bias,
+  and the trim DAC's harness).
 - model/: the offset model (abat_model.py), its command bench (bench.py) and the long
   records' generator (records.py, `make records`).
 - tester/: the production tester (tester/abat_trim.py: trim direction, sign, 6-bit
   search, keep-best, drift over the supply and temperature box) and the measurement
   code (raw files, settling, harmonic distortion, and the ngspice shared-library session
   with its seeded operating points).
-- layout/: abat_core.tcl (the core drawn on the kit's Magic generators), the GDS post-step
-  (rppd's EXTBlock) and the picture's script.
-- signoff/: abat.toml (the buffer) and abat_core.toml (the drawn core), each with its
-  locked limits' copy (*.limits.toml), and pending (what is not met or not built).
+- layout/: one Magic script a drawn block (abat_core.tcl, abat_fb.tcl, abat_stage2.tcl,
+  abat_cmfb.tcl, abat_bias.tcl, each on the kit's generators), the GDS post-step (EXTBlock
+  over the poly resistors, nSD over rhigh) and the pictures' script.
+- signoff/: abat.toml (the buffer) and abat_core.toml (the drawn core's span), each with
+  its locked limits' copy (*.limits.toml), abat_blocks.toml (the four other drawn blocks,
+  a short bench each), and pending (what is not met or not built).
 - tests/: pytest; tests/cases/ inputs written here, tests/faults/ planted bugs.
 - doc/: datasheet.md, design-notes.md (checks on the kit, each design failure, cause
   and fix), design_review.rst (each finding of the design reviews and what shows it fixed),

@@ -10,10 +10,12 @@ runs from a 10 uA reference. A 6-bit, sign-steered current DAC trims the offset 
 sinking current from one folding node; its step tracks the input pair's gm, because its
 reference is a replica of the input devices held at the pair's own tail.
 
-Each figure says where it comes from. **Extracted core** means stage 1 and the trim DAC
-from the drawn core's C-only extraction, with the other blocks as schematics with
-estimated wire loads (only the core is drawn). **Schematic** means every block from its
-hand-written SPICE. **Model** means the Python model (model/) with parameters that CI
+Each figure says where it comes from. **Extracted blocks** means all five drawn blocks
+(the core with stage 1 and the trim DAC, the network, stage 2, the CMFB and the bias) from
+their C-only extraction, with an estimated 10 fF on each net between blocks until the
+macro's top is drawn. **Extracted core** names earlier runs, in which only the core was
+drawn and the other blocks were schematics with estimated wire loads. **Schematic** means
+every block from its hand-written SPICE. **Model** means the Python model (model/) with parameters that CI
 takes from the transistors at the same corner.
 
 ## Pins
@@ -264,22 +266,34 @@ interval (1.52 to 2.02 mV), its mean post-trim offset 1.017 of theirs (89.4 agai
 
 ## Area
 
-abat_core as drawn measures 99.7 x 159.7 um (15,930 um2, signoff's abat_core.area_um2),
-against the architecture's budget of 0.01 mm2. It passes DRC in the kit's deck, LVS and
-extraction in the core's configuration, with 1848 fF of wiring capacitance (extracted,
-CI run of b3b74b7). The DAC's sink array alternates the a and b halves of every bit row
-by row, centres every half of bits 2 to 5 on the array and puts bits 0 and 1 in the two
-rows either side of its centre, with a dummy at the array's pitch at each end of every
-column. The kit's
-rules LU.b (substrate ties within 20 um of N+) and the wide-metal spacings run in the
-kit's KLayout deck inside signoff's DRC, whose log lists each rule as it executes; the
-project has no script of its own for them.
+Every block is drawn. Each passes DRC in the kit's deck, LVS and C-only extraction in
+signoff (`signoff run --release` of 8fd1173 on 2026-12-25 for the four blocks' and the
+core's configurations):
 
-The rest of the macro is not drawn yet. An estimate of the whole: the two Miller
-capacitors take 3,730 um2 (43.2 um squares), the four 16 kohm network resistors about
-2,000 um2 with their spacing, and stage 2, the CMFB and the bias about 2,500 um2 at the
-core's density of devices to area, so with the core about 24,000 um2 (0.024 mm2), before
-the macro's ring and pins. This is a sum of drawn areas and estimates, not a layout.
+| block | size (um) | area (um2) | extracted wiring (fF) |
+|---|---|---|---|
+| abat_core (stage 1, trim DAC) | 99.7 x 159.7 | 15,930 | 1,848 |
+| abat_stage2 | 167.5 x 52.4 | 8,786 | 243 |
+| abat_bias | 54.7 x 58.1 | 3,206 | 175 |
+| abat_fb | 29.8 x 71.2 | 2,128 | 167 |
+| abat_cmfb | 38.9 x 39.6 | 1,540 | 182 |
+| sum | | 31,590 | |
+
+The sum is 0.032 mm2 before the top's routing, ring and pins, against the macro's budget
+of 0.04 mm2; the core alone is 1.6 times its own budget of 0.01 mm2. The network's four
+resistors are two segments each in one row, interleaved ABCD DCBA about one centroid with
+a dummy at each end. Stage 2's common-source devices are interdigitated and its 46 sink
+units sit in one common-centroid row with dummies, the two Miller capacitors and nulling
+resistors mirror images about the block's axis. The CMFB's sense resistors alternate in
+one row, its error pair is a cross-coupled quad. The bias keeps its mirror units at stage
+1's finger sizes in rows with dummies. The DAC's sink array alternates the a and b halves
+of every bit row by row, centres every half of bits 2 to 5 on the array and puts bits 0
+and 1 in the two rows either side of its centre, with a dummy at the array's pitch at
+each end of every column. The kit's rules LU.b (substrate ties within 20 um of N+) and
+the wide-metal spacings run in the kit's KLayout deck inside signoff's DRC; the project
+has no script of its own for them.
+
+![The five drawn blocks side by side](abat_blocks_layout.png)
 
 ![Drawn core, device groups framed](abat_core_layout.png)
 

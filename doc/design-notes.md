@@ -888,6 +888,84 @@ the reference diode's own impedance, far below 250 kohm), or the filter with les
 resistance and more capacitance at the same corner. The row stays in signoff/pending with
 its figure.
 
+## The other four blocks drawn
+
+Each leaf besides the core has a short Magic script of its own in layout/, on the kit's
+generators, placed by hand on a fixed plan with its rails, substrate and well ties and
+its ports labelled on metal in the top cell. Sizes and extracted wiring are signoff's
+(`signoff run signoff/abat_blocks.toml --release` of 8fd1173, 2026-12-25):
+
+| block | drawn | matching | size (um) | area (um2) | wiring (fF) |
+|---|---|---|---|---|---|
+| abat_fb | the four 16 kohm rppd, two 61.6 um segments each | ABCD DCBA in one row (Rin and Rf of both sides on one centroid), a dummy segment at each end | 29.8 x 71.2 | 2,128 | 167 |
+| abat_stage2 | PMOS common source, sinks, Cc, Rz, pd's inverter and pull-ups | the common-source devices' fingers BAABBA with end dummies; the 46 sink units ABBA in one row of two mirrored strips with end dummies, both centroids on the axis; the two Cc and Rz mirror images | 167.5 x 52.4 | 8,786 | 243 |
+| abat_cmfb | sense, shunt caps, error pair, degeneration, tails, diodes, cascodes, pd's inverter and pull-up | sense resistors ABAB in eight segments a side with end dummies; the pair a cross-coupled quad; tails and diodes AABBBBAA with end dummies | 38.9 x 39.6 | 1,540 | 182 |
+| abat_bias | every device, the reference filter, the pd switches | the vtn units in one strip (dummy, xmnr, xmref, xmnbp, dummy); the PMOS units in 5u fingers with end dummies; the filter in five equal segments | 54.7 x 58.1 | 3,206 | 175 |
+
+With the core's 15,930 um2 the five blocks take 31,590 um2, before the top's routing
+and ring (the macro's budget is 0.04 mm2). Stage 2 is the widest: its 48 sink fingers
+(3 um gates) in the one row that the architecture asks for make it 167.5 um long, where
+two rows would take about 92 x 60 um. The estimated loads inside the four cells went
+with their drawing; the 10 fF estimates on the nets between blocks stay in abat_ota and
+abat until the top is drawn.
+
+Each block has one short bench on itself (benches/blocks/) in signoff/abat_blocks.toml,
+at the five corners (same run):
+
+| row | limit | worst | where |
+|---|---|---|---|
+| network, each side's \|Rf/Rin - 1\| | at most 0.05% | 0.00011% | ss_hot |
+| network, the sides' difference | at most 0.2% | 0.00013% | ss_hot |
+| the same over 30 samples at tt (stretch) | at most 0.2% | 0.576% (12 of 30 over) | sample 15 |
+| stage 2's gain at its DC point, loaded by Rf and the sense | at least 16 dB | 19.49 dB | ff_hot |
+| the CMFB's transconductance into one fold | at least 42 uS | 106.5 uS | ss_hot |
+| the bias lines' unit currents from nominal | at most 10% | 7.79% | ss_hot |
+
+60. The first drawing of abat_bias put the PMOS source units in the 5u fingers of stage
+    1's sources, where the schematic had one 10u finger, and xmtr1 in two 2.4u fingers.
+    LVS passed (it compares total widths, not fingers), but the extracted block gave other
+    currents than the schematic: vbp's line -2.6% and ibtr +1.7% at tt, ibtr +11.6% over
+    its nominal at ff_cold on the block bench. Fix: the schematic follows what is drawn
+    (xmbp1 and xmpnc1 in two 5u fingers, their cascodes in two 4u), and xmtr1 is one 5u
+    finger, half a unit, with xmtr2 at 4u: ibtr 2.70 uA at tt (2.67 before), a ratio of
+    one finger to two of the same size.
+61. xmpbn1 (the vbn line's PMOS unit) in two 5u fingers put the output CM 8.5 mV higher
+    (611.2 against 602.6 mV at tt, step bench, schematic), and the start-up rows read 40 us
+    at tt: at code 127 one output then stays above 0.62 V. The CM balance between the
+    fixed share, the loads and the CMFB's tail had been set with one 10u finger, whose
+    narrow-width deficit against the 5u fingers lowers the loads' current by about 3%.
+    Kept as one 10u finger on a diffusion of its own (602.3 mV extracted, start-up 10.56
+    us at tt). xmbp1's fingers move the CM by 1 mV only, since stage 1's sources and
+    xmpbn1 both follow vbp.
+62. The three circuit faults patched the cells alone. Once a block is drawn its extraction
+    is simulated, so a patched schematic changed nothing: the pd fault read "no item of
+    spec:t_wake_code0 went from pass to fail". Fix: each patch plants its slip in the cell
+    and in its script alike (LVS still matches), with `make layout` as its build; at tt
+    the settling row then read 976 ns, the span 5.5 mV and the code-0 wake-up 40 us.
+63. Magic writes rhigh without nSD, and LVS then read the CMFB's sense resistors as rppd.
+    layout/extblock.py now copies pSD onto nSD in the rhigh cells (the core has none).
+64. The CMFB's steering diodes (20u/2u) are drawn in 5u fingers and stage 1's steered
+    share (28u/2u) in 5.6u fingers. 20u does not split into 5.6u fingers, and 22.4u (four
+    of them) would move the 1.4:1 mirror, which sets the output CM's balance. Listed in
+    signoff/pending (cmfb_diode_fingers).
+65. The network's ratio mismatch: on its block bench the sides' difference of Rf/Rin has a
+    sigma of 0.139% over 30 fixed-seed samples at tt, up to 0.576% (the rppd segments'
+    own mismatch; two 61.6 um segments a resistor give the same spread as one 123.2 um
+    bar). A difference d turns input CM into a differential output of d/2, so 0.576%
+    alone gives 50.8 dB and a sigma of 0.139% gives 63 dB typical, which accounts for the
+    common-mode rejection's miss at 1 kHz (51.58 dB worst, 13 of 30 under 60 dB). Halving
+    the spread takes four times the area (6 dB). Not done; the row is a stretch row.
+66. Extraction costs CPU time: the supply deck at tt (plain ngspice, six runs side by
+    side) took 15.1 to 17.6 CPU-s with the five blocks extracted against 12.4 to 13.5 with
+    the four new ones as schematics. The parasitic capacitors cost nothing (15.4 s without
+    them); every finger and unit is a device of its own in the extraction (stage 2's 46
+    sinks are one m=23 device a side in the schematic), and every resistor segment an
+    instance of the kit's rppd or rhigh model. Merging the parallel MOS instances would
+    give 2.3 s of the 4 s back but would also merge their mismatch draws, so it is not
+    done. The network went from sixteen segments to eight and the bias's filter from eleven
+    to five; the buffer's configuration's whole release run went from 3,045 to 2,940 CPU-s
+    with them, inside the run-to-run spread of note 55.
+
 ## CI's CPU time
 
 The power-down mode's benches and fault added about 500 CPU-s to CI (signoff sim at the
