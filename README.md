@@ -60,55 +60,70 @@ pd at avss is active, at avdd powered down (a static pin).
 
 ## Results
 
-From `make signoff` of commit 1c94ba9 on 2026-12-25 (the power-down mode's code):
-`signoff run signoff/abat.toml` and `signoff run signoff/abat_core.toml`, at all five
-corners (tt; ss and ff at -10 and 70 C with the supply at its ends) and, for the core's
-span, the cold fast-passive crossing (ss_bcs_cold: ss MOS, -10 C, 1.08 V, low-resistance
-passives), with 30 fixed-seed mismatch samples where a row asks for them
-(build/signoff/*/spec/table.md of that run). Every figure is **extracted core**: stage 1
-and the trim DAC from the drawn core's C-only extraction, the other blocks (network,
-stage 2, CMFB, bias) as schematics with estimated wire loads; signoff's table calls such
-a row "met on the schematic" because those blocks are not drawn. Both verdicts were
-SIGNOFF OPEN: the buffer's on the wake-up row t_wake alone (missed at code 127, in
-signoff/pending), the core's on its two span rows, held to the schematic until the other
-blocks are drawn. Only SIGNOFF PASS is a sign-off; the buffer's verdict was SIGNOFF PASS
-before the power-down mode's rows.
+From `signoff run --release of 3ab9003` on 2026-12-25, one configuration after the other: `signoff/abat.toml`
+(every locked row and the project's rows), `signoff/abat_core.toml` (the span) and
+`signoff/abat_blocks.toml` (the four other blocks' own rows), at all five corners (tt; ss
+and ff at -10 and 70 C with the supply at its ends) and, for the span, the cold
+fast-passive crossing (ss_bcs_cold: ss MOS, -10 C, 1.08 V, low-resistance passives), with
+30 fixed-seed mismatch samples where a row asks for them (build/signoff/*/spec/table.md of
+that run). Every figure is **extracted blocks**: all five drawn blocks from their C-only
+extraction, with an estimated 10 fF on each net between blocks until the top is drawn.
+The verdicts: the core's and the four blocks' configurations SIGNOFF PASS; the buffer's
+SIGNOFF FAIL at the release bars on the wake-up row t_wake alone (missed at code 127,
+listed in signoff/pending, so a plain `signoff run` reads SIGNOFF OPEN). Only SIGNOFF
+PASS is a sign-off.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| sampling-instant error over a 1 MS/s sequence, typical corner | at most 400 | 0.3 | uV | tt | met, extracted core |
-| the same, every corner | at most 400 | 0.4 | uV | ff_hot | met, extracted core |
-| 0.8 Vpp step to 0.1% (0.4 mV), 2 pF behind 200 ohm a side | at most 250 | 110.8 | ns | ss_hot | met, extracted core |
-| open-loop differential DC gain, loaded by the network | at least 60 | 70.7 | dB | ff_hot | met, extracted core |
-| phase margin, differential loop | at least 55 | 68.4 | deg | ff_cold | met, extracted core |
-| phase margin, common-mode loop | at least 45 | 62.0 | deg | ff_hot | met, extracted core |
-| offset after trim, 27 C, 1.2 V | at most 500 | 183.7 | uV | tt, worst of 30 samples | met, extracted core |
-| offset drift after trim over supply and temperature | at most 1500 | 307.2 | uV | tt, worst of 30 samples | met, extracted core |
-| pre-trim offset sigma (stretch) | at most 3000 | 1731 | uV | tt, 30 samples | met, extracted core |
-| input-referred noise, 1 Hz to 10 MHz, codes 0, 63, 127 | at most 180 | 154.9 | uVrms | ss_hot | met, extracted core |
-| supply current at 1.2 V | at most 480 | 434.9 | uA | tt | met, extracted core |
-| start-up after a 10 us supply ramp, codes 0 and 127 | at most 20 | 11.50 | us | ss_cold | met, extracted core |
-| start-up with the inputs arriving after avdd (project's row) | at most 20 | 2.67 | us | ss_cold | met, extracted core |
-| static gain error, settled levels of the step (project's row) | -0.1 to 0.1 | -0.060 | % | ff_hot | met, extracted core |
-| distortion, 0.8 Vpp at 100 kHz, harmonics 2 to 5 (project's row) | at most -74 | -90.3 | dB | ss_hot | met, extracted core |
-| supply rejection at 1 kHz / 1 MHz (stretch) | at least 60 / 40 | 72.1 / 52.9 | dB | tt, worst of 30 samples | met, extracted core |
-| common-mode rejection at 1 kHz (stretch) | at least 60 | 51.8 | dB | tt, worst of 30 samples | **missed** (11 of 30 under 60), extracted core; in signoff/pending |
-| common-mode rejection at 1 MHz (stretch) | at least 40 | 51.8 | dB | tt, worst of 30 samples | met, extracted core |
-| trim span at the buffer input, either sign (the core's row) | at least 16 | 18.55 | mV | ss_bcs_cold (21.06 at ss_cold) | met, extracted core; pending as the other blocks are not drawn |
-| the same on every die (the core's project row) | at least 16 | 17.58 | mV | ss_bcs_cold, worst of 30 samples (20.23 at ss_cold) | met, extracted core; pending as above |
-| model against transistors, offset (combined threshold shifts) | at most 300 | 187.3 | uV | ff_cold | met, extracted core (131.8 to 187.3 at the five corners) |
-| supply current powered down, pd at avdd, 20 us after its edge (project's row) | at most 1 | 0.318 | uA | ff_hot | met, extracted core |
-| wake-up from power-down, codes 0 and 127 (project's row) | at most 5 | 8.23 | us | ss_hot (6.82 to 8.23) | **missed** at code 127, extracted core; in signoff/pending with three attempts |
-| the same at code 0 (project's row) | at most 5 | 1.64 | us | ss_hot | met, extracted core |
+| sampling-instant error over a 1 MS/s sequence, typical corner | at most 400 | 0.5 | uV | tt | met |
+| the same, every corner | at most 400 | 1.2 | uV | ss_hot | met |
+| 0.8 Vpp step to 0.1% (0.4 mV), 2 pF behind 200 ohm a side | at most 250 | 108.8 | ns | ss_hot | met |
+| open-loop differential DC gain, loaded by the network | at least 60 | 71.1 | dB | ff_hot | met |
+| phase margin, differential loop | at least 55 | 67.7 | deg | ff_cold | met |
+| phase margin, common-mode loop | at least 45 | 61.5 | deg | ff_hot | met |
+| offset after trim, 27 C, 1.2 V | at most 500 | 173.5 | uV | tt, worst of 30 samples | met |
+| offset drift after trim over supply and temperature | at most 1500 | 335.0 | uV | tt, worst of 30 samples | met |
+| pre-trim offset sigma (stretch) | at most 3000 | 1804 | uV | tt, 30 samples | met |
+| input-referred noise, 1 Hz to 10 MHz, codes 0, 63, 127 | at most 180 | 154.6 | uVrms | ss_hot | met |
+| supply current at 1.2 V | at most 480 | 432.9 | uA | tt | met |
+| start-up after a 10 us supply ramp, codes 0 and 127 | at most 20 | 11.49 | us | ss_cold | met |
+| start-up with the inputs arriving after avdd (project's row) | at most 20 | 2.70 | us | ss_cold | met |
+| static gain error, settled levels of the step (project's row) | -0.1 to 0.1 | -0.058 | % | ss_hot | met |
+| distortion, 0.8 Vpp at 100 kHz, harmonics 2 to 5 (project's row) | at most -74 | -90.3 | dB | ss_hot | met |
+| supply rejection at 1 kHz / 1 MHz (stretch) | at least 60 / 40 | 71.6 / 53.0 | dB | tt, worst of 30 samples | met |
+| common-mode rejection at 1 kHz (stretch) | at least 60 | 51.6 | dB | tt, worst of 30 samples | **missed** (13 of 30 under 60); in signoff/pending |
+| common-mode rejection at 1 MHz (stretch) | at least 40 | 51.6 | dB | tt, worst of 30 samples | met |
+| trim span at the buffer input, either sign (the core's row) | at least 16 | 18.65 | mV | ss_bcs_cold (21.15 at ss_cold) | met |
+| the same on every die (the core's project row) | at least 16 | 17.78 | mV | ss_bcs_cold, worst of 30 samples (20.36 at ss_cold) | met |
+| model against transistors, offset (combined threshold shifts) | at most 300 | 182.4 | uV | ff_cold | met (129.0 to 182.4 at the five corners) |
+| supply current powered down, pd at avdd, 20 us after its edge (project's row) | at most 1 | 0.318 | uA | ff_hot | met |
+| wake-up from power-down, codes 0 and 127 (project's row) | at most 5 | 8.25 | us | ss_hot (6.82 to 8.25) | **missed** at code 127; in signoff/pending with three attempts |
+| the same at code 0 (project's row) | at most 5 | 1.69 | us | ss_hot | met |
+| network: each side's Rf/Rin - 1, magnitude (block row) | at most 0.05 | 0.00011 | % | ss_hot | met |
+| network: the sides' Rf/Rin difference (block row) | at most 0.2 | 0.00013 | % | ss_hot | met |
+| the same over 30 samples (block row, stretch) | at most 0.2 | 0.576 | % | tt, worst of 30 samples | **missed** (12 of 30 over; the cause of the CM rejection's miss) |
+| stage 2's gain at its DC point, loaded (block row) | at least 16 | 19.49 | dB | ff_hot | met |
+| CMFB's transconductance into one fold (block row) | at least 42 | 106.5 | uS | ss_hot | met |
+| bias lines' unit currents from nominal (block row) | at most 10 | 7.79 | % | ss_hot | met |
 
-The drawn core: 99.7 x 159.7 um (15,930 um2, signoff's abat_core.area_um2), zero DRC
-errors in the kit's deck, an LVS match, 1,848 fF of extracted wiring capacitance. The
-planted faults of that run were all caught: Cc tenfold large by the settling row, the
-trim reference's decimal slip by the trim span row, the sign wires crossed in the layout
-script by LVS, and the NMOS load line's power-down switch on pd's wrong phase by the
-code-0 wake-up row. At the crossings of the architecture every row was met too, but for
-the wake-up at code 127 (6.63 to 8.46 us) (design notes, "Crossings", signoff sim,
-outside CI).
+The drawn blocks, each with zero DRC errors in the kit's deck, an LVS match and C-only
+extraction (signoff's area and wiring figures, same run):
+
+| block | size (um) | area (um2) | wiring (fF) |
+|---|---|---|---|
+| abat_core | 99.7 x 159.7 | 15,930 | 1,848 |
+| abat_stage2 | 167.5 x 52.4 | 8,786 | 243 |
+| abat_bias | 54.7 x 58.1 | 3,206 | 175 |
+| abat_fb | 29.8 x 71.2 | 2,128 | 167 |
+| abat_cmfb | 38.9 x 39.6 | 1,540 | 182 |
+
+The planted faults of that run were all caught: Cc tenfold large in stage 2's cell and
+script by the settling row, the trim reference's decimal slip in the bias's cell and
+script by the trim span row, the sign wires crossed in the core's script by LVS, stage
+2's Miller capacitors on the wrong output tracks in its script by LVS, and the NMOS load
+line's power-down switch on pd's wrong phase by the code-0 wake-up row. At the crossings
+of the architecture every row was met too, but for the wake-up at code 127 (6.64 to 8.47
+us) (design notes, "The crossings with every block extracted", signoff sim, outside CI).
 
 CI's cost, measured with `/usr/bin/time -f "%e s wall, %U s user, %S s sys" bash .ci/run`
 on clean clones, HOME an empty folder, one after the other on this machine's 8 cores on
@@ -136,10 +151,10 @@ of the 319 values within 1.1e-4 of 4d6a711's (the largest move t_wake_code0 at f
 operating points over its 30 samples with 15 fallbacks to the pseudo-transient, the model
 bench 385 over its five corners and the span bench 330 over its 66 runs, neither with any.
 
-Release bars: `signoff run CONFIG --release` was last run on 2026-12-24, at the code of
-2792d9a (the buffer SIGNOFF PASS; the core SIGNOFF FAIL on its span row, held to the
-schematic while the other leaves are undrawn). It was not run again for this code; the
-core's release stays failed on its two span rows until the rest of the macro is drawn.
+Release bars: the figures above are the release runs themselves (`signoff run CONFIG
+--release` of 3ab9003): the four blocks' configuration and the core's SIGNOFF PASS, the
+buffer's SIGNOFF FAIL on t_wake alone, a row that is not shown out of reach: its fix
+belongs in the core (design notes, "Power-down mode").
 
 The datasheet (doc/datasheet.md) gives the same run's figures by corner.
 

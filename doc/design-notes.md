@@ -966,6 +966,40 @@ at the five corners (same run):
     to five; the buffer's configuration's whole release run went from 3,045 to 2,940 CPU-s
     with them, inside the run-to-run spread of note 55.
 
+### The crossings with every block extracted
+
+The same benches as in "Crossings" ran once more at the seven crossings, with all five
+blocks extracted (`signoff sim benches/crossings.toml BENCH --corner ...` on the code of
+3ab9003, 2026-12-25, outside CI; about 1,750 CPU-s), and ss_cold from the release run of
+3ab9003 (its supply figure the powerdown bench's active current, since the supply row
+runs at tt only):
+
+| figure | ss_cold | ff_hot_1v08 | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold | ff_wcs_hot | ff_wcs_cold_1v08 | ff_wcs_hot_1v08 |
+|---|---|---|---|---|---|---|---|---|
+| DC gain (dB) | 73.7 | 69.3 | 72.7 | 70.1 | 76.6 | 72.3 | 74.0 | 70.4 |
+| pm_dm (deg) | 72.9 | 68.7 | 67.6 | 68.7 | 73.4 | 73.7 | 72.8 | 73.4 |
+| pm_cm (deg) | 74.2 | 61.5 | 66.4 | 63.9 | 73.9 | 70.1 | 73.9 | 70.1 |
+| settling (ns) | 98.2 | 99.1 | 92.6 | 100.3 | 93.8 | 107.5 | 93.2 | 108.1 |
+| static gain error (%) | -0.043 | -0.071 | -0.048 | -0.066 | -0.030 | -0.050 | -0.042 | -0.063 |
+| output CM (mV) | 603.2 | 598.3 | 602.1 | 598.3 | 605.7 | 603.0 | 602.9 | 599.7 |
+| lowest fold node (V) | 0.634 | 0.780 | 0.631 | 0.684 | 0.960 | 1.022 | 0.720 | 0.782 |
+| noise (uVrms) | 128.6 | 143.8 | 119.7 | 144.4 | 127.3 | 153.7 | 127.4 | 154.0 |
+| supply (uA) | 421.3 | 434.9 | 417.3 | 419.2 | 447.5 | 446.0 | 439.6 | 439.2 |
+| start-up (us) | 11.49 | 10.60 | 10.90 | 10.78 | 10.38 | 10.40 | 11.19 | 11.19 |
+| late inputs (us) | 2.70 | 1.18 | 2.39 | 2.11 | 1.81 | 1.27 | 2.00 | 1.38 |
+| distortion (dB) | -94.2 | -92.1 | -95.1 | -91.2 | -104.0 | -101.2 | -95.0 | -91.1 |
+| trim span (mV) | 21.15 | 21.91 | 18.65 | 20.27 | 23.94 | 26.33 | 22.85 | 25.10 |
+| function (uV) | 0.6 | 0.6 | 0.3 | 0.8 | 0.6 | 0.5 | 0.6 | 1.1 |
+| powered down (uA) | 0.003 | 0.311 | 0.003 | 0.039 | 0.014 | 0.317 | 0.013 | 0.309 |
+| wake-up, code 0 (us) | 1.36 | 1.16 | 0.64 | 1.24 | 1.17 | 1.37 | 1.39 | 1.63 |
+| wake-up, code 127 (us) | 7.93 | 7.01 | 6.64 | 6.96 | 8.19 | 8.47 | 8.10 | 8.38 |
+
+Every row is met at every crossing but the wake-up at code 127 (6.64 to 8.47 us, the row
+listed in signoff/pending), and no block stopped working. Against the crossings with only
+the core drawn (the table in "Crossings") the figures moved little: DC gain by up to 0.5
+dB, the phase margins by up to 0.8 deg, settling by up to 2.2 ns, the output CM by up to
+0.5 mV, noise by up to 0.5 uV, the span by up to 0.2 mV.
+
 ## CI's CPU time
 
 The power-down mode's benches and fault added about 500 CPU-s to CI (signoff sim at the
@@ -1019,3 +1053,12 @@ same day 961b0bc had spent 2,841 against 6,788 (42%).
     uV short on the startup deck at tt; note 34 had the CM 40 uV short), and transients
     from uic (the startup deck's four supply ramps start from a cheap zero-supply point
     already: 44.8 against 46.0 s).
+
+67. With the five blocks extracted, a whole release run of the buffer's configuration
+    spent 2,940 CPU-s and the core's 595 (8fd1173, 2026-12-25), against about 2,700 for
+    the two before (note 59's pair, with only the core drawn). The pseudo-transient at
+    steps of up to 200 ns in place of 100 ns (note 59 had left it untried beyond tt) gave
+    2,760 and 585 CPU-s for the same two configurations (plain `signoff run` of copies
+    that differed only in that line, run after the release runs), with every one of the
+    319 values within 5.2e-5 (relative) of the 100 ns run's: the largest move
+    t_wake_code0 at ff_hot, 0.678478 to 0.678513 us; the span rows unchanged. Taken.
