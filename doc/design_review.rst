@@ -170,7 +170,7 @@ Review of the drawn core
      - The span holds only without mismatch: 4 of 30 dies under 16 mV at the cold fast-passive crossing
      - high
      - ibtr 2 to 2.4 uA (V_R 50 to 60 mV): the nominal span up 11 to 12% and the replica's relative spread down; the span over mismatch as a project row at ss_cold and the crossing
-     - trim_span_mismatch (span bench, 30 fixed-seed samples at each corner): 20.05 mV worst at ss_cold, 17.54 mV at ss_bcs_cold (CI run, extracted core); every other row met at the five corners (CI run) and the crossings (design notes, "Crossings")
+     - trim_span_mismatch (span bench, 30 fixed-seed samples at each corner): 20.05 mV worst at ss_cold, 17.54 mV at ss_bcs_cold (CI run, extracted core); every other row met at the five corners (CI run) and the crossings (design notes, "Crossings"); with all five blocks drawn and extracted, 20.36 and 17.78 mV (signoff run --release of 3ab9003, 2026-12-25, SIGNOFF PASS for the core's configuration)
    * - D2
      - DAC array drawn with less matching than its comments say
      - medium

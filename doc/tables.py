@@ -46,6 +46,8 @@ BLOCK_ROWS = [
     ("fb_ratio", "network, each side's Rf/Rin - 1, magnitude (%)", "{:.5f}", "<= 0.05"),
     ("fb_sides", "network, the two sides' Rf/Rin difference (%)", "{:.5f}", "<= 0.2"),
     ("stage2_gain", "stage 2's gain at its DC point, loaded by Rf and the sense (dB)", "{:.2f}", ">= 16"),
+    ("stage2_cc_max", "stage 2's Miller capacitance, larger side (pF)", "{:.2f}", "<= 3.36"),
+    ("stage2_cc_min", "stage 2's Miller capacitance, smaller side (pF)", "{:.2f}", ">= 2.24"),
     ("cmfb_gm", "CMFB's transconductance into one fold (uS)", "{:.1f}", ">= 42"),
     ("bias_currents", "bias lines' unit currents, largest deviation from nominal (%)", "{:.2f}", "<= 10"),
 ]

@@ -25,6 +25,15 @@ xrfn o2n xgnd avss rppd w=2u l=123.2u
 xrsp o2p cms avss rhigh w=0.5u l=92u
 xrsn o2n cms avss rhigh w=0.5u l=92u
 
+* Miller capacitance: a second copy with both outputs held at 0.6 V, o1 driven at its
+* level; the current into o1 at 100 kHz over j 2 pi f is Cc with the PMOS gate's own
+* capacitance (Rz adds under 0.3% at that frequency)
+vo1c avdd o1c dc 0.55 ac 1
+vo1d avdd o1d dc 0.55 ac 1
+vo2c o2c 0 0.6
+vo2d o2d 0 0.6
+xmiller o1c o1d o2d o2c vtn pd avdd avss abat_stage2
+
 .control
 set num_threads=1
 dc vo1 0.3 0.8 1m
@@ -38,5 +47,17 @@ if gain_p < gain_n
   let gain_db = 20 * log10(gain_p)
 end
 print gain_db vsg_v
+ac lin 1 100k 100k
+let cc_n_pf = abs(imag(i(vo1c))) / (2 * pi * 100e3) * 1e12
+let cc_p_pf = abs(imag(i(vo1d))) / (2 * pi * 100e3) * 1e12
+let cc_pf = cc_n_pf
+if cc_p_pf > cc_pf
+  let cc_pf = cc_p_pf
+end
+let cc_low_pf = cc_n_pf
+if cc_p_pf < cc_low_pf
+  let cc_low_pf = cc_p_pf
+end
+print cc_n_pf cc_p_pf cc_pf cc_low_pf
 .endc
 .end

@@ -103,6 +103,7 @@ PASS is a sign-off.
 | network: the sides' Rf/Rin difference (block row) | at most 0.2 | 0.00013 | % | ss_hot | met |
 | the same over 30 samples (block row, stretch) | at most 0.2 | 0.576 | % | tt, worst of 30 samples | **missed** (12 of 30 over; the cause of the CM rejection's miss) |
 | stage 2's gain at its DC point, loaded (block row) | at least 16 | 19.49 | dB | ff_hot | met |
+| stage 2's Miller capacitance, larger / smaller side (block rows) | 2.24 to 3.36 | 3.17 / 2.62 | pF | ss_hot / ff_cold | met |
 | CMFB's transconductance into one fold (block row) | at least 42 | 106.5 | uS | ss_hot | met |
 | bias lines' unit currents from nominal (block row) | at most 10 | 7.79 | % | ss_hot | met |
 

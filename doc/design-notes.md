@@ -918,6 +918,7 @@ at the five corners (same run):
 | network, the sides' difference | at most 0.2% | 0.00013% | ss_hot |
 | the same over 30 samples at tt (stretch) | at most 0.2% | 0.576% (12 of 30 over) | sample 15 |
 | stage 2's gain at its DC point, loaded by Rf and the sense | at least 16 dB | 19.49 dB | ff_hot |
+| stage 2's Miller capacitance from o1, output held (two rows, added later, note 68) | 2.24 to 3.36 pF | 3.17 / 2.62 pF | ss_hot / ff_cold |
 | the CMFB's transconductance into one fold | at least 42 uS | 106.5 uS | ss_hot |
 | the bias lines' unit currents from nominal | at most 10% | 7.79% | ss_hot |
 
@@ -1062,3 +1063,12 @@ same day 961b0bc had spent 2,841 against 6,788 (42%).
     that differed only in that line, run after the release runs), with every one of the
     319 values within 5.2e-5 (relative) of the 100 ns run's: the largest move
     t_wake_code0 at ff_hot, 0.678478 to 0.678513 us; the span rows unchanged. Taken.
+68. The clean clone of bdb5b64 spent 3,610 CPU-s in CI (577 s wall), of which the Cc
+    fault's runs of the step bench were 194 (each run folder's first and last file
+    times). Stage 2's own bench now measures its Miller capacitance too: a second copy with
+    both outputs held at 0.6 V and o1 driven, the current into o1 at 100 kHz over j 2 pi f
+    (Cc with the PMOS gate; Rz adds under 0.3%). It reads 2.90 pF at tt, 3.17 at the wcs
+    corners and 2.62 at the bcs ones (the MIM's spread), held to 2.8 pF and a fifth either
+    way by two rows. The Cc fault is planted against the larger side's row there, where
+    it reads about 29 pF: the fault's runs take seconds in place of 194 CPU-s.
+
