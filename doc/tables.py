@@ -194,7 +194,7 @@ def main():
     lines.append(f"| mean supply current, {DUTY_BURST_US:.0f} conversions at 1 MS/s each ms, woken "
                  f"{DUTY_LEAD_US:.0f} us before (uA) | " + " | ".join(f"{m:.2f}" for m in means) + " | |")
     blocks = values("abat_blocks")
-    lines += ["", "Each drawn block on its own short bench (benches/blocks/), extracted, same run.", "",
+    lines += ["", "Each drawn block on its own short bench (benches/blocks/), extracted, the four blocks' configuration's run named above.", "",
               "| figure | " + " | ".join(CORNERS) + " | limit |", "|---|" + "---|" * (len(CORNERS) + 1)]
     for row, words, fmt, limit in BLOCK_ROWS:
         lines.append(f"| {words} | " + " | ".join(cell(blocks, row, c, fmt) for c in CORNERS) + f" | {limit} |")

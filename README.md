@@ -103,7 +103,7 @@ PASS is a sign-off.
 | network: the sides' Rf/Rin difference (block row) | at most 0.2 | 0.00013 | % | ss_hot | met |
 | the same over 30 samples (block row, stretch) | at most 0.2 | 0.576 | % | tt, worst of 30 samples | **missed** (12 of 30 over; the cause of the CM rejection's miss) |
 | stage 2's gain at its DC point, loaded (block row) | at least 16 | 19.49 | dB | ff_hot | met |
-| stage 2's Miller capacitance, larger / smaller side (block rows) | 2.24 to 3.36 | 3.17 / 2.62 | pF | ss_hot / ff_cold | met |
+| stage 2's Miller capacitance, larger / smaller side (block rows, release run of c1404e6) | 2.24 to 3.36 | 3.17 / 2.62 | pF | ss_hot / ff_cold | met |
 | CMFB's transconductance into one fold (block row) | at least 42 | 106.5 | uS | ss_hot | met |
 | bias lines' unit currents from nominal (block row) | at most 10 | 7.79 | % | ss_hot | met |
 
@@ -119,8 +119,10 @@ extraction (signoff's area and wiring figures, same run):
 | abat_cmfb | 38.9 x 39.6 | 1,540 | 182 |
 
 The planted faults of that run were all caught: Cc tenfold large in stage 2's cell and
-script by the settling row, the trim reference's decimal slip in the bias's cell and
-script by the trim span row, the sign wires crossed in the core's script by LVS, stage
+script by the settling row (since c1404e6 it is planted against stage 2's Miller
+capacitance row on the block's own bench, and the four blocks' release run of c1404e6
+caught it there), the trim reference's decimal slip in the bias's cell and script by the
+trim span row, the sign wires crossed in the core's script by LVS, stage
 2's Miller capacitors on the wrong output tracks in its script by LVS, and the NMOS load
 line's power-down switch on pd's wrong phase by the code-0 wake-up row. At the crossings
 of the architecture every row was met too, but for the wake-up at code 127 (6.64 to 8.47
