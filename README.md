@@ -129,30 +129,31 @@ of the architecture every row was met too, but for the wake-up at code 127 (6.64
 us) (design notes, "The crossings with every block extracted", signoff sim, outside CI).
 
 CI's cost, measured with `/usr/bin/time -f "%e s wall, %U s user, %S s sys" bash .ci/run`
-on clean clones, HOME an empty folder, one after the other on this machine's 8 cores on
-2026-12-25. The architecture's budget is half of e6c8a51's CPU time (every operating
-point a pseudo-transient), measured beside the clone in question:
+on clean clones, HOME an empty folder, one after the other on this machine's 8 cores
+(CPU-s are user plus sys). The budget with every block drawn is a quarter over what the
+power-down mode's work reached (2,828 CPU-s for 83bfe55, its last clone): 3,535 CPU-s.
+The architecture's own measure is the share of e6c8a51's CPU time (every operating point
+a pseudo-transient) measured beside the clone, half of it with only the core drawn and
+that plus a quarter, 62.5%, once every block is drawn:
 
-| pair | e6c8a51 | this project | share |
+| clone | e6c8a51 beside it | this project | share |
 |---|---|---|---|
-| earlier in the day, before the power-down mode | 6,788 CPU-s (1,070 s wall) | 961b0bc: 2,841 CPU-s (399 s wall) | 42% |
-| ad5387e, the configurations side by side | 7,069 CPU-s (1,123 s wall) | 4,291 CPU-s (604 s wall) | 61% |
+| earlier on 2026-12-25, before the power-down mode | 6,788 CPU-s (1,070 s wall) | 961b0bc: 2,841 CPU-s (399 s wall) | 42% |
 | c650bbf, the configurations one after the other | 7,883 CPU-s (1,230 s wall) | 3,939 CPU-s (578 s wall) | 50.0% |
-| 4d6a711, the planted fault's wake runs stopped early (8572e24) | 6,206 CPU-s (965 s wall) | 3,135 CPU-s (485 s wall) | 50.5% |
 | d913721, operating points at steps of up to 100 ns | 6,734 CPU-s (1,049 s wall) | 2,980 CPU-s (456 s wall) | 44.3% |
+| 83bfe55, the power-down mode's last commit | not run | 2,828 CPU-s (437 s wall) | |
+| bdb5b64, every block drawn and extracted | not run | 3,610 CPU-s (577 s wall) | |
+| eec8718, the Cc fault on stage 2's own bench | 6,618 CPU-s (1,035 s wall) | 3,256 CPU-s (489 s wall) | 49.2% |
 
-The last pair meets the budget; the one before it missed it by 32 CPU-s, and the same
-code's CPU time moved by up to a quarter from one run to the next on this machine the same
-day (design notes, "CI's CPU time"). The power-down mode's benches and fault cost about
-500 CPU-s; the pseudo-transient operating point at steps of up to 100 ns in place of 50 ns
-gave about 150 CPU-s back. Every clone of the power-down code up to 4d6a711 gave the values
-of `make signoff` of 1c94ba9 (all 319 rows of the buffer's and the core's spec/values.csv;
-in c650bbf's run the model's agreement at ss_hot read 136.71 against 136.711 uV), exit 0,
-SIGNOFF OPEN for both configurations. d913721's run gave the same verdicts and every one
-of the 319 values within 1.1e-4 of 4d6a711's (the largest move t_wake_code0 at ff_cold,
-0.628278 to 0.628209 us; the span rows unchanged). In both, the trim bench took 585
-operating points over its 30 samples with 15 fallbacks to the pseudo-transient, the model
-bench 385 over its five corners and the span bench 330 over its 66 runs, neither with any.
+eec8718's run is 15% over 83bfe55's and 49.2% of e6c8a51's beside it, within both budgets;
+bdb5b64's, before the Cc fault
+moved to stage 2's own bench (194 CPU-s of it), was 2% over. Drawing the other four blocks
+costs about a quarter more a simulation (each finger and resistor segment is an instance
+of its own), less the pseudo-transient's steps of up to 200 ns (design notes, notes 66 to
+68). The same code's CPU time moves by up to a quarter from one run to the next on this
+machine (note 55). eec8718's run: exit 0, 308 tests passed, the buffer SIGNOFF OPEN
+(t_wake only), the core and the four blocks SIGNOFF PASS, and every value of the three
+configurations' spec/values.csv within 8e-6 of the release runs above.
 
 Release bars: the figures above are the release runs themselves (`signoff run CONFIG
 --release` of 3ab9003): the four blocks' configuration and the core's SIGNOFF PASS, the

@@ -2,7 +2,8 @@
 
 Each design failure met while building ABAT, with its cause and fix, and the checks made
 on the kit before relying on it. Figures from before the core was drawn are schematic;
-later runs simulate the extracted core unless a note says schematic. Each figure names
+later runs simulate the extracted core (from note 60 on, all five drawn blocks extracted)
+unless a note says schematic. Each figure names
 the run or bench that made it. "Harness" means a plain ngspice run of a bench deck
 with the kit's models at one corner, outside signoff, made while designing.
 
@@ -1071,4 +1072,9 @@ same day 961b0bc had spent 2,841 against 6,788 (42%).
     corners and 2.62 at the bcs ones (the MIM's spread), held to 2.8 pF and a fifth either
     way by two rows. The Cc fault is planted against the larger side's row there, where
     it reads about 29 pF: the fault's runs take seconds in place of 194 CPU-s.
+69. The clean clone of eec8718 (the Cc fault on stage 2's bench) spent 3,256 CPU-s (489 s
+    wall), e6c8a51's beside it 6,618 (1,035 s wall): 49.2%, against 62.5% for the
+    architecture's budget once every block is drawn, and 15% over 83bfe55's 2,828 CPU-s.
+    Exit 0, 308 tests passed, the same verdicts as the release runs, and every value of
+    the three configurations within 8e-6 of theirs.
 
