@@ -21,9 +21,10 @@ pseudo-transient and every later one by Newton from seeds of a solved point, che
 with the pseudo-transient as fallback. The trim span holds on each of 30 mismatch samples
 at the cold corner and at the cold fast-passive crossing, and the converter's figures
 (distortion, supply and common-mode rejection) are benches of their own. A static pin pd
-powers the buffer down for duty-cycled use; it wakes within 1.7 us at trim code 0 but
-only within 8.2 us at full code, over the 5 us target, because the trim DAC's gate-line
-filter inside the drawn core is the last to settle. What is not met or not built stands
+powers the buffer down for duty-cycled use; it wakes within 1.69 us at trim code 0 but
+only within 8.25 us at full code (signoff run --release of 3ab9003, extracted blocks),
+over the 5 us target, because the trim DAC's gate-line filter inside the drawn core is the
+last to settle. What is not met or not built stands
 in signoff/pending.
 
 ## Block diagram
