@@ -12,9 +12,8 @@ xmref iref vtn avss avss sg13_lv_nmos w=4u l=3u m=2
 xrref iref vtn avss rppd w=1u l=77u
 
 * PMOS source line
-* xmbp1: one 10u/4u unit of the stage-1 fixed sources (5 uA), in their 5u fingers; the long
-* channel for matching
-* and low flicker noise
+* xmbp1: one 10u/4u unit of the stage-1 fixed sources (5 uA), in their 5u fingers; the
+* long channel for matching and low flicker noise
 xmbp1 pbp vbp avdd avdd sg13_lv_pmos w=10u l=4u ng=2
 * 8u/0.5u at 5.4 uA: the stage-1 PMOS cascode's density, so pbp sits at the fold level
 xmbp2 vbp vpc pbp avdd sg13_lv_pmos w=8u l=0.5u ng=2
@@ -29,6 +28,7 @@ xmnbp vbp vtn avss avss sg13_lv_nmos w=4u l=3u
 * One 10u finger, unlike the sources' 5u fingers: the loads' current against the fixed
 * share is part of the output CM's balance, and two 5u fingers put the CM 8.5 mV higher.
 xmpbn1 pbn vbp avdd avdd sg13_lv_pmos w=10u l=4u
+* cascoded as xmbp2
 xmpbn2 vbn vpc pbn avdd sg13_lv_pmos w=8u l=0.5u ng=2
 * 1.7u/0.5u at 5.4 uA: the stage-1 NMOS cascode's density
 * Goes into triode at ff, 70 C, where the load unit's Vgs is below the loads' drain level

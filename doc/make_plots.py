@@ -3,8 +3,8 @@ doc/loop.png, doc/noise.png, doc/psrr.png and doc/cmrr.png.
 
 Generator of the committed PNGs. It reads the files that the benches of the last whole
 `signoff run signoff/abat.toml` wrote (build/signoff/abat/spec/<bench>/<corner>/), so the
-curves are simulations of that run with the drawn core extracted and the other blocks
-as schematics; it simulates nothing itself and fails if a file is missing. The run is
+curves are simulations of that run with every drawn block extracted; it simulates
+nothing itself and fails if a file is missing. The run is
 named on each plot by RUN_NAME (default: "last signoff run").
 """
 import os

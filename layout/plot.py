@@ -38,7 +38,6 @@ groups = [
 view = pya.LayoutView()
 files = gds.split()
 marks_spec = pya.LayerInfo(1000, 0)
-grow = None
 if len(files) == 1:
     index = view.load_layout(files[0], False)
     layout = view.cellview(index).layout()

@@ -587,6 +587,15 @@ def measure(session, devices, shifts_path, parameters_path, environment, report=
             "kappa_per_v": kappa}
 
 
+def netlist_label(text, netlist):
+    """What the bench simulates: 'extracted blocks' when every drawn leaf comes headed as
+    signoff's extraction, 'extracted core' when at least stage 1 and the DAC do, else
+    'schematic'."""
+    if all(f"* {leaf}, extracted by Magic" in text for leaf in LEAVES):
+        return "extracted blocks"
+    return "schematic" if any(model in netlist for model in BLOCKS) else "extracted core"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="ABAT model bench: sensitivities, trim steps, loop, noise, agreement")
     parser.add_argument("--shifts", type=Path, default=SHIFTS)
@@ -601,12 +610,9 @@ def main(argv=None):
         netlist = subcircuits(netlist_path.read_text())
         schematic = subcircuits("\n".join((ROOT / name).read_text() for name in SCHEMATIC))
         devices = find_devices(schematic_devices(schematic), netlist)
-        drawn = not any(model in netlist for model in BLOCKS)
-        extracted = [leaf for leaf in LEAVES if f"* {leaf}, extracted by Magic" in netlist_path.read_text()]
-        label = "extracted blocks" if len(extracted) == len(LEAVES) else "extracted core" if drawn else "schematic"
         environment = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "process": os.environ.get("SIGNOFF_PROCESS", ""),
                        "seed": int(os.environ["SIGNOFF_SEED"]) if os.environ.get("SIGNOFF_SEED") else None,
-                       "netlist": label}
+                       "netlist": netlist_label(netlist_path.read_text(), netlist)}
         vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
         print(f"corner {environment['corner']}, {vdd:g} V, {temp:g} C, {environment['netlist']}: "
               f"{len(devices)} devices, {sum(len(d.instances) for d in devices)} instances; "

@@ -410,3 +410,11 @@ def test_a_schematic_netlist_maps_onto_itself_by_instance_paths():
     assert [instance.path for instance in devices["xs1.xm1a"].instances] == ["xs1.xm1a"]
     assert devices["xs1.xm1a"].fingers == 4
     assert sorted(instance.path for instance in devices["xdac.xs1"].instances) == ["xdac.xs1_00", "xdac.xs1_01"]
+
+
+def test_the_netlist_label_says_which_blocks_are_extracted():
+    heads = "".join(f"* {leaf}, extracted by Magic\n" for leaf in bench.LEAVES)
+    assert bench.netlist_label(heads, {"abat_core": ""}) == "extracted blocks"
+    core_only = "* abat_core, extracted by Magic\n.subckt abat_fb inp inn\n"
+    assert bench.netlist_label(core_only, {"abat_core": "", "abat_fb": ""}) == "extracted core"
+    assert bench.netlist_label("", {"abat_stage1": "", "abat_trimdac": ""}) == "schematic"

@@ -25,9 +25,10 @@ xrfn o2n xgnd avss rppd w=2u l=123.2u
 xrsp o2p cms avss rhigh w=0.5u l=92u
 xrsn o2n cms avss rhigh w=0.5u l=92u
 
-* Miller capacitance: a second copy with both outputs held at 0.6 V, o1 driven at its
-* level; the current into o1 at 100 kHz over j 2 pi f is Cc with the PMOS gate's own
-* capacitance (Rz adds under 0.3% at that frequency)
+* Miller capacitance: a second copy with both outputs held at 0.6 V and o1 0.55 V below
+* avdd (its level is 0.47 to 0.60 V below over the corners); the current into o1 at
+* 100 kHz over j 2 pi f is Cc with the PMOS gate's own capacitance (Rz adds under 0.3% at
+* that frequency)
 vo1c avdd o1c dc 0.55 ac 1
 vo1d avdd o1d dc 0.55 ac 1
 vo2c o2c 0 0.6

@@ -24,8 +24,7 @@ at the cold corner and at the cold fast-passive crossing, and the converter's fi
 powers the buffer down for duty-cycled use; it wakes within 1.69 us at trim code 0 but
 only within 8.25 us at full code (signoff run --release of 3ab9003, extracted blocks),
 over the 5 us target, because the trim DAC's gate-line filter inside the drawn core is the
-last to settle. What is not met or not built stands
-in signoff/pending.
+last to settle. What is not met or not built stands in signoff/pending.
 
 ## Block diagram
 
@@ -61,8 +60,8 @@ pd at avss is active, at avdd powered down (a static pin).
 
 ## Results
 
-From `signoff run --release of 3ab9003` on 2026-12-25, one configuration after the other: `signoff/abat.toml`
-(every locked row and the project's rows), `signoff/abat_core.toml` (the span) and
+From `signoff run CONFIG --release` of 3ab9003 on 2026-12-25, one configuration after the
+other: `signoff/abat.toml` (every locked row and the project's rows), `signoff/abat_core.toml` (the span) and
 `signoff/abat_blocks.toml` (the four other blocks' own rows), at all five corners (tt; ss
 and ff at -10 and 70 C with the supply at its ends) and, for the span, the cold
 fast-passive crossing (ss_bcs_cold: ss MOS, -10 C, 1.08 V, low-resistance passives), with
@@ -102,7 +101,7 @@ PASS is a sign-off.
 | the same at code 0 (project's row) | at most 5 | 1.69 | us | ss_hot | met |
 | network: each side's Rf/Rin - 1, magnitude (block row) | at most 0.05 | 0.00011 | % | ss_hot | met |
 | network: the sides' Rf/Rin difference (block row) | at most 0.2 | 0.00013 | % | ss_hot | met |
-| the same over 30 samples (block row, stretch) | at most 0.2 | 0.576 | % | tt, worst of 30 samples | **missed** (12 of 30 over; the cause of the CM rejection's miss) |
+| the same over 30 samples (block row, stretch) | at most 0.2 | 0.576 | % | tt, worst of 30 samples | **missed** (12 of 30 over; enough to account for the CM rejection's miss) |
 | stage 2's gain at its DC point, loaded (block row) | at least 16 | 19.49 | dB | ff_hot | met |
 | stage 2's Miller capacitance, larger / smaller side (block rows, release run of c1404e6) | 2.24 to 3.36 | 3.17 / 2.62 | pF | ss_hot / ff_cold | met |
 | CMFB's transconductance into one fold (block row) | at least 42 | 106.5 | uS | ss_hot | met |
@@ -123,9 +122,8 @@ The planted faults of that run were all caught: Cc tenfold large in stage 2's ce
 script by the settling row (since c1404e6 it is planted against stage 2's Miller
 capacitance row on the block's own bench, and the four blocks' release run of c1404e6
 caught it there), the trim reference's decimal slip in the bias's cell and script by the
-trim span row, the sign wires crossed in the core's script by LVS, stage
-2's Miller capacitors on the wrong output tracks in its script by LVS, and the NMOS load
-line's power-down switch on pd's wrong phase by the code-0 wake-up row. At the crossings
+trim span row, the sign wires crossed in the core's script by LVS, stage 2's Miller
+capacitors on the wrong output tracks in its script by LVS, and the NMOS load line's power-down switch on pd's wrong phase by the code-0 wake-up row. At the crossings
 of the architecture every row was met too, but for the wake-up at code 127 (6.64 to 8.47
 us) (design notes, "The crossings with every block extracted", signoff sim, outside CI).
 
@@ -147,9 +145,9 @@ that plus a quarter, 62.5%, once every block is drawn:
 | eec8718, the Cc fault on stage 2's own bench | 6,618 CPU-s (1,035 s wall) | 3,256 CPU-s (489 s wall) | 49.2% |
 
 eec8718's run is 15% over 83bfe55's and 49.2% of e6c8a51's beside it, within both budgets;
-bdb5b64's, before the Cc fault
-moved to stage 2's own bench (194 CPU-s of it), was 2% over. Drawing the other four blocks
-costs about a quarter more a simulation (each finger and resistor segment is an instance
+bdb5b64's, before the Cc fault moved to stage 2's own bench (194 CPU-s of it), was 2% over.
+Drawing the other four blocks costs about a quarter more a simulation (the supply deck at
+tt, note 66) (each finger and resistor segment is an instance
 of its own), less the pseudo-transient's steps of up to 200 ns (design notes, notes 66 to
 68). The same code's CPU time moves by up to a quarter from one run to the next on this
 machine (note 55). eec8718's run: exit 0, 308 tests passed, the buffer SIGNOFF OPEN

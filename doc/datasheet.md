@@ -139,16 +139,17 @@ corner. The output common mode is the settled output's CM after the step, agains
 
 A 0.8 Vpp differential sine at 100 kHz, the converter's largest signal, comes out with its
 harmonics 2 to 5 at -90.3 dB or lower at the five corners (thd row above, the third
-harmonic dominating) and at -91.0 dB or lower at the crossings of process, passives,
-supply and temperature. Without mismatch the buffer's symmetry makes the differential
+harmonic dominating) and at -91.1 dB or lower at the crossings of process, passives,
+supply and temperature (signoff sim of the thd bench at the crossings, code of 3ab9003,
+extracted blocks, outside CI). Without mismatch the buffer's symmetry makes the differential
 output blind to avdd and to the input common mode, so both rejections are taken over 30
 fixed-seed mismatch samples at tt (table of sampled figures; extracted blocks, signoff run --release of 3ab9003).
 The supply rejection is at least 71.6 dB at 1 kHz and 53.0 dB at 1 MHz. The common-mode
 rejection is at least 51.6 dB and flat to 1 MHz, under its 60 dB target at 1 kHz on 13 of
-the 30 samples; the network's own ratio mismatch accounts for most of it (its sides'
+the 30 samples. The network's own ratio mismatch is enough to account for it: its sides'
 Rf/Rin differ by 0.139% sigma on the network's bench, 63 dB at one sigma, and by up to
-0.576%, 50.8 dB, over its 30 samples; design notes, note 65). In the earlier run with only the core drawn
-(make signoff of 1c94ba9) the output common mode moved with avdd by -37.6 to -38.8 dB at
+0.576%, 50.8 dB, over its 30 samples (design notes, note 65). In the earlier run with
+only the core drawn (make signoff of 1c94ba9) the output common mode moved with avdd by -37.6 to -38.8 dB at
 1 kHz and -16.3 to -16.5 dB at 1 MHz, which the converter sees as a common-mode signal.
 
 ![Supply rejection and output CM per volt of avdd, 30 samples at tt](psrr.png)
@@ -209,10 +210,10 @@ The trim step at the buffer input and the span (code 0 to magnitude 63) are in t
 by corner above, and the span over mismatch in the table of sampled figures: each die
 holds 16 mV at ss_cold and at the cold fast-passive crossing (ss MOS, -10 C, 1.08 V, low
 resistances), the thinnest of 60 samples 17.78 mV (extracted blocks, signoff run --release of 3ab9003).
-Without mismatch the span is at least 18.5 mV at every crossing of process, passives,
-supply and temperature (`signoff sim benches/crossings.toml span`, commit b3b74b7,
-2026-12-25, extracted core, outside CI; design notes, "Crossings"), and the largest step
-is 417.6 uV (ff MOS, high resistances, 70 C).
+Without mismatch the span is at least 18.65 mV at every crossing of process, passives,
+supply and temperature (`signoff sim benches/crossings.toml span`, code of 3ab9003,
+2026-12-25, extracted blocks, outside CI; design notes, "The crossings with every block
+extracted"), and the largest step is 418.0 uV (ff MOS, high resistances, 70 C).
 
 ## Offset model
 
@@ -301,7 +302,8 @@ a dummy at each end. Stage 2's common-source devices are interdigitated and its 
 units sit in one common-centroid row with dummies, the two Miller capacitors and nulling
 resistors mirror images about the block's axis. The CMFB's sense resistors alternate in
 one row, its error pair is a cross-coupled quad. The bias keeps its mirror units at stage
-1's finger sizes in rows with dummies. The DAC's sink array alternates the a and b halves
+1's finger sizes in rows with dummies, except the vbn line's PMOS unit, one 10u finger, on
+which the output CM's balance was set (design notes, note 61). The DAC's sink array alternates the a and b halves
 of every bit row by row, centres every half of bits 2 to 5 on the array and puts bits 0
 and 1 in the two rows either side of its centre, with a dummy at the array's pitch at
 each end of every column. The kit's rules LU.b (substrate ties within 20 um of N+) and

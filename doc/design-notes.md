@@ -901,7 +901,7 @@ its ports labelled on metal in the top cell. Sizes and extracted wiring are sign
 | abat_fb | the four 16 kohm rppd, two 61.6 um segments each | ABCD DCBA in one row (Rin and Rf of both sides on one centroid), a dummy segment at each end | 29.8 x 71.2 | 2,128 | 167 |
 | abat_stage2 | PMOS common source, sinks, Cc, Rz, pd's inverter and pull-ups | the common-source devices' fingers BAABBA with end dummies; the 46 sink units ABBA in one row of two mirrored strips with end dummies, both centroids on the axis; the two Cc and Rz mirror images | 167.5 x 52.4 | 8,786 | 243 |
 | abat_cmfb | sense, shunt caps, error pair, degeneration, tails, diodes, cascodes, pd's inverter and pull-up | sense resistors ABAB in eight segments a side with end dummies; the pair a cross-coupled quad; tails and diodes AABBBBAA with end dummies | 38.9 x 39.6 | 1,540 | 182 |
-| abat_bias | every device, the reference filter, the pd switches | the vtn units in one strip (dummy, xmnr, xmref, xmnbp, dummy); the PMOS units in 5u fingers with end dummies; the filter in five equal segments | 54.7 x 58.1 | 3,206 | 175 |
+| abat_bias | every device, the reference filter, the pd switches | the vtn units in one strip (dummy, xmnr, xmref, xmnbp, dummy); the PMOS units in 5u fingers with end dummies, but xmpbn1 one 10u finger (note 61); the filter in five equal segments | 54.7 x 58.1 | 3,206 | 175 |
 
 With the core's 15,930 um2 the five blocks take 31,590 um2, before the top's routing
 and ring (the macro's budget is 0.04 mm2). Stage 2 is the widest: its 48 sink fingers
@@ -927,17 +927,18 @@ at the five corners (same run):
     1's sources, where the schematic had one 10u finger, and xmtr1 in two 2.4u fingers.
     LVS passed (it compares total widths, not fingers), but the extracted block gave other
     currents than the schematic: vbp's line -2.6% and ibtr +1.7% at tt, ibtr +11.6% over
-    its nominal at ff_cold on the block bench. Fix: the schematic follows what is drawn
+    the 2.59 uA then taken as its nominal at ff_cold on the block bench. Fix: the schematic follows what is drawn
     (xmbp1 and xmpnc1 in two 5u fingers, their cascodes in two 4u), and xmtr1 is one 5u
     finger, half a unit, with xmtr2 at 4u: ibtr 2.70 uA at tt (2.67 before), a ratio of
     one finger to two of the same size.
 61. xmpbn1 (the vbn line's PMOS unit) in two 5u fingers put the output CM 8.5 mV higher
     (611.2 against 602.6 mV at tt, step bench, schematic), and the start-up rows read 40 us
     at tt: at code 127 one output then stays above 0.62 V. The CM balance between the
-    fixed share, the loads and the CMFB's tail had been set with one 10u finger, whose
-    narrow-width deficit against the 5u fingers lowers the loads' current by about 3%.
-    Kept as one 10u finger on a diffusion of its own (602.3 mV extracted, start-up 10.56
-    us at tt). xmbp1's fingers move the CM by 1 mV only, since stage 1's sources and
+    fixed share, the loads and the CMFB's tail had been set with one 10u finger, which in
+    the kit's model gives about 3% less current than two 5u fingers. Kept as one 10u
+    finger on a diffusion of its own (602.3 mV extracted, start-up 10.56 us at tt), the
+    one finger above 6 um in a ratio of the blocks (the kit check "A wide single finger"
+    above). xmbp1's fingers move the CM by 1 mV only, since stage 1's sources and
     xmpbn1 both follow vbp.
 62. The three circuit faults patched the cells alone. Once a block is drawn its extraction
     is simulated, so a patched schematic changed nothing: the pd fault read "no item of
@@ -954,8 +955,9 @@ at the five corners (same run):
     sigma of 0.139% over 30 fixed-seed samples at tt, up to 0.576% (the rppd segments'
     own mismatch; two 61.6 um segments a resistor give the same spread as one 123.2 um
     bar). A difference d turns input CM into a differential output of d/2, so 0.576%
-    alone gives 50.8 dB and a sigma of 0.139% gives 63 dB typical, which accounts for the
-    common-mode rejection's miss at 1 kHz (51.58 dB worst, 13 of 30 under 60 dB). Halving
+    alone gives 50.8 dB and one sigma, 0.139%, gives 63 dB: enough to account for the
+    common-mode rejection's miss at 1 kHz (51.58 dB worst, 13 of 30 under 60 dB), though
+    the two benches' samples are different draws and were not compared one by one. Halving
     the spread takes four times the area (6 dB). Not done; the row is a stretch row.
 66. Extraction costs CPU time: the supply deck at tt (plain ngspice, six runs side by
     side) took 15.1 to 17.6 CPU-s with the five blocks extracted against 12.4 to 13.5 with
@@ -972,7 +974,8 @@ at the five corners (same run):
 
 The same benches as in "Crossings" ran once more at the seven crossings, with all five
 blocks extracted (`signoff sim benches/crossings.toml BENCH --corner ...` on the code of
-3ab9003, 2026-12-25, outside CI; about 1,750 CPU-s), and ss_cold from the release run of
+3ab9003, 2026-12-25, outside CI; 1,663 CPU-s by /usr/bin/time over nine of the benches,
+the span and powerdown runs not timed), and ss_cold from the release run of
 3ab9003 (its supply figure the powerdown bench's active current, since the supply row
 runs at tt only):
 
