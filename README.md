@@ -143,6 +143,7 @@ that plus a quarter, 62.5%, once every block is drawn:
 | 83bfe55, the power-down mode's last commit | not run | 2,828 CPU-s (437 s wall) | |
 | bdb5b64, every block drawn and extracted | not run | 3,610 CPU-s (577 s wall) | |
 | eec8718, the Cc fault on stage 2's own bench | 6,618 CPU-s (1,035 s wall) | 3,256 CPU-s (489 s wall) | 49.2% |
+| cba1e38, the review's mends | not run | 3,224 CPU-s (478 s wall) | |
 
 eec8718's run is 15% over 83bfe55's and 49.2% of e6c8a51's beside it, within both budgets;
 bdb5b64's, before the Cc fault moved to stage 2's own bench (194 CPU-s of it), was 2% over.

@@ -1079,5 +1079,7 @@ same day 961b0bc had spent 2,841 against 6,788 (42%).
     wall), e6c8a51's beside it 6,618 (1,035 s wall): 49.2%, against 62.5% for the
     architecture's budget once every block is drawn, and 15% over 83bfe55's 2,828 CPU-s.
     Exit 0, 308 tests passed, the same verdicts as the release runs, and every value of
-    the three configurations within 8e-6 of theirs.
+    the three configurations within 8e-6 of theirs. The clone of cba1e38 (the review's
+    mends) spent 3,224 CPU-s (478 s wall), exit 0, 309 tests, the same verdicts and
+    values.
 
