@@ -17,18 +17,23 @@
 * ~130 uS a fold, which with the sense's 0.83 into Cc = 2.8 pF crosses over near 6 MHz
 * (>= 2 MHz). The diode's ~165 uS over ~1.2 pF on vcmfb (0.87 pF of it the steered
 * gates) puts the vcmfb pole near 20 MHz, above it (DR14).
-* Power-down: pd at avdd pulls vcmfb to avdd (the steered share and the diodes off); the
-* tails are off with vtn at avss.
+* Power-down: pd at avdd pulls vcmfb to avdd (the steered share and the diodes off), opens
+* the sense and pulls cms to avss; the tails are off with vtn at avss.
 .subckt abat_cmfb outp outn vocm vcmfb vpc vtn pd avdd avss
 * Sense: 250 kohm of rhigh a side (>= 200 kohm; 0.4 uA at full swing), 184 squares:
 * w 0.5u, l 92u. Shunt cap_cmim 0.25 pF across each (12.9 um square): the sense node's pole
 * (125 kohm with 0.5 pF + the pair's gate) and the zero (250 kohm x 0.25 pF) nearly cancel,
 * so the sense stays flat (0.83 at high frequency) through the CM crossover. Differentially
 * the two caps put 0.125 pF across the outputs, small beside the 2 pF loads.
-xrsp outp cms avss rhigh w=0.5u l=92u
-xrsn outn cms avss rhigh w=0.5u l=92u
-xcsp outp cms cap_cmim w=12.9u l=12.9u
-xcsn outn cms cap_cmim w=12.9u l=12.9u
+xrsp outp sensep avss rhigh w=0.5u l=92u
+xrsn outn sensen avss rhigh w=0.5u l=92u
+xcsp outp sensep cap_cmim w=12.9u l=12.9u
+xcsn outn sensen cap_cmim w=12.9u l=12.9u
+* Sense switches: 6u/0.13u PMOS, 7.7 kohm at ss, -10 C with the node at 0.6 V (3% of the
+* sense; an NMOS does not turn on there). Powered down they open the only DC path
+* between outp and outn, which a held differential input would drive through Rin and Rf.
+xssp cms pd sensep avdd sg13_lv_pmos w=6u l=0.13u ng=2
+xssn cms pd sensen avdd sg13_lv_pmos w=6u l=0.13u ng=2
 * Error pair: W/L 20u/1u, 20 uA each, weak/moderate inversion (gm ~350 uS), degenerated;
 * kept small so its gate (~0.1 pF) loads the sense node little.
 xmea vcmfb cms sa avss sg13_lv_nmos w=20u l=1u ng=4
@@ -54,4 +59,8 @@ xmdbc dref vpc pdb avdd sg13_lv_pmos w=32u l=0.5u ng=4
 xmpdn npd pd avss avss sg13_lv_nmos w=0.5u l=0.5u
 xmpdp npd pd avdd avdd sg13_lv_pmos w=1u l=0.5u
 xsvcm vcmfb npd avdd avdd sg13_lv_pmos w=0.5u l=0.5u
+* cms pull-down, the smallest long device: with the sense switches open, cms would float
+* up to about 1.07 V and hold the pair on, which then carries its tails' leakage (135 nA
+* at ff, 70 C) from the vcmfb pull-up
+xscms cms pd avss avss sg13_lv_nmos w=0.5u l=0.5u
 .ends abat_cmfb

@@ -113,6 +113,8 @@ set cascode2 [device sg13_lv_pmos [dict merge $fet {w 8 l 0.5 nf 2}]]
 set cascode4 [device sg13_lv_pmos [dict merge $fet {w 8 l 0.5 nf 4}]]
 set inverter_p [device sg13_lv_pmos [dict merge $fet {w 1 l 0.5 nf 1}]]
 set pull [device sg13_lv_pmos [dict merge $fet {w 0.5 l 0.5 nf 1}]]
+set switch [device sg13_lv_pmos [dict merge $fet {w 3 l 0.13 nf 2 gate_to_polycont 0.32}]]
+set pulldown [device sg13_lv_nmos {guard 0 topc 1 botc 0 w 0.5 l 0.5 nf 1}]
 set sense [device rhigh {w 0.5 l 11.5 guard 0 bar 0}]
 set deg [device rppd {w 1 l 9.5 guard 0 bar 0}]
 set cap [device cap_cmim {w 12.9 l 12.9}]
@@ -127,7 +129,9 @@ set xdref 10.8
 set xpda 9.0
 set xpdb 9.6
 set xvocm 0.45
+set xsensep 33.85
 set xcms 34.45
+set xsensen 35.05
 set xnpd 37.6
 set xpd 38.2
 
@@ -205,18 +209,21 @@ for {set k 0} {$k < $count - 1} {incr k} {
     foreach i [list [expr {2 * $k + 2}] [expr {2 * $k + 4}]] {grow s$i.$end [expr {$end eq "R1" ? -0.3 : 0.3}]}
 }
 set last [expr {2 * $count - 1}]
-track $ybottom [x s$last.R2] [x s[expr {$last + 1}].R2] [list [x s$last.R2] [x s[expr {$last + 1}].R2]]
+track $ybottom [expr {$xsensep - 0.15}] [expr {$xsensep + 0.15}]
+track $ybottom [expr {$xsensen - 0.15}] [expr {$xsensen + 0.15}]
 foreach i [list 1 2 $last [expr {$last + 1}]] {
     cut via2 [x s$i.R2] $ybottom
     grow s$i.R2 0.3
 }
 
-# shunt caps over the rows, bottom plates joined as cms
+# shunt caps over the rows, each bottom plate on its own sense node
 put cn $cap 1.0 6.2
 put cp $cap 15.6 6.2
-rect metal5 15.0 6.2 15.7 20.3
-rect metal5 29.6 7.9 [expr {$xcms + 0.35}] 9.1
-cut via4 $xcms 8.5
+rect metal5 29.6 7.9 [expr {$xsensep + 0.35}] 9.1
+cut via4 $xsensep 8.5
+rect metal5 1.0 4.7 2.0 6.6
+rect metal5 1.0 4.7 [expr {$xsensen + 0.35}] 5.5
+cut via4 $xsensen 5.1
 
 # top plates out on TopMetal1 tabs, down to metal4 beyond the bottom plates
 proc topplate {x0 x} {
@@ -276,6 +283,27 @@ track 32.8 [x cb.D0] $xpdb [lmap pin {cb.D0 cb.D2 cb.D4} {x $pin}]
 track 33.6 [x ca1.S1] [x ca2.S1] [list [x ca1.S1] [x ca2.S1]]
 track 34.4 [x cb.S1] $xdref [list [x cb.S1] [x cb.S3]]
 
+# sense switches side by side in the well, gates on pd, each joining its node to cms
+put sp $switch 18.0 33.0
+put sn $switch 23.0 33.0
+set ysw [y sp.S1]
+track [y sp.G0] [x sp.G0] $xpd [lmap pin {sp.G0 sp.G1 sn.G0 sn.G1} {x $pin}]
+foreach pin {sp.G0 sp.G1 sn.G0 sn.G1} {grow $pin -0.3}
+foreach inst {sp sn} {
+    rect metal1 [x $inst.G0] [expr {[y $inst.G0] - 0.105}] [x $inst.G1] [expr {[y $inst.G0] + 0.105}]
+}
+track [expr {$ysw - 0.8}] [x sp.S1] $xcms [list [x sp.S1] [x sn.S1]]
+track $ysw [x sn.D0] $xsensen [list [x sn.D0] [x sn.D2]]
+track [expr {$ysw + 0.8}] [x sp.D0] $xsensep [list [x sp.D0] [x sp.D2]]
+
+# cms pull-down beside the well, source on the avss stripe, gate up to pd's track
+put k $pulldown 32.6 21.9
+m1 [x k.S] 21.1 [y k.S]
+stub k.G 23.45
+track [y k.D] [x k.D] $xcms [x k.D]
+grow k.D -0.3
+grow k.S -0.3
+
 # trunks
 trunk $xvocm 6.2 12.45 {6.2 12.45}
 trunk $xsa 1.9 13.85 {1.9 7.6 13.85}
@@ -284,9 +312,11 @@ trunk $xvcmfb 9.2 33.6 {9.2 15.45 23.45 27.7 33.6}
 trunk $xdref 10.0 34.4 {10.0 16.25 24.05 34.4}
 trunk $xpda 25.2 32.0 {25.2 32.0}
 trunk $xpdb 26.2 32.8 {26.2 32.8}
-trunk $xcms 6.8 13.05 [list 6.8 $ybottom 13.05]
+trunk $xcms 6.8 [expr {$ysw - 0.8}] [list 6.8 13.05 [y k.D] [expr {$ysw - 0.8}]]
+trunk $xsensep $ybottom [expr {$ysw + 0.8}] [list $ybottom [expr {$ysw + 0.8}]]
+trunk $xsensen 5.1 $ysw [list $ybottom $ysw]
 trunk $xnpd 1.3 24.95 {1.3 24.05 24.95}
-trunk $xpd 0.65 23.45 {0.65 23.45}
+trunk $xpd 0.65 [y sp.G0] [list 0.65 23.45 [y sp.G0]]
 
 # ports, in the subcircuit's order
 proc pinlabel {net layer x y} {

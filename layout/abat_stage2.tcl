@@ -52,7 +52,7 @@ proc generate {name type params} {
         }
     }
     close $file
-    set cells($name) [dict create w [expr {$urx - $llx}] \
+    set cells($name) [dict create w [expr {$urx - $llx}] h [expr {$ury - $lly}] \
         diffc [lsort -real -index 0 $diffc] polyc [lsort -real -index 0 $polyc]]
 }
 
@@ -97,6 +97,7 @@ proc tie {c g} {
 # gate contacts on top, vias drawn here
 set mos {guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}
 generate sink sg13_lv_nmos [dict merge $mos {w 4 l 3 nf 24}]
+generate switch sg13_lv_nmos [dict merge $mos {w 3 l 0.13 nf 20 gate_to_polycont 0.32}]
 # short gates: the contacts 0.1 um further out keep their pads off the drains' (M1.b)
 generate cs sg13_lv_pmos [dict merge $mos {w 5 l 0.3 nf 14 gate_to_polycont 0.32}]
 generate pullup sg13_lv_pmos [dict merge $mos {w 0.5 l 0.5 nf 1}]
@@ -108,8 +109,8 @@ generate cc cap_cmim {w 43.2 l 43.2}
 load abat_stage2 -silent
 box values 0 0 0 0
 
-# plan (um): avss rail, sink row, o2 tracks, avdd rail, device row, o1 and npd tracks;
-# the two Cc beside them, from the avdd rail up
+# plan (um): avss rail, switch row, sinks rail, sink row, o2 tracks, avdd rail, device
+# row, o1 and npd tracks; the two Cc beside them, from the avdd rail up
 set ws [dict get $cells(sink) w]
 # The inner drains of the two sink strips sit one finger pitch apart: with 11 and 12
 # fingers of a side in each strip, only that gap puts both centroids on the axis.
@@ -117,15 +118,17 @@ lassign [dict get $cells(sink) diffc] c0 c1
 set gap [expr {[cx $c1] - 3 * [cx $c0]}]
 set width [expr {1.6 + 2 * $ws + $gap}]
 set xc [expr {$width / 2}]
-set ysink 1.3
-set yn 6.6
-set yp 7.3
-set yvdd 8.4
-set ydev 14.5
-set t1 16.3
-set t2 17.0
-set t3 17.7
-set ycap 8.0
+set ysw 1.3
+set yrail [snap [expr {$ysw + [dict get $cells(switch) h] + 0.4}]]
+set ysink [expr {$yrail + 1.3}]
+set yn [expr {$ysink + 5.3}]
+set yp [expr {$ysink + 6.0}]
+set yvdd [expr {$ysink + 7.1}]
+set ydev [expr {$ysink + 13.2}]
+set t1 [expr {$ydev + 1.8}]
+set t2 [expr {$ydev + 2.5}]
+set t3 [expr {$ydev + 3.2}]
+set ycap [expr {$yvdd - 0.4}]
 set top [expr {$ycap + 44.4}]
 set xrz 47.2
 
@@ -134,7 +137,28 @@ rect psd 0 0 $width 0.8
 rect psc 0.15 0.15 [expr {$width - 0.15}] 0.65
 rect metal1 0 0 $width 0.8
 
-# sinks: ABBA pairs, the right strip the left one mirrored with sides swapped, dummies at both ends
+# sinks' switch on the axis, sources down to avss, drains up to the sinks rail
+rect metal1 0.8 $yrail [expr {$width - 0.8}] [expr {$yrail + 0.8}]
+lassign [place switch [expr {$xc - [dict get $cells(switch) w] / 2}] $ysw] diffc polyc
+for {set j 0} {$j <= 20} {incr j} {
+    set c [lindex $diffc $j]
+    if {$j % 2 == 0} {
+        drop $c 0.4
+        continue
+    }
+    cut via1 [cx $c] [expr {[lindex $c 3] - 0.25}]
+    wire metal2 [cx $c] [expr {[lindex $c 3] - 0.25}] [cx $c] [expr {$yrail + 0.4}]
+    cut via1 [cx $c] [expr {$yrail + 0.4}]
+}
+lassign [lindex $polyc 0] gx0 gy0
+lassign [lindex $polyc end] - - gx1 gy1
+set xgate [expr {$gx1 + 1.2}]
+set ygate [expr {($gy0 + $gy1) / 2}]
+rect metal1 $gx0 $gy0 [expr {$xgate + 0.2}] $gy1
+stack $xgate $ygate 1 4
+
+# sinks: ABBA pairs, the right strip the left one mirrored with sides swapped, dummies at
+# both ends, sources on the sinks rail
 set pairs {A B B A A B B A A B B A}
 set drains {}
 set vtn {}
@@ -146,8 +170,8 @@ foreach side {left right} x [list 0.8 [expr {0.8 + $ws + $gap}]] {
     for {set j 0} {$j <= 24} {incr j} {
         set c [lindex $diffc $j]
         if {$j % 2 || $j == $outer} {
-            drop $c 0.4
-            if {$side eq "right"} {lappend sources [cx $c] [cy $c]}
+            drop $c [expr {$yrail + 0.4}]
+            if {$side eq "right"} {lappend sources [cx $c]}
             continue
         }
         if {$side eq "left"} {
@@ -177,7 +201,8 @@ rect nsd [expr {$xwell0 + 0.4}] [expr {$yvdd - 0.4}] [expr {$xwell1 - 0.4}] [exp
 rect nsc [expr {$xwell0 + 0.55}] [expr {$yvdd - 0.25}] [expr {$xwell1 - 0.55}] [expr {$yvdd + 0.25}]
 rect nwell $xwell0 [expr {$yvdd - 0.7}] $xwell1 [expr {$ydev + 1.0}]
 
-# common source: pairs BAABBA on one diffusion, dummies at both ends
+# common source interdigitated, not common-centroid: finger pairs BAABBA on one diffusion,
+# dummies at both ends
 set ycs [expr {$ydev - [ctop cs]}]
 # its second drain on the left sink strip's inner drain, so that the two risers merge
 set xcs [expr {$xc - $gap / 2 - [cx $c0] - [cx [lindex [dict get $cells(cs) diffc] 4]]}]
@@ -238,19 +263,20 @@ wire metal2 [cx $d] [cy $d] [cx $d] $t3
 cut via2 [cx $d] $t3
 lappend npd [cx $d]
 
-# invn's source reaches avss through a source of the right sink strip
+# invn's source down to the avss rail over a source column of the right sink strip,
+# clear of the drains' risers
 cut via1 [cx $s] [cy $s]
-foreach {x y} $sources {
+foreach x $sources {
     if {$x > [cx $s] + 1} {
         set xsrc $x
-        set ysrc $y
         break
     }
 }
-wire metal2 [cx $s] [cy $s] [cx $s] 9.4
-wire metal2 [cx $s] 9.4 $xsrc 9.4
-wire metal2 $xsrc 9.4 $xsrc $ysrc
-cut via1 $xsrc $ysrc
+set yjog [expr {$yvdd + 1.0}]
+wire metal2 [cx $s] [cy $s] [cx $s] $yjog
+wire metal2 [cx $s] $yjog $xsrc $yjog
+wire metal2 $xsrc $yjog $xsrc 0.4
+cut via1 $xsrc 0.4
 
 # pd joins the inverter's gates
 set ypd0 [expr {min([lindex $gp 1], [lindex $gn 1])}]
@@ -261,6 +287,10 @@ cut via1 $xpd [expr {($ypd0 + $ypd1) / 2}]
 wire metal2 $xpd [expr {($ypd0 + $ypd1) / 2}] $xpd [expr {$top - 0.15}]
 
 wire metal3 [lindex $npd 0] $t3 [lindex $npd end] $t3
+
+# npd down to the switch's gates
+wire metal4 $xgate $ygate $xgate $t3
+cut via3 $xgate $t3
 
 # Cc and Rz: mirror images about the axis
 foreach side {n p} sign {1 -1} {
