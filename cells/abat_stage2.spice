@@ -35,7 +35,8 @@ xmpdp npd pd avdd avdd sg13_lv_pmos w=1u l=0.5u
 xsoa o1a npd avdd avdd sg13_lv_pmos w=0.5u l=0.5u
 xsob o1b npd avdd avdd sg13_lv_pmos w=0.5u l=0.5u
 * sinks' switch, on the axis: 60u/0.13u drops about 3 mV under both sides' 230 uA at ss,
-* -10 C, 1.08 V, which takes 4% from the sinks' current (20u took 12%); off below the
-* sinks, it leaks about 30 nA at ff, 70 C, the short device least per width
+* -10 C, 1.08 V, which takes 4% from the sinks' current (20u took 12%), leaving them 1.2 x
+* their 92 uA there; off below the sinks, it leaks about 30 nA at ff, 70 C, the short
+* device least per width
 xmsw sinks npd avss avss sg13_lv_nmos w=60u l=0.13u ng=20
 .ends abat_stage2
