@@ -2,10 +2,11 @@
 * (stage 1 and the trim DAC), abat_stage2, abat_cmfb and abat_bias.
 * o2p/o2n are the stage-2 drains, outp/outn the nets the CMFB senses; abat joins them with
 * plain nets, and the stab bench puts its probe between them (DR1). pd at avdd powers every
-* branch down; its switches and inverters are in abat_bias, abat_cmfb and abat_stage2, so the
-* drawn core is unchanged (architecture: Power-down mode).
+* branch down; its switches and inverters are in abat_bias, abat_cmfb and abat_stage2, and
+* the core's trim DAC bypasses its gate-line filter while powered down and for a few
+* microseconds after (architecture: Power-down mode).
 .subckt abat_ota xp xn o2p o2n outp outn vocm iref trim6 trim5 trim4 trim3 trim2 trim1 trim0 pd avdd avss
-xcore xp xn o1a o1b vcmfb vbp vpc vbn vnc vtn ibtr trim6 trim5 trim4 trim3 trim2 trim1 trim0 avdd avss abat_core
+xcore xp xn o1a o1b vcmfb vbp vpc vbn vnc vtn ibtr trim6 trim5 trim4 trim3 trim2 trim1 trim0 pd avdd avss abat_core
 xs2 o1a o1b o2p o2n vtn pd avdd avss abat_stage2
 xcm outp outn vocm vcmfb vpc vtn pd avdd avss abat_cmfb
 xbias iref vtn vbn vnc vbp vpc ibtr pd avdd avss abat_bias

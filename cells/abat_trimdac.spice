@@ -2,7 +2,7 @@
 * I_lsb = gm_rep V_R / K with a 1/N replica of an input device, so the step at the OTA
 * input is V_R / (N K) with N = 8, K = 40.
 .subckt abat_trimdac fa fb tail vbp vtn ibtr trim6 trim5 trim4 trim3 trim2 trim1 trim0
-+ avdd avss
++ pd avdd avss
 
 * pair common-mode level
 * one input-device density diode on the pair's tail rebuilds the pair's gate level at g1;
@@ -181,5 +181,31 @@ xi5p t5b trim5 avdd avdd sg13_lv_pmos w=0.5u l=0.3u
 xi5n t5b trim5 avss avss sg13_lv_nmos w=0.3u l=0.3u
 xi6p t6b trim6 avdd avdd sg13_lv_pmos w=0.5u l=0.3u
 xi6n t6b trim6 avss avss sg13_lv_nmos w=0.3u l=0.3u
+
+
+* wake-up bypass of the gate-line filter
+* xfn shorts xrf while powered down and for 3.5 to 3.9 us after pd falls, so that ng follows
+* nref through the reference diode; it is open in operation, so the filter and its noise
+* stay as they were
+
+* timer
+* holds timer at avss while powered down; l 0.5u keeps its leakage small in operation
+xtr timer pd avss avss sg13_lv_nmos w=0.5u l=0.5u
+* a 95th of a vbp unit by W/L (64 to 79 nA at four corners); off while vbp is pulled to avdd
+xtch timer vbp avdd avdd sg13_lv_pmos w=0.5u l=19u
+* 36 um2, inverted up to the inverter's threshold, so the ramp is linear. A PMOS: the supply
+* sits across it only while powered down, where its gate leaks 14 nA at ff, 70 C (an NMOS
+* capacitor held at avdd there took 0.23 uA); 0 V across it in operation.
+xtcap avdd timer avdd avdd sg13_lv_pmos w=12u l=3u ng=2
+
+* inverter
+* pd's inverter sizes; it draws current only while timer crosses its threshold
+xbn bypass timer avss avss sg13_lv_nmos w=0.5u l=0.5u
+xbp bypass timer avdd avdd sg13_lv_pmos w=1u l=0.5u
+
+* switch across xrf
+* NMOS alone: nref stays under 0.39 V, where 0.5u/0.5u is under 10.3 kohm at ss, -10 C,
+* 1.08 V; the smallest device puts the least charge on ng's 6 pF when it opens
+xfn nref bypass ng avss sg13_lv_nmos w=0.5u l=0.5u
 
 .ends abat_trimdac

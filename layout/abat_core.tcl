@@ -42,6 +42,12 @@ set devices {
     xdac.xt0    pmos  0.5  0.5  1   1   n0     t0b    sum
     xdac.xs0    nmos  0.5  20   1   1   c0     ng     avss
     xdac.xc0    nmos  0.5  6    1   1   n0     x      c0
+    xdac.xtr    nmos  0.5  0.5  1   1   timer  pd     avss
+    xdac.xtch   pmos  0.5  19   1   1   timer  vbp    avdd
+    xdac.xtcap  pmos  12   3    2   1   avdd   timer  avdd
+    xdac.xbn    nmos  0.5  0.5  1   1   bypass timer  avss
+    xdac.xbp    pmos  1    0.5  1   1   bypass timer  avdd
+    xdac.xfn    nmos  0.5  0.5  1   1   nref   bypass ng
 }
 
 # sink bits 1 to 5, halves a and b: sink units (one instance each in the cell), their
@@ -71,7 +77,7 @@ set resistors {
     xdac.xrf   0.5  487    8   nref  ng
 }
 
-set ports {xp xn o1a o1b vcmfb vbp vpc vbn vnc vtn ibtr trim6 trim5 trim4 trim3 trim2 trim1 trim0 avdd avss}
+set ports {xp xn o1a o1b vcmfb vbp vpc vbn vnc vtn ibtr trim6 trim5 trim4 trim3 trim2 trim1 trim0 pd avdd avss}
 
 # drawing rules of the scheme (um)
 set pitch_track 0.6
@@ -268,7 +274,8 @@ row n quad2 [list \
     [list strip xdac.xi4n xdac.xi5n] [list strip xdac.xi6n]]
 row n tail [list \
     [list strip dum xdac.xmt {*}[times 4 xs1.xmt]] [list res xs1.xrt] [list strip {*}[times 5 xs1.xmt] dum] \
-    [list strip xdac.xnv1 xdac.xnb xdac.xnb xdac.xnv2]]
+    [list strip xdac.xnv1 xdac.xnb xdac.xnb xdac.xnv2] \
+    [list strip xdac.xtr xdac.xbn] [list strip xdac.xfn]]
 
 # stack a: the sink array with the resistors folded beside it
 row a array [list [list res xdac.xrv] [list array] [list res xdac.xrf]]
@@ -279,12 +286,13 @@ row p fixed1 [list [list strip @avdd dum {*}[pattern AABBBBAAAABB $fixed] dum] \
 row p fixed2 [list [list strip @avdd dum {*}[pattern BBAAAABBBBAA $fixed] dum] \
     [list strip dum {*}[times 5 xdac.xp1c] dum]]
 row p steered [list [list strip dum {*}[pattern ABBAABBAAB $steered] dum] \
-    [list strip dum {*}[times 5 xdac.xp1] {*}[times 2 xdac.xp2] xdac.xp2c dum]]
+    [list strip dum {*}[times 5 xdac.xp1] {*}[times 2 xdac.xp2] xdac.xp2c dum] [list strip xdac.xtch]]
 set switches [list [list strip xdac.xpv xdac.xpv2] [list strip xdac.xpg] \
     [list strip xdac.xi6p] [list strip xdac.xsa xdac.xsb] [list strip xdac.xi0p] [list strip xdac.xd0 xdac.xt0]]
 foreach k {1 2 3 4 5} {
     lappend switches [list strip xdac.xi${k}p] [list strip xdac.xd${k}a xdac.xt${k}a xdac.xt${k}b xdac.xd${k}b]
 }
+lappend switches [list strip xdac.xtcap xdac.xtcap] [list strip xdac.xbp]
 row p switches $switches
 
 # stacks, bottom up, each as wide as the widest: rail, tap and well

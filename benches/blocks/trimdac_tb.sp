@@ -93,7 +93,8 @@ bpa pa 0 v = max(0, 0.78 + (v(avdd) - 1.08)*0.9167)
 * ---- noise read-out: v(nout) = current drawn out of fa, 1 V/A ----------------------------
 hnout nout 0 vfa -1
 
-xdut fa fb tail vbp vtn ibtr trim6 trim5 trim4 trim3 trim2 trim1 trim0 avdd avss
+* pd at avss: active
+xdut fa fb tail vbp vtn ibtr trim6 trim5 trim4 trim3 trim2 trim1 trim0 avss avdd avss
 + abat_trimdac
 
 .control
