@@ -38,8 +38,9 @@ ROWS = [
     ("startup_late_inputs", "start-up, inputs after avdd (us)", "{:.2f}", "<= 20"),
     ("function", "sampling-instant error, 1 MS/s sequence (uV)", "{:.1f}", "<= 400"),
     ("thd", "distortion, 0.8 Vpp at 100 kHz, harmonics 2 to 5 (dB)", "{:.1f}", "<= -74"),
-    ("idd_pd", "supply current powered down, 20 us after pd rises (uA)", "{:.3f}", "<= 1"),
-    ("t_wake", "wake-up from power-down, codes 0 and 127 (us)", "{:.2f}", "<= 5, missed"),
+    ("idd_pd", "current from every pin but iref powered down, codes 0 and 127, inputs at the CM and +-0.4 V (uA)",
+     "{:.3f}", "<= 1"),
+    ("t_wake", "wake-up from power-down, codes 0 and 127 (us)", "{:.2f}", "<= 5"),
     ("t_wake_code0", "wake-up from power-down, code 0 (us)", "{:.2f}", "<= 5"),
 ]
 CORE_ROWS = [("trim_span", "trim span at the buffer input, either sign (mV)", "{:.2f}", ">= 16")]
@@ -64,6 +65,9 @@ PRINTED = [
     ("span", "step_pos_uv", "trim step, positive sign (uV at the input)", "{:.0f}"),
     ("span", "step_neg_uv", "trim step, negative sign (uV at the input)", "{:.0f}"),
     ("powerdown", "idd_on_ua", "supply current active, code 0, inputs at the CM (uA)", "{:.1f}"),
+    ("powerdown", "idd_pd_avdd_ua", "powered down, avdd's share of the current above (uA)", "{:.3f}"),
+    ("powerdown", "iref_pd_ua", "powered down, the chip's reference through the iref pin (uA)", "{:.2f}"),
+    ("wake", "t_wake_c127_us", "wake-up from power-down, code 127 (us)", "{:.2f}"),
 ]
 
 # duty-cycled use (architecture, Power-down mode): a burst of 16 conversions at 1 MS/s every
@@ -74,7 +78,7 @@ DUTY_LEAD_US = 5.0
 
 
 def duty_mean(active_ua, down_ua):
-    """Mean current into avdd over one period of the duty-cycled use."""
+    """Mean current over one period of the duty-cycled use."""
     awake = DUTY_LEAD_US + DUTY_BURST_US
     return (awake * active_ua + (DUTY_PERIOD_US - awake) * down_ua) / DUTY_PERIOD_US
 
@@ -191,10 +195,16 @@ def main():
     for bench, name, words, fmt in PRINTED:
         config = "abat_core" if bench == "span" else "abat"
         lines.append(f"| {words} | " + " | ".join(fmt.format(printed(config, bench, c, name)) for c in CORNERS) + " | |")
-    means = [duty_mean(printed("abat", "powerdown", c, "idd_on_ua"), float(cell(buffer, "idd_pd", c, "{:.17g}")))
-             for c in CORNERS]
-    lines.append(f"| mean supply current, {DUTY_BURST_US:.0f} conversions at 1 MS/s each ms, woken "
+    active = [printed("abat", "powerdown", c, "idd_on_ua") for c in CORNERS]
+    down = [float(cell(buffer, "idd_pd", c, "{:.17g}")) for c in CORNERS]
+    reference = [printed("abat", "powerdown", c, "iref_pd_ua") for c in CORNERS]
+    means = [duty_mean(a, d) for a, d in zip(active, down)]
+    lines.append(f"| mean current, {DUTY_BURST_US:.0f} conversions at 1 MS/s each ms, woken "
                  f"{DUTY_LEAD_US:.0f} us before (uA) | " + " | ".join(f"{m:.2f}" for m in means) + " | |")
+    # the reference flows in both states: active into its diode, powered down into the pin's sink
+    means = [duty_mean(a + r, d + r) for a, d, r in zip(active, down, reference)]
+    lines.append("| the same with the chip's reference through the iref pin (uA) | "
+                 + " | ".join(f"{m:.2f}" for m in means) + " | |")
     blocks = values("abat_blocks")
     lines += ["", "Each drawn block on its own short bench (benches/blocks/), extracted, the four blocks' "
               "configuration's run named above.", "",
