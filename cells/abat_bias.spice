@@ -47,8 +47,8 @@ xmbnt vnc vnc vncd avss sg13_lv_nmos w=1.7u l=0.5u
 xmbn2 vncd vnc avss avss sg13_lv_nmos w=0.5u l=3u
 
 * PMOS cascode gate
-* 3u/0.3u at 11.6 uA: the stage-2 PMOS's density, so r1 sits at o1's level
-xmr r1 r1 avdd avdd sg13_lv_pmos w=3u l=0.3u
+* 3.1u/0.3u at 11.6 uA: stage 2's PMOS density with its sinks' switch, so r1 sits at o1's level
+xmr r1 r1 avdd avdd sg13_lv_pmos w=3.1u l=0.3u
 * two vtn units, 10 uA nominal (11.6 uA at the replica's Vds)
 xmnr r1 vtn avss avss sg13_lv_nmos w=4u l=3u m=2
 * 66u/0.5u at 0.75 uA, about 1/60 of the cascode's density, body on its own source: the

@@ -114,7 +114,7 @@ strip cascode 23.6 pmos 4 0.5 {pbp vbp pbp} {vpc vpc}
 strip cascode 31.6 pmos 4 0.5 {pbn vbn pbn} {vpc vpc}
 
 # PMOS cascode gate, xmc in a well of its own
-strip cascode 10.4 pmos 3 0.3 {avdd r1} {r1}
+strip cascode 10.4 pmos 3.1 0.3 {avdd r1} {r1}
 strip cascode 40.0 pmos 6 0.5 {r1 vpc r1 vpc r1 vpc r1 vpc r1 vpc r1 vpc} [lrepeat 11 vpc]
 
 # xrref as five equal rppd bars in series, from the first bar's foot to the last one's head
