@@ -202,3 +202,36 @@ Review of the drawn core
      - later points by Newton from .nodeset seeds of a solved point, in place where only the sources' parameters change, each checked (rails, output CM) with the pseudo-transient as fallback; fallbacks printed
      - CPU time of .ci/run on clean clones, 8 cores, one after the other: e6c8a51 6,788 s, b3b74b7 3,194 s with the new rows; after the power-down mode, d913721 2,980 s against e6c8a51 6,734 s (pseudo-transient steps of up to 100 ns); with every block drawn and extracted, eec8718 3,256 s against e6c8a51 6,618 s (49.2%, steps of up to 200 ns); the seeded figures against the pseudo-transient's at tt and ss_cold (design notes, "Seeded operating points")
 
+
+Review of the drawn blocks
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 30
+
+   * - E
+     - failing case
+     - severity
+     - fix
+     - shown by
+   * - E1
+     - Powered down, 1.15 uA at ff, 70 C, most of it from the inputs into the stage-2 sinks' leakage, which the avdd-only row did not see; a held differential input adds 0.9 uA through the network and the CMFB sense
+     - high
+     - idd_pd counts avdd, inp, inn and vocm at codes 0 and 127 with the inputs at the CM and +-0.4 V held, the iref pin apart; the stage-2 sinks' common source on a switch, the CMFB sense opened and cms pulled down when powered down; vpc's replica widened for the switch's 4%
+     - powerdown bench at the five corners: 0.031 to 0.340 uA (signoff run --release of 4bb46d3, extracted blocks), 0.377 uA at most at the crossings; tests/test_powerdown.py (a 600 nA input current alone counted, the review's case, a current out of a pin as a magnitude); make margins of the mended cells (doc/margins.md); design notes, "The power-down mends"
+   * - E2
+     - The pending row cmrr_stretch called the network's ratio mismatch the cause, while the samples were never compared one by one
+     - low
+     - the rows cmrr_stretch and fb_sides_mismatch say "enough to account for" and that the samples are different draws
+     - signoff/pending read against the design notes (note 65)
+   * - E3
+     - ABCD DCBA puts one side's ratio on the outer segments and the other's on the inner ones, so a quadratic gradient gives a systematic sides' difference
+     - medium
+     - waits for the network's redraw for the CMRR stretch row, where each side's Rin and Rf are to share their first and second moments
+     - not fixed yet: the network is drawn as before (layout/abat_fb.tcl); the CMRR stretch row stays missed in signoff/pending
+   * - E4
+     - Stage 2's common-source devices drawn BAABBA in finger pairs (centroids 2/3 of a pitch apart) while the comments called them matched
+     - low
+     - the cell and its script call them interdigitated; in whole finger pairs, three a side over six places, no order puts both centroids together, so the drawing stays
+     - cells/abat_stage2.spice and layout/abat_stage2.tcl read against each other

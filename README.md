@@ -21,10 +21,10 @@ pseudo-transient and every later one by Newton from seeds of a solved point, che
 with the pseudo-transient as fallback. The trim span holds on each of 30 mismatch samples
 at the cold corner and at the cold fast-passive crossing, and the converter's figures
 (distortion, supply and common-mode rejection) are benches of their own. A static pin pd
-powers the buffer down for duty-cycled use; it wakes within 1.69 us at trim code 0 but
-only within 8.25 us at full code (signoff run --release of 3ab9003, extracted blocks),
-over the 5 us target, because the trim DAC's gate-line filter inside the drawn core is the
-last to settle. What is not met or not built stands in signoff/pending.
+powers the buffer down for duty-cycled use: it then takes at most 0.34 uA from all its
+pins together (avdd, the inputs and vocm; the chip's 10 uA reference is sunk apart) and
+wakes within 2.88 us at trim codes 0 and 127 (signoff run --release of 4bb46d3,
+extracted blocks). What is not met or not built stands in signoff/pending.
 
 ## Block diagram
 
@@ -44,7 +44,9 @@ last to settle. What is not met or not built stands in signoff/pending.
             |   |             -> vcmfb, gate of the steered PMOS share      |
             |   | abat_bias   iref 10 uA -> vbp vpc vbn vnc vtn ibtr        |
             |   |  pd --> inverters and switches in abat_bias, abat_cmfb,   |
-            |   |         abat_stage2: every line to its off rail, iref sunk|
+            |   |         abat_stage2: every line to its off rail, iref sunk,|
+            |   |         sinks' source and CMFB sense opened; in the core a |
+            |   |         timed bypass of the DAC's gate-line filter        |
             |   +---------------------------------------------------------+
  inn --Rin--+-- xn                                           o2p/outp -----+-- outp
             |                                                              |
@@ -60,7 +62,7 @@ pd at avss is active, at avdd powered down (a static pin).
 
 ## Results
 
-From `signoff run CONFIG --release` of 3ab9003 on 2026-12-25, one configuration after the
+From `signoff run CONFIG --release` of 4bb46d3 on 2026-12-25, one configuration after the
 other: `signoff/abat.toml` (every locked row and the project's rows), `signoff/abat_core.toml` (the span) and
 `signoff/abat_blocks.toml` (the four other blocks' own rows), at all five corners (tt; ss
 and ff at -10 and 70 C with the supply at its ends) and, for the span, the cold
@@ -68,42 +70,40 @@ fast-passive crossing (ss_bcs_cold: ss MOS, -10 C, 1.08 V, low-resistance passiv
 30 fixed-seed mismatch samples where a row asks for them (build/signoff/*/spec/table.md of
 that run). Every figure is **extracted blocks**: all five drawn blocks from their C-only
 extraction, with an estimated 10 fF on each net between blocks until the top is drawn.
-The verdicts: the core's and the four blocks' configurations SIGNOFF PASS; the buffer's
-SIGNOFF FAIL at the release bars on the wake-up row t_wake alone (missed at code 127,
-listed in signoff/pending, so a plain `signoff run` reads SIGNOFF OPEN). Only SIGNOFF
+The verdicts: all three configurations SIGNOFF PASS at the release bars. Only SIGNOFF
 PASS is a sign-off.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
 | sampling-instant error over a 1 MS/s sequence, typical corner | at most 400 | 0.5 | uV | tt | met |
-| the same, every corner | at most 400 | 1.2 | uV | ss_hot | met |
-| 0.8 Vpp step to 0.1% (0.4 mV), 2 pF behind 200 ohm a side | at most 250 | 108.8 | ns | ss_hot | met |
-| open-loop differential DC gain, loaded by the network | at least 60 | 71.1 | dB | ff_hot | met |
-| phase margin, differential loop | at least 55 | 67.7 | deg | ff_cold | met |
-| phase margin, common-mode loop | at least 45 | 61.5 | deg | ff_hot | met |
-| offset after trim, 27 C, 1.2 V | at most 500 | 173.5 | uV | tt, worst of 30 samples | met |
-| offset drift after trim over supply and temperature | at most 1500 | 335.0 | uV | tt, worst of 30 samples | met |
-| pre-trim offset sigma (stretch) | at most 3000 | 1804 | uV | tt, 30 samples | met |
+| the same, every corner | at most 400 | 1.3 | uV | ss_hot | met |
+| 0.8 Vpp step to 0.1% (0.4 mV), 2 pF behind 200 ohm a side | at most 250 | 106.5 | ns | ss_hot | met |
+| open-loop differential DC gain, loaded by the network | at least 60 | 70.7 | dB | ff_hot | met |
+| phase margin, differential loop | at least 55 | 67.4 | deg | ff_cold | met |
+| phase margin, common-mode loop | at least 45 | 60.7 | deg | ff_hot | met |
+| offset after trim, 27 C, 1.2 V | at most 500 | 160.1 | uV | tt, worst of 30 samples | met |
+| offset drift after trim over supply and temperature | at most 1500 | 293.3 | uV | tt, worst of 30 samples | met |
+| pre-trim offset sigma (stretch) | at most 3000 | 1875 | uV | tt, 30 samples | met |
 | input-referred noise, 1 Hz to 10 MHz, codes 0, 63, 127 | at most 180 | 154.6 | uVrms | ss_hot | met |
-| supply current at 1.2 V | at most 480 | 432.9 | uA | tt | met |
-| start-up after a 10 us supply ramp, codes 0 and 127 | at most 20 | 11.49 | us | ss_cold | met |
-| start-up with the inputs arriving after avdd (project's row) | at most 20 | 2.70 | us | ss_cold | met |
-| static gain error, settled levels of the step (project's row) | -0.1 to 0.1 | -0.058 | % | ss_hot | met |
-| distortion, 0.8 Vpp at 100 kHz, harmonics 2 to 5 (project's row) | at most -74 | -90.3 | dB | ss_hot | met |
-| supply rejection at 1 kHz / 1 MHz (stretch) | at least 60 / 40 | 71.6 / 53.0 | dB | tt, worst of 30 samples | met |
-| common-mode rejection at 1 kHz (stretch) | at least 60 | 51.6 | dB | tt, worst of 30 samples | **missed** (13 of 30 under 60); in signoff/pending |
-| common-mode rejection at 1 MHz (stretch) | at least 40 | 51.6 | dB | tt, worst of 30 samples | met |
+| supply current at 1.2 V | at most 480 | 424.8 | uA | tt | met |
+| start-up after a 10 us supply ramp, codes 0 and 127 | at most 20 | 11.48 | us | ss_cold | met |
+| start-up with the inputs arriving after avdd (project's row) | at most 20 | 2.93 | us | ss_cold | met |
+| static gain error, settled levels of the step (project's row) | -0.1 to 0.1 | -0.060 | % | ff_hot | met |
+| distortion, 0.8 Vpp at 100 kHz, harmonics 2 to 5 (project's row) | at most -74 | -90.5 | dB | ss_hot | met |
+| supply rejection at 1 kHz / 1 MHz (stretch) | at least 60 / 40 | 74.3 / 51.6 | dB | tt, worst of 30 samples | met |
+| common-mode rejection at 1 kHz (stretch) | at least 60 | 54.5 | dB | tt, worst of 30 samples | **missed** (11 of 30 under 60); in signoff/pending |
+| common-mode rejection at 1 MHz (stretch) | at least 40 | 54.5 | dB | tt, worst of 30 samples | met |
 | trim span at the buffer input, either sign (the core's row) | at least 16 | 18.65 | mV | ss_bcs_cold (21.15 at ss_cold) | met |
-| the same on every die (the core's project row) | at least 16 | 17.78 | mV | ss_bcs_cold, worst of 30 samples (20.36 at ss_cold) | met |
-| model against transistors, offset (combined threshold shifts) | at most 300 | 182.4 | uV | ff_cold | met (129.0 to 182.4 at the five corners) |
-| supply current powered down, pd at avdd, 20 us after its edge (project's row) | at most 1 | 0.318 | uA | ff_hot | met |
-| wake-up from power-down, codes 0 and 127 (project's row) | at most 5 | 8.25 | us | ss_hot (6.82 to 8.25) | **missed** at code 127; in signoff/pending with three attempts |
-| the same at code 0 (project's row) | at most 5 | 1.69 | us | ss_hot | met |
+| the same on every die (the core's project row) | at least 16 | 17.52 | mV | ss_bcs_cold, worst of 30 samples (20.16 at ss_cold) | met |
+| model against transistors, offset (combined threshold shifts) | at most 300 | 182.3 | uV | ff_cold | met (128.3 to 182.3 at the five corners) |
+| current from every pin but iref powered down, codes 0 and 127, inputs at the CM and +-0.4 V held (project's row) | at most 1 | 0.340 | uA | ff_hot (0.268 of it from avdd) | met |
+| wake-up from power-down, codes 0 and 127 (project's row) | at most 5 | 2.88 | us | ss_hot (2.08 to 2.88) | met |
+| the same at code 0 (project's row) | at most 5 | 0.84 | us | ss_hot | met |
 | network: each side's Rf/Rin - 1, magnitude (block row) | at most 0.05 | 0.00011 | % | ss_hot | met |
 | network: the sides' Rf/Rin difference (block row) | at most 0.2 | 0.00013 | % | ss_hot | met |
 | the same over 30 samples (block row, stretch) | at most 0.2 | 0.576 | % | tt, worst of 30 samples | **missed** (12 of 30 over; enough to account for the CM rejection's miss) |
-| stage 2's gain at its DC point, loaded (block row) | at least 16 | 19.49 | dB | ff_hot | met |
-| stage 2's Miller capacitance, larger / smaller side (block rows, release run of c1404e6) | 2.24 to 3.36 | 3.17 / 2.62 | pF | ss_hot / ff_cold | met |
+| stage 2's gain at its DC point, loaded (block row) | at least 16 | 19.44 | dB | ff_hot | met |
+| stage 2's Miller capacitance, larger / smaller side (block rows) | 2.24 to 3.36 | 3.17 / 2.62 | pF | ss_hot / ff_cold | met |
 | CMFB's transconductance into one fold (block row) | at least 42 | 106.5 | uS | ss_hot | met |
 | bias lines' unit currents from nominal (block row) | at most 10 | 7.79 | % | ss_hot | met |
 
@@ -112,20 +112,23 @@ extraction (signoff's area and wiring figures, same run):
 
 | block | size (um) | area (um2) | wiring (fF) |
 |---|---|---|---|
-| abat_core | 99.7 x 159.7 | 15,930 | 1,848 |
-| abat_stage2 | 167.5 x 52.4 | 8,786 | 243 |
+| abat_core | 99.7 x 160.3 | 15,990 | 1,889 |
+| abat_stage2 | 167.5 x 57.8 | 9,683 | 275 |
 | abat_bias | 54.7 x 58.1 | 3,206 | 175 |
 | abat_fb | 29.8 x 71.2 | 2,128 | 167 |
-| abat_cmfb | 38.9 x 39.6 | 1,540 | 182 |
+| abat_cmfb | 38.9 x 39.6 | 1,540 | 210 |
 
 The planted faults of that run were all caught: Cc tenfold large in stage 2's cell and
-script by the settling row (since c1404e6 it is planted against stage 2's Miller
-capacitance row on the block's own bench, and the four blocks' release run of c1404e6
-caught it there), the trim reference's decimal slip in the bias's cell and script by the
-trim span row, the sign wires crossed in the core's script by LVS, stage 2's Miller
-capacitors on the wrong output tracks in its script by LVS, and the NMOS load line's power-down switch on pd's wrong phase by the code-0 wake-up row. At the crossings
-of the architecture every row was met too, but for the wake-up at code 127 (6.64 to 8.47
-us) (design notes, "The crossings with every block extracted", signoff sim, outside CI).
+script by stage 2's Miller capacitance row on the block's own bench, the trim reference's
+decimal slip in the bias's cell and script by the trim span row, the sign wires crossed in
+the core's script by LVS, stage 2's Miller capacitors on the wrong output tracks in its
+script by LVS, and the NMOS load line's power-down switch on pd's wrong phase by the
+code-0 wake-up row. At the seven crossings of the architecture, after the power-down
+mends, the power-down current is at most 0.377 uA and the wake-up at most 2.90 us (signoff
+sim of the powerdown and wake benches on the code of 4bb46d3, outside CI); the other
+benches were last run at the crossings on the code of 3ab9003, where every row was met
+but the wake-up at code 127 (design notes, "The crossings with every block extracted"
+and "The power-down mends"). `make margins` was rerun on the mended cells (doc/margins.md).
 
 CI's cost, measured with `/usr/bin/time -f "%e s wall, %U s user, %S s sys" bash .ci/run`
 on clean clones, HOME an empty folder, one after the other on this machine's 8 cores
@@ -156,9 +159,7 @@ machine (note 55). eec8718's run: exit 0, 308 tests passed, the buffer SIGNOFF O
 configurations' spec/values.csv within 8e-6 of the release runs above.
 
 Release bars: the figures above are the release runs themselves (`signoff run CONFIG
---release` of 3ab9003): the four blocks' configuration and the core's SIGNOFF PASS, the
-buffer's SIGNOFF FAIL on t_wake alone, a row that is not shown out of reach: its fix
-belongs in the core (design notes, "Power-down mode").
+--release` of 4bb46d3), SIGNOFF PASS for all three configurations.
 
 The datasheet (doc/datasheet.md) gives the same run's figures by corner.
 

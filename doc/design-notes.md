@@ -817,9 +817,10 @@ fixture drives pd from a source at avss unless a deck sets pd0 and pd1 (its leve
 and after tpd), so every locked row runs with pd at avss, and the start-up bench ramps
 avdd with pd at avss.
 
-Two benches, each a project row at the five corners: powerdown (from the active point, pd
-rises at 100 ns; the mean current into avdd over 20 to 21 us after the edge, inputs at
-the CM, codes 0 and 127: idd_pd, at most 1 uA) and wake (+0.4 V differential held at the
+Two benches, each a project row at the five corners: powerdown (as first built: from the
+active point, pd rises at 100 ns; the mean current into avdd over 20 to 21 us after the
+edge, inputs at the CM, codes 0 and 127: idd_pd, at most 1 uA; since the mends below it
+counts every pin) and wake (+0.4 V differential held at the
 input; the active operating point gives each code's settled value, then a transient from
 the powered-down point in which pd falls at 1 us and 40.1 us follow; t_wake runs from
 pd's falling edge until the differential output at the load capacitors stays within
@@ -853,7 +854,7 @@ stage-2 replica xmr; the stage-2 PMOS leak 6 nA each.
     offset and fuzz. Fix: both regenerated, and tests/test_faults.py now holds every
     planted patch to its cell at its stated line with no fuzz.
 
-### The wake-up at full trim code (t_wake, missed)
+### The wake-up at full trim code (t_wake, missed until the mends)
 
 The wake row is met at code 0 (0.63 to 1.64 us at the five corners, row t_wake_code0)
 and missed at code 127 (6.82 to 8.23 us; make signoff of 1c94ba9, extracted core,
@@ -886,8 +887,9 @@ differential output.
 The fix belongs in the core, whose cells the power-down mode leaves unchanged: a switch
 across xrf for the first microsecond or so after the edge (ng then follows nref through
 the reference diode's own impedance, far below 250 kohm), or the filter with less
-resistance and more capacitance at the same corner. The row stays in signoff/pending with
-its figure.
+resistance and more capacitance at the same corner. The row stayed in signoff/pending
+with its figure until the fourth attempt, the bypass in the core ("The power-down mends"
+below).
 
 ## The other four blocks drawn
 
@@ -1083,3 +1085,95 @@ same day 961b0bc had spent 2,841 against 6,788 (42%).
     mends) spent 3,224 CPU-s (478 s wall), exit 0, 309 tests, the same verdicts and
     values.
 
+## The power-down mends
+
+The review of the drawn blocks (E1) found the powered-down buffer taking current from its
+inputs as well as from avdd. The powerdown bench now counts every pin that the chip drives:
+avdd, inp, inn and vocm, each pin's mean over the last microsecond of three input levels
+(the common mode 20 us after pd's edge, then +0.4 V and -0.4 V differential held 2 us
+each), the magnitudes summed, codes 0 and 127; the iref pin's current is printed apart.
+Its post script, benches/powerdown_post.py, is tested on records of known currents in
+tests/test_powerdown.py. Before the mends it read, at ff, 70 C, 318 nA from avdd and
+417 nA from each input at the common mode (1.15 uA), and 2.12 uA with 0.4 V held,
+because 0.9 uA then ran from one input to the other through Rin, Rf and the CMFB's two
+250 kohm sense resistors (signoff sim of the bench at ff_hot on the code of b4c5cda,
+extracted blocks).
+
+Three mends:
+- abat_stage2: the 46 sink units' common source, net sinks, reaches avss through one
+  60u/0.13u NMOS switch on npd, drawn on the block's axis under the sink row. Powered
+  down, the sinks then sit on a floating source and their leakage stops. The short
+  device leaks least per width (plain ngspice, ff, 70 C, Vds 0.9 V, Vgs 0: 17 nA for
+  4u/3u, 127 nA for 10u/0.5u, 17 nA for 10u/0.13u).
+- abat_cmfb: each sense branch (the rhigh resistor with its shunt capacitor) ends on a
+  node of its own, joined to cms by a 6u/0.13u PMOS on pd (7.7 kohm at ss, -10 C with the
+  node at 0.6 V, 3% of the sense; an NMOS of 2u/0.13u on avdd is 487 kohm there), and a
+  0.5u/0.5u NMOS pulls cms to avss when powered down.
+- abat_trimdac, in the core: the gate-line filter xrf is bypassed by a 0.5u/0.5u NMOS
+  (under 10.3 kohm at ss, -10 C, 1.08 V, nref staying under 0.39 V) while powered down
+  and for 3.5 to 3.9 us after pd falls. The timer is a node held at avss by a 0.5u/0.5u
+  NMOS on pd while powered down and charged after the edge by a 0.5u/19u PMOS on vbp
+  (64 to 79 nA in the circuit) into a 36 um2 PMOS capacitor; one inverter turns it into
+  the switch's gate. pd joins abat_core and abat_trimdac after trim0, and the core is
+  redrawn with the six devices (99.7 x 160.3 um).
+
+Results, extracted blocks (signoff run --release of 4bb46d3, every configuration SIGNOFF
+PASS): the power-down current from every pin 0.031 to 0.340 uA at the five corners
+(ff_hot 0.340, of it 0.268 from avdd), the wake-up 2.08 to 2.88 us at code 127 and 0.71
+to 0.84 us at code 0. At the seven crossings (signoff sim of the powerdown and wake
+benches on the same code): the power-down current 0.009 to 0.377 uA (ff_wcs_hot_1v08), the
+wake-up 2.09 to 2.90 us at code 127 (ss_bcs_hot) and 0.70 to 0.79 us at code 0. The code-0
+wake-up also got faster (1.69 us before at ss_hot): at code 0 the limit had been the
+output CM's 20 mV band, about 21 mV off vocm 1 us after the edge at tt, which fits the 62
+unselected units' common-mode current arriving late through ng's filter (an inference,
+not checked further). Opening the bypass moves the output by about 0.1 mV (doc/wake.png,
+inside the 0.4 mV band). The trim DAC's block bench gives the filter's corner and the
+trim path's noise as before (112 to 117 kHz, 2.8 to 3.3 nV/rtHz white, 11.1 to 13.7 uV
+of flicker at tt, plain ngspice). The whole buffer's noise at ss_hot stays 154.6 uVrms.
+
+70. The stage-2 switch at 20u/0.13u took 12% of stage 2's current. Cause: the sinks mirror
+    vtn, so the switch's drop is source degeneration, and 8 mV at ss, -10 C is worth
+    about 12% in these units. Fix: 60u/0.13u, 2.8 mV and 4.0% less current at ss_cold
+    (46 units against an unswitched copy); stacked under the sinks it leaks 29 nA at ff,
+    70 C (7.7 nA at 20u). The sinks then carry 1.2 times the falling edge's 92 uA at
+    ss_cold, where DR9 asks 1.25; the settling row reads 96.2 to 106.5 ns at the five
+    corners against 250 ns. The active supply current at tt fell from 432.9 to 424.8 uA.
+71. With the sense switches open, cms floated up to 1.07 V (the PMOS switches' drains in
+    the avdd well) and held the error pair on, which kept feeding its tails' leakage from
+    the vcmfb pull-up (avdd 327 nA at ff, 70 C, schematic). Fix: the cms pull-down, which
+    takes the tails' nodes to 45 mV and avdd to 249 nA. What is left in the tails comes
+    through the vocm side's cascode and xmeb, whose gate stays at vocm; not cut.
+72. DRC M1.b on the CMFB's two-finger 0.13u PMOS: the generator leaves the two gate pads
+    0.08 um apart. Fix: a metal1 bar across both pads at their full 0.21 um height (a
+    0.2 um bar left 5 nm notches that M1.b flags too).
+73. DRC M5.f: a metal5 strap 0.4 um from the CMFB's 12.9 um MIM bottom plate broke the
+    wide-metal spacing (0.6 um). Fix: 0.7 um.
+74. DRC M2.d and M2.b on the cms pull-down: its 0.5 um contact pads were too small, and
+    growing the drain's upward brought it near the gate stub. Fix: both grown downward.
+75. The switch's 4% cost the stage-1 PMOS cascodes 3 to 4 mV (make margins, schematic:
+    47 mV at ff_cold and 49 at ff_hot, against 50 and 53 on the cells of b4c5cda). Cause:
+    vpc comes from xmr, a replica of stage 2's PMOS at its current density, and stage 2
+    now runs 3 to 4% below it, so o1 rises against the replica's level. Fix: xmr 3.1u in
+    place of 3u, stage 2's density with the switch: 49 and 52 mV, while the fixed PMOS
+    sources went from -1 to -3 mV and the CMFB diodes from 12 to 10 mV at ff_hot (both
+    were under the rule before and stay listed in headroom_dr3).
+76. The first wake-up timer ran a node down from avdd by a vtn fraction into a 4u/4u NMOS
+    capacitor: a 1.10 us window, and 5.28 us at ss_cold (schematic). nref itself is still
+    rising 1 us after the edge and comes within a few tenths of a mV only after 2 to 3 us
+    on the extracted core, so the window must outlast that. Fix: four times the capacitor.
+77. That timer held its 65 um2 NMOS capacitor at avdd through power-down, and the gate's
+    leakage took idd_pd at ff, 70 C from 0.318 to 0.560 uA. Fix: the timer the other way
+    round, held at avss while powered down and charged after the edge, into a PMOS
+    capacitor whose gate leaks 14 nA with the supply across it and nothing in operation.
+78. Tried and dropped: a transmission gate for the bypass (1u/0.5u each side). With nref
+    under 0.39 V the PMOS adds no conduction, and the gate put up to 0.53 mV of charge on
+    ng against about 0.3 mV for the lone 0.5u/0.5u NMOS.
+79. Two device decks on their own disagreed with the same devices in the circuit: the NMOS
+    capacitor's gate leakage read 1.64 uA alone against 0.23 uA in the circuit, and the
+    vbp fraction 8 nA at 70 C alone against 64 to 79 nA. Not explained; the cell's
+    comments give the in-circuit figures only.
+80. The mismatch-sampled figures moved although the nominal ones did not: the span's worst
+    of 30 samples at ss_cold went from 20.36 to 20.07 mV with its nominal 21.149 mV
+    unchanged, the offset after trim's worst from 173.5 to 160.1 uV and the CMRR's worst
+    from 51.6 to 54.5 dB. The likely cause, not checked, is that the new devices change
+    signoff's draw, so the samples are other dies.
