@@ -1131,6 +1131,35 @@ inside the 0.4 mV band). The trim DAC's block bench gives the filter's corner an
 trim path's noise as before (112 to 117 kHz, 2.8 to 3.3 nV/rtHz white, 11.1 to 13.7 uV
 of flicker at tt, plain ngspice). The whole buffer's noise at ss_hot stays 154.6 uVrms.
 
+The crossings after the mends, every block extracted (`signoff sim benches/crossings.toml
+BENCH` at the seven crossings on the circuits of 4bb46d3, 2026-12-25, outside CI; 2,262
+CPU-s by /usr/bin/time over the nine benches before the power-down pair, whose runs are
+named above):
+
+| figure | ff_hot_1v08 | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold | ff_wcs_hot | ff_wcs_cold_1v08 | ff_wcs_hot_1v08 |
+|---|---|---|---|---|---|---|---|
+| DC gain (dB) | 69.0 | 72.6 | 70.1 | 76.5 | 71.9 | 73.8 | 70.1 |
+| pm_dm (deg) | 68.4 | 67.3 | 68.4 | 73.1 | 73.5 | 72.4 | 73.1 |
+| pm_cm (deg) | 60.7 | 65.4 | 62.9 | 73.5 | 69.6 | 73.5 | 69.6 |
+| settling (ns) | 100.0 | 93.4 | 101.2 | 92.5 | 106.3 | 91.5 | 106.4 |
+| static gain error (%) | -0.074 | -0.049 | -0.066 | -0.031 | -0.052 | -0.042 | -0.065 |
+| output CM (mV) | 598.7 | 601.7 | 598.3 | 605.7 | 603.6 | 602.9 | 600.3 |
+| lowest fold node (V) | 0.782 | 0.633 | 0.687 | 0.962 | 1.024 | 0.722 | 0.785 |
+| noise (uVrms) | 143.8 | 119.7 | 144.4 | 127.3 | 153.8 | 127.4 | 154.1 |
+| supply (uA) | 426.0 | 406.8 | 409.9 | 439.4 | 438.8 | 429.5 | 430.3 |
+| start-up (us) | 10.58 | 10.89 | 10.76 | 10.35 | 10.37 | 11.18 | 11.18 |
+| late inputs (us) | 1.18 | 2.51 | 2.12 | 1.82 | 1.27 | 2.00 | 1.38 |
+| distortion (dB) | -92.1 | -95.2 | -91.4 | -103.9 | -101.0 | -95.1 | -91.2 |
+| trim span (mV) | 21.91 | 18.65 | 20.27 | 23.94 | 26.33 | 22.85 | 25.10 |
+| function (uV) | 0.8 | 0.4 | 0.9 | 0.6 | 0.3 | 0.5 | 1.2 |
+| powered down, every pin (uA) | 0.336 | 0.009 | 0.038 | 0.051 | 0.353 | 0.075 | 0.377 |
+| wake-up, code 0 (us) | 0.70 | 0.75 | 0.79 | 0.73 | 0.77 | 0.71 | 0.73 |
+| wake-up, code 127 (us) | 2.58 | 2.35 | 2.90 | 2.09 | 2.50 | 2.13 | 2.56 |
+
+Every row is met at every crossing. Against the crossings before the mends ("The crossings
+with every block extracted") the figures moved by at most 0.4 dB of DC gain, 1.0 deg of
+phase margin, 1.7 ns of settling and 0.6 mV of output CM; the span did not move.
+
 70. The stage-2 switch at 20u/0.13u took 12% of stage 2's current. Cause: the sinks mirror
     vtn, so the switch's drop is source degeneration, and 8 mV at ss, -10 C is worth
     about 12% in these units. Fix: 60u/0.13u, 2.8 mV and 4.0% less current at ss_cold
