@@ -143,8 +143,8 @@ corner. The output common mode is the settled output's CM after the step, agains
 
 A 0.8 Vpp differential sine at 100 kHz, the converter's largest signal, comes out with its
 harmonics 2 to 5 at -90.5 dB or lower at the five corners (thd row above, the third
-harmonic dominating) and at -91.1 dB or lower at the crossings of process, passives,
-supply and temperature (signoff sim of the thd bench at the crossings, code of 3ab9003,
+harmonic dominating) and at -91.2 dB or lower at the crossings of process, passives,
+supply and temperature (signoff sim of the thd bench at the crossings, circuits of 4bb46d3,
 extracted blocks, outside CI). Without mismatch the buffer's symmetry makes the differential
 output blind to avdd and to the input common mode, so both rejections are taken over 30
 fixed-seed mismatch samples at tt (table of sampled figures; extracted blocks, signoff run --release of 4bb46d3).
@@ -232,9 +232,9 @@ by corner above, and the span over mismatch in the table of sampled figures: eac
 holds 16 mV at ss_cold and at the cold fast-passive crossing (ss MOS, -10 C, 1.08 V, low
 resistances), the thinnest of 60 samples 17.52 mV (extracted blocks, signoff run --release of 4bb46d3).
 Without mismatch the span is at least 18.65 mV at every crossing of process, passives,
-supply and temperature (`signoff sim benches/crossings.toml span`, code of 3ab9003,
-2026-12-25, extracted blocks, outside CI; design notes, "The crossings with every block
-extracted"), and the largest step is 418.0 uV (ff MOS, high resistances, 70 C).
+supply and temperature (`signoff sim benches/crossings.toml span`, circuits of 4bb46d3,
+2026-12-25, extracted blocks, outside CI; design notes, "The power-down mends"), and the
+largest step is 418.0 uV (ff MOS, high resistances, 70 C).
 
 ## Offset model
 
