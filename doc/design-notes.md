@@ -1206,3 +1206,8 @@ phase margin, 1.7 ns of settling and 0.6 mV of output CM; the span did not move.
     unchanged, the offset after trim's worst from 173.5 to 160.1 uV and the CMRR's worst
     from 51.6 to 54.5 dB. The likely cause, not checked, is that the new devices change
     signoff's draw, so the samples are other dies.
+81. The trim DAC's plain-ngspice harness (benches/blocks/trimdac_tb.sp, not a row) still
+    holds the first design's budget of 127 uV a step within 10% and prints FAIL on it at
+    70 C (145 uV), before the mends and after, with its figures unchanged to about 1e-5.
+    The step was raised on purpose since (V_R 60 mV, so that the span holds on every die)
+    and the harness's budget was not brought up to date.
