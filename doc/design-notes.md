@@ -1084,6 +1084,29 @@ same day 961b0bc had spent 2,841 against 6,788 (42%).
     the three configurations within 8e-6 of theirs. The clone of cba1e38 (the review's
     mends) spent 3,224 CPU-s (478 s wall), exit 0, 309 tests, the same verdicts and
     values.
+82. The power-down mends cost CI about 15%: clean clones one after the other, b4c5cda 3,783
+    and 6f7a937 4,317 CPU-s (+14%), then c6ce0aa 3,428 and b4c5cda 2,952 (+16%), against
+    the issue's 10%. Where it went: the extracted netlist holds 635 MOS instances against
+    603 (stage 2's switch alone is 20 fingers, each an instance; the CMFB's switches and
+    pull-down 5, the core's timer, inverter and bypass 7); the span deck's first operating
+    point at tt (plain ngspice with signoff's start-up file) took 1,047 Newton iterations
+    against 973 and 2.60 against 2.48 ms of device loading an iteration; the model bench at
+    tt on one worker 98.5 against 88.7 CPU-s. Swapping the old CMFB into the new netlist
+    alone took that point to 964 iterations; forcing the core's bypass off, or tying the
+    sinks' or the sense switches' nodes to their neighbours, moved none. Nothing in those
+    devices is there for the simulator, so the cut went into the operating-point method:
+    the pseudo-transient at steps of up to 400 ns in place of 200 ns. ngspice caps a
+    transient's step at a fiftieth of its length, so 400 ns is the coarsest a 20 us run
+    takes (500 ns, 1 us and 2 us gave the same 943 iterations at that point, 15 us in place
+    of 20 left the output common mode 2.5 uV short). At that point: 943 iterations, the
+    outputs within 27 nV and their difference within 0.1 nV of the 200 ns point. A whole
+    `make signoff` of c6ce0aa's clone with 400 ns (plain run, not release): every verdict
+    SIGNOFF PASS as before, the core's and the four blocks' values identical, the buffer's
+    253 values within 1.0e-3 (relative) of the 200 ns run's: t_wake_code0 at ss_hot 0.840469
+    against 0.841303 us, at tt 0.763322 against 0.763419, every other within 6e-5; the run
+    folders' times summed 3,059 against 3,339 s (the span runs 477 against 564, the model
+    524 against 567, startup 280 against 314). Not rerun with 400 ns: the crossings, `make
+    box`, `make spread100` and `make records` (their recorded figures are the 200 ns runs').
 
 ## The power-down mends
 
