@@ -1102,8 +1102,8 @@ same day 961b0bc had spent 2,841 against 6,788 (42%).
     outputs within 27 nV and their difference within 0.1 nV of the 200 ns point. A whole
     `make signoff` of c6ce0aa's clone with 400 ns (plain run, not release): every verdict
     SIGNOFF PASS as before, the core's and the four blocks' values identical, the buffer's
-    253 values within 1.0e-3 (relative) of the 200 ns run's: t_wake_code0 at ss_hot 0.840469
-    against 0.841303 us, at tt 0.763322 against 0.763419, every other within 6e-5; the run
+    253 values within 1.0e-3 (relative) of the 200 ns run's: t_wake_code0 at ss_hot 0.841303
+    against 0.840469 us, at tt 0.763419 against 0.763322, every other within 6e-5; the run
     folders' times summed 3,059 against 3,339 s (the span runs 477 against 564, the model
     524 against 567, startup 280 against 314). Not rerun with 400 ns: the crossings, `make
     box`, `make spread100` and `make records` (their recorded figures are the 200 ns runs').
