@@ -316,21 +316,31 @@ class Session:
         return f"@n.{CORE_PATH}.{instance.path}.nsg13_lv_{instance.type}[delvto]"
 
     def read(self, paths):
-        """{path: delvto} as ngspice prints it."""
+        """{path: delvto} as ngspice prints it. The prints run with the constants' plot
+        current, and the plot that was current is set back after: with an operating point's
+        plot current, ngspice took about 12 times as long over each print (it holds a vector
+        of every node of the extracted netlist), and device parameters read the same from
+        either plot."""
         values = {}
         paths = list(paths)
-        for start in range(0, len(paths), 6):
-            chunk = paths[start:start + 6]
-            said = self.spice.command("print " + " ".join(self.paths[path] for path in chunk))
-            found = {}
-            for line in said:
-                name, _, value = line.partition("=")
-                if value:
-                    found[name.strip()] = float(value)
-            for path in chunk:
-                if self.paths[path] not in found:
-                    raise BenchError(f"no read-back of {self.paths[path]}")
-                values[path] = found[self.paths[path]]
+        current = self.spice.current_plot()
+        self.spice.command("setplot const")
+        try:
+            for start in range(0, len(paths), 6):
+                chunk = paths[start:start + 6]
+                said = self.spice.command("print " + " ".join(self.paths[path] for path in chunk))
+                found = {}
+                for line in said:
+                    name, _, value = line.partition("=")
+                    if value:
+                        found[name.strip()] = float(value)
+                for path in chunk:
+                    if self.paths[path] not in found:
+                        raise BenchError(f"no read-back of {self.paths[path]}")
+                    values[path] = found[self.paths[path]]
+        finally:
+            if current and current != "const":
+                self.spice.command(f"setplot {current}")
         return values
 
     def shifted(self, shifts):

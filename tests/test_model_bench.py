@@ -139,10 +139,15 @@ def test_a_shift_file_short_of_a_device_or_out_of_range_fails(tmp_path):
 # read-back
 
 class PrintingSpice:
-    """Answers print with delvto values it keeps; alter sets them, unless told to lose one."""
+    """Answers print with delvto values it keeps; alter sets them, unless told to lose one;
+    setplot makes a plot current, and each print notes the plot current at it."""
 
-    def __init__(self, lose=None):
+    def __init__(self, lose=None, plot="op3"):
         self.values, self.lose = {}, lose
+        self.plot, self.printed_in = plot, set()
+
+    def current_plot(self):
+        return self.plot
 
     def command(self, text):
         if text.startswith("alter "):
@@ -151,7 +156,11 @@ class PrintingSpice:
                 self.values[name] = float(value)
             return []
         if text.startswith("print "):
+            self.printed_in.add(self.plot)
             return [f"{name} = {self.values.get(name, 0.0):.10e}" for name in text.split()[1:]]
+        if text.startswith("setplot "):
+            self.plot = text.split()[1]
+            return []
         raise AssertionError(text)
 
 
@@ -164,6 +173,16 @@ def test_every_alter_is_read_back():
     session = bench.Session(SimpleNamespace(spice=spice), 1.2, 27.0, instances(), report=lambda line: None)
     session.shifted({"x1": 1e-3, "x2": 1e-3})()
     assert session.readback["x1"] == pytest.approx(1e-3) and session.readback["x3"] == 0.0
+
+
+def test_the_read_back_prints_in_the_constants_plot_and_sets_the_current_one_back():
+    """ngspice took about 12 times as long over a print with an operating point's plot
+    current: the read-back prints with the constants' plot current, then the plot that was
+    current is current again."""
+    spice = PrintingSpice(plot="op7")
+    session = bench.Session(SimpleNamespace(spice=spice), 1.2, 27.0, instances(), report=lambda line: None)
+    session.shifted({"x1": 1e-3})()
+    assert spice.printed_in == {"const"} and spice.plot == "op7"
 
 
 def test_an_alter_that_does_not_read_back_fails():
