@@ -1095,10 +1095,10 @@ same day 961b0bc had spent 2,841 against 6,788 (42%).
     alone took that point to 964 iterations; forcing the core's bypass off, or tying the
     sinks' or the sense switches' nodes to their neighbours, moved none. Nothing in those
     devices is there for the simulator, so the cut went into the operating-point method:
-    the pseudo-transient at steps of up to 400 ns in place of 200 ns. ngspice caps a
-    transient's step at a fiftieth of its length, so 400 ns is the coarsest a 20 us run
-    takes (500 ns, 1 us and 2 us gave the same 943 iterations at that point, 15 us in place
-    of 20 left the output common mode 2.5 uV short). At that point: 943 iterations, the
+    the pseudo-transient at steps of up to 400 ns in place of 200 ns. Coarser limits gave
+    nothing more: 500 ns, 1 us and 2 us gave the same 943 iterations and the same outputs to
+    ten digits at that point (the step no longer set by the limit), and 15 us in place of
+    20 left the output common mode 2.5 uV short. At that point: 943 iterations, the
     outputs within 27 nV and their difference within 0.1 nV of the 200 ns point. A whole
     `make signoff` of c6ce0aa's clone with 400 ns (plain run, not release): every verdict
     SIGNOFF PASS as before, the core's and the four blocks' values identical, the buffer's
