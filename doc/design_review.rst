@@ -200,7 +200,7 @@ Review of the drawn core
      - Every operating point a 20 us pseudo-transient: 6,665 CPU-seconds a CI run
      - high
      - later points by Newton from .nodeset seeds of a solved point, in place where only the sources' parameters change, each checked (rails, output CM) with the pseudo-transient as fallback; fallbacks printed
-     - CPU time of .ci/run on clean clones, 8 cores, one after the other: e6c8a51 6,788 s, b3b74b7 3,194 s with the new rows; after the power-down mode, d913721 2,980 s against e6c8a51 6,734 s (pseudo-transient steps of up to 100 ns); with every block drawn and extracted, eec8718 3,256 s against e6c8a51 6,618 s (49.2%, steps of up to 200 ns); the seeded figures against the pseudo-transient's at tt and ss_cold (design notes, "Seeded operating points")
+     - CPU time of .ci/run on clean clones, 8 cores, one after the other: e6c8a51 6,788 s, b3b74b7 3,194 s with the new rows; after the power-down mode, d913721 2,980 s against e6c8a51 6,734 s (pseudo-transient steps of up to 100 ns); with every block drawn and extracted, eec8718 3,256 s against e6c8a51 6,618 s (49.2%, steps of up to 200 ns); after the power-down mends, c3c8a4d 3,134 s against b4c5cda 2,987 s (4.9% over, steps of up to 400 ns, design notes 82 and 83); the seeded figures against the pseudo-transient's at tt and ss_cold (design notes, "Seeded operating points")
 
 
 Review of the drawn blocks

@@ -151,10 +151,25 @@ bdb5b64's, before the Cc fault moved to stage 2's own bench (194 CPU-s of it), w
 Drawing the other four blocks costs about a quarter more a simulation (the supply deck at
 tt, note 66) (each finger and resistor segment is an instance
 of its own), less the pseudo-transient's steps of up to 200 ns (design notes, notes 66 to
-68). The same code's CPU time moves by up to a quarter from one run to the next on this
+68; 400 ns since note 82). The same code's CPU time moves by up to a quarter from one run to the next on this
 machine (note 55). eec8718's run: exit 0, 308 tests passed, the buffer SIGNOFF OPEN
 (t_wake only), the core and the four blocks SIGNOFF PASS, and every value of the three
 configurations' spec/values.csv within 8e-6 of the release runs above.
+
+The power-down mends were held to 10% over b4c5cda's CPU time (the last clone before
+them), each pair measured as above, one after the other on the same machine:
+
+| pair | b4c5cda | this project | over |
+|---|---|---|---|
+| the mends as first built | 3,783 CPU-s (573 s wall) | 6f7a937: 4,317 CPU-s (654 s wall) | 14.1% |
+| the same, again | 2,952 CPU-s (459 s wall) | c6ce0aa: 3,428 CPU-s (530 s wall) | 16.1% |
+| operating points at steps of up to 400 ns | 2,916 CPU-s (445 s wall) | 6664f76: 3,268 CPU-s (498 s wall) | 12.1% |
+| and the model bench's read-back in the constants' plot | 2,987 CPU-s (458 s wall) | c3c8a4d: 3,134 CPU-s (478 s wall) | 4.9% |
+
+c3c8a4d's run: exit 0, 321 tests passed, all three configurations SIGNOFF PASS. The
+commits after it change comments and documents only. Where the 15% went and what cut it:
+design notes, notes 82 and 83 (the extracted netlist's 32 new MOS instances and the
+iterations of the first operating point).
 
 Release bars: the figures above are the release runs themselves (`signoff run CONFIG
 --release` of 4bb46d3), SIGNOFF PASS for all three configurations.

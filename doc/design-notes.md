@@ -1107,6 +1107,21 @@ same day 961b0bc had spent 2,841 against 6,788 (42%).
     folders' times summed 3,059 against 3,339 s (the span runs 477 against 564, the model
     524 against 567, startup 280 against 314). Not rerun with 400 ns: the crossings, `make
     box`, `make spread100` and `make records` (their recorded figures are the 200 ns runs').
+83. The clone of 6664f76 (400 ns) still spent 12.1% over b4c5cda's beside it (3,268 against
+    2,916 CPU-s). The model bench's own time, profiled at tt on one worker (each ngspice
+    command timed): 65 operating points 26.4 s, 4,761 prints of delvto for the read-back
+    23.0 s (b4c5cda's 4,623 took 18.0 s), the transient 9.6, 7 readings of the deck 7.9.
+    A print took about 12 times as long with an operating point's plot current (17 prints
+    of 99 instances: 33 against 2.7 ms; the plot holds a vector of every node of the
+    extracted netlist). The read-back now prints with the constants' plot current and sets
+    the earlier plot back: prints 12.9 s, the bench 69.8 CPU-s against 77.0 before (that
+    run under Python's profiler), every line of its output and its parameter file the same
+    (the file byte for byte). Even so a print's time grows with the plots held (1.2 ms over
+    the first ten operating points of a reading, 5.2 over the last). Not taken: destroying
+    each operating point's plot once read, which would stop that growth; ngspice then names
+    the next plot after a destroyed one, and the session's check that an analysis made a
+    new plot rests on names not coming back. The pair after it: c3c8a4d 3,134 and b4c5cda
+    2,987 CPU-s, 4.9% over (README, "Results").
 
 ## The power-down mends
 
