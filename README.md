@@ -172,7 +172,11 @@ design notes, notes 82 and 83 (the extracted netlist's 32 new MOS instances and 
 iterations of the first operating point).
 
 Release bars: the figures above are the release runs themselves (`signoff run CONFIG
---release` of 4bb46d3), SIGNOFF PASS for all three configurations.
+--release` of 4bb46d3), SIGNOFF PASS for all three configurations. The release runs of
+4d94ca7 (the same circuits, operating points at steps of up to 400 ns, design note 82)
+were SIGNOFF PASS for all three too: the core's and the four blocks' values the same, and
+the buffer's 253 within 1.0e-3 (relative) of 4bb46d3's circuits at 200 ns, the largest the
+code-0 wake-up at ss_hot, 0.841 against 0.840 us.
 
 The datasheet (doc/datasheet.md) gives the same run's figures by corner.
 
