@@ -175,8 +175,8 @@ Release bars: the figures above are the release runs themselves (`signoff run CO
 --release` of 4bb46d3), SIGNOFF PASS for all three configurations. The release runs of
 4d94ca7 (the same circuits, operating points at steps of up to 400 ns, design note 82)
 were SIGNOFF PASS for all three too: the core's and the four blocks' values the same, and
-the buffer's 253 within 1.0e-3 (relative) of 4bb46d3's circuits at 200 ns, the largest the
-code-0 wake-up at ss_hot, 0.841 against 0.840 us.
+the buffer's 253 within 1.0e-3 (relative) of a plain run at 200 ns of the same circuits
+(c6ce0aa's clone), the largest the code-0 wake-up at ss_hot, 0.841 against 0.840 us.
 
 The datasheet (doc/datasheet.md) gives the same run's figures by corner.
 
