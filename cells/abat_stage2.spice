@@ -13,7 +13,7 @@ xm2n o2n o1a avdd avdd sg13_lv_pmos w=30u l=0.3u ng=6
 xm2p o2p o1b avdd avdd sg13_lv_pmos w=30u l=0.3u ng=6
 
 * sinks
-* 23 units, 115 uA: 1.25 x the falling edge's Cc, load, Rf and sense currents (92 uA)
+* 23 units, 115 uA: 1.25 x the falling edge's 92 uA (Cc, load, Rf, sense); 1.2 x past xmsw at ss_cold
 xm3n o2n vtn sinks avss sg13_lv_nmos w=4u l=3u m=23
 xm3p o2p vtn sinks avss sg13_lv_nmos w=4u l=3u m=23
 

@@ -61,7 +61,7 @@ Review of the plan
      - Full-scale step starves the cascode
      - high
      - I_P = 58 uA >= 1.2 (I_T + 63 I_lsb) = 1.2 (40 + 6); sinks 115 uA = 1.25 x 92 uA
-     - step bench prints fold_min_v and o1_min_v at every corner
+     - step bench prints fold_min_v and o1_min_v at every corner; since the power-down mends the sinks' switch takes 4% of their current at ss_cold, where they carry 1.2 x 92 uA against the rule's 1.25 (design notes, note 70): open in signoff/pending, dr9_stage2_sinks
    * - 10
      - Settling budget misread tau and the input pole
      - high
