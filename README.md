@@ -165,9 +165,13 @@ them), each pair measured as above, one after the other on the same machine:
 | the same, again | 2,952 CPU-s (459 s wall) | c6ce0aa: 3,428 CPU-s (530 s wall) | 16.1% |
 | operating points at steps of up to 400 ns | 2,916 CPU-s (445 s wall) | 6664f76: 3,268 CPU-s (498 s wall) | 12.1% |
 | and the model bench's read-back in the constants' plot | 2,987 CPU-s (458 s wall) | c3c8a4d: 3,134 CPU-s (478 s wall) | 4.9% |
+| the same circuits and benches, with the open DR9 row | 3,264 CPU-s (499 s wall) | d2c9f18: 3,391 CPU-s (520 s wall) | 3.9% |
 
-c3c8a4d's run: exit 0, 321 tests passed, all three configurations SIGNOFF PASS. The
-commits after it change comments and documents only. Where the 15% went and what cut it:
+c3c8a4d's and d2c9f18's runs: exit 0, 321 tests passed, all three configurations SIGNOFF
+PASS; d2c9f18 differs from c3c8a4d in comments, documents and signoff/pending only, and
+the commits after it in documents only. A clone of d2c9f18 run alone just before that
+pair spent 3,382 CPU-s (523 s wall), exit 0: the last pair's b4c5cda ran 9% above its
+earlier runs, the machine's spread of note 55. Where the 15% went and what cut it:
 design notes, notes 82 and 83 (the extracted netlist's 32 new MOS instances and the
 iterations of the first operating point).
 

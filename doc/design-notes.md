@@ -1121,7 +1121,8 @@ same day 961b0bc had spent 2,841 against 6,788 (42%).
     each operating point's plot once read, which would stop that growth; ngspice then names
     the next plot after a destroyed one, and the session's check that an analysis made a
     new plot rests on names not coming back. The pair after it: c3c8a4d 3,134 and b4c5cda
-    2,987 CPU-s, 4.9% over (README, "Results").
+    2,987 CPU-s, 4.9% over; then b4c5cda 3,264 and d2c9f18 3,391 CPU-s, 3.9% over (README,
+    "Results").
 
 ## The power-down mends
 
