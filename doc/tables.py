@@ -64,7 +64,7 @@ PRINTED = [
     ("stab", "ugf_cm_mhz", "common-mode loop crossover (MHz)", "{:.1f}"),
     ("span", "step_pos_uv", "trim step, positive sign (uV at the input)", "{:.0f}"),
     ("span", "step_neg_uv", "trim step, negative sign (uV at the input)", "{:.0f}"),
-    ("powerdown", "idd_on_ua", "supply current active, code 0, inputs at the CM (uA)", "{:.1f}"),
+    ("powerdown", "idd_on_ua", "supply current active into avdd, code 0, inputs at the CM (uA)", "{:.1f}"),
     ("powerdown", "idd_pd_avdd_ua", "powered down, avdd's share of the current above (uA)", "{:.3f}"),
     ("powerdown", "iref_pd_ua", "powered down, the chip's reference through the iref pin (uA)", "{:.2f}"),
     ("wake", "t_wake_c127_us", "wake-up from power-down, code 127 (us)", "{:.2f}"),

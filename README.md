@@ -85,7 +85,7 @@ PASS is a sign-off.
 | offset drift after trim over supply and temperature | at most 1500 | 293.3 | uV | tt, worst of 30 samples | met |
 | pre-trim offset sigma (stretch) | at most 3000 | 1875 | uV | tt, 30 samples | met |
 | input-referred noise, 1 Hz to 10 MHz, codes 0, 63, 127 | at most 180 | 154.6 | uVrms | ss_hot | met |
-| supply current at 1.2 V | at most 480 | 424.8 | uA | tt | met |
+| supply current into avdd at 1.2 V (iref's 10 uA, the inputs' and vocm's currents not counted) | at most 480 | 424.8 | uA | tt | met |
 | start-up after a 10 us supply ramp, codes 0 and 127 | at most 20 | 11.48 | us | ss_cold | met |
 | start-up with the inputs arriving after avdd (project's row) | at most 20 | 2.93 | us | ss_cold | met |
 | static gain error, settled levels of the step (project's row) | -0.1 to 0.1 | -0.060 | % | ff_hot | met |
@@ -151,8 +151,8 @@ bdb5b64's, before the Cc fault moved to stage 2's own bench (194 CPU-s of it), w
 Drawing the other four blocks costs about a quarter more a simulation (the supply deck at
 tt, note 66) (each finger and resistor segment is an instance
 of its own), less the pseudo-transient's steps of up to 200 ns (design notes, notes 66 to
-68; 400 ns since note 82). The same code's CPU time moves by up to a quarter from one run to the next on this
-machine (note 55). eec8718's run: exit 0, 308 tests passed, the buffer SIGNOFF OPEN
+68; 400 ns since note 82). The same code's CPU time moves by up to a quarter from one run
+to the next on this machine (note 55). eec8718's run: exit 0, 308 tests passed, the buffer SIGNOFF OPEN
 (t_wake only), the core and the four blocks SIGNOFF PASS, and every value of the three
 configurations' spec/values.csv within 8e-6 of the release runs above.
 
@@ -178,7 +178,7 @@ iterations of the first operating point).
 Release bars: the figures above are the release runs themselves (`signoff run CONFIG
 --release` of 4bb46d3), SIGNOFF PASS for all three configurations. The release runs of
 4d94ca7 (the same circuits, operating points at steps of up to 400 ns, design note 82)
-were SIGNOFF PASS for all three too: the core's and the four blocks' values the same, and
+were SIGNOFF PASS for all three too (extracted blocks): the core's and the four blocks' values the same, and
 the buffer's 253 within 1.0e-3 (relative) of a plain run at 200 ns of the same circuits
 (c6ce0aa's clone), the largest the code-0 wake-up at ss_hot, 0.841 against 0.840 us.
 

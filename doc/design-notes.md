@@ -1085,44 +1085,45 @@ same day 961b0bc had spent 2,841 against 6,788 (42%).
     mends) spent 3,224 CPU-s (478 s wall), exit 0, 309 tests, the same verdicts and
     values.
 82. The power-down mends cost CI about 15%: clean clones one after the other, b4c5cda 3,783
-    and 6f7a937 4,317 CPU-s (+14%), then c6ce0aa 3,428 and b4c5cda 2,952 (+16%), against
-    the issue's 10%. Where it went: the extracted netlist holds 635 MOS instances against
-    603 (stage 2's switch alone is 20 fingers, each an instance; the CMFB's switches and
-    pull-down 5, the core's timer, inverter and bypass 7); the span deck's first operating
-    point at tt (plain ngspice with signoff's start-up file) took 1,047 Newton iterations
-    against 973 and 2.60 against 2.48 ms of device loading an iteration; the model bench at
-    tt on one worker 98.5 against 88.7 CPU-s. Swapping the old CMFB into the new netlist
-    alone took that point to 964 iterations; forcing the core's bypass off, or tying the
-    sinks' or the sense switches' nodes to their neighbours, moved none. Nothing in those
-    devices is there for the simulator, so the cut went into the operating-point method:
-    the pseudo-transient at steps of up to 400 ns in place of 200 ns. Coarser limits gave
-    nothing more: 500 ns, 1 us and 2 us gave the same 943 iterations and the same outputs to
-    ten digits at that point (the step no longer set by the limit), and 15 us in place of
-    20 left the output common mode 2.5 uV short. At that point: 943 iterations, the
-    outputs within 27 nV and their difference within 0.1 nV of the 200 ns point. A whole
-    `make signoff` of c6ce0aa's clone with 400 ns (plain run, not release): every verdict
-    SIGNOFF PASS as before, the core's and the four blocks' values identical, the buffer's
-    253 values within 1.0e-3 (relative) of the 200 ns run's: t_wake_code0 at ss_hot 0.841303
-    against 0.840469 us, at tt 0.763419 against 0.763322, every other within 6e-5; the run
-    folders' times summed 3,059 against 3,339 s (the span runs 477 against 564, the model
-    524 against 567, startup 280 against 314). Not rerun with 400 ns: the crossings, `make
-    box`, `make spread100` and `make records` (their recorded figures are the 200 ns runs').
+    and 6f7a937 4,317 CPU-s (+14%), then c6ce0aa 3,428 and b4c5cda 2,952 (+16%), against the
+    10% budget set for them. Where it went: the extracted netlist holds 635 MOS instances
+    against 603 (stage 2's switch alone is 20 fingers, each an instance; the CMFB's switches
+    and pull-down 5, the core's timer, inverter and bypass 7); the span deck's first
+    operating point at tt (extracted blocks, plain ngspice with signoff's start-up file)
+    took 1,047 Newton iterations against 973 and 2.60 against 2.48 ms of device loading an
+    iteration; the model bench at tt on one worker (signoff sim, extracted blocks) 98.5
+    against 88.7 CPU-s. Swapping the old CMFB into the new netlist alone took that point to
+    964 iterations; forcing the core's bypass off, or tying the sinks' or the sense
+    switches' nodes to their neighbours, moved none. Nothing in those devices is there for
+    the simulator, so the cut went into the operating-point method: the pseudo-transient at
+    steps of up to 400 ns in place of 200 ns. Coarser limits gave nothing more: 500 ns, 1 us
+    and 2 us gave the same 943 iterations and the same outputs to ten digits at that point
+    (the step no longer set by the limit), and 15 us in place of 20 left the output common
+    mode 2.5 uV short. At that point: 943 iterations, the outputs within 27 nV and their
+    difference within 0.1 nV of the 200 ns point. A whole `make signoff` of c6ce0aa's clone
+    with 400 ns (plain run, not release, extracted blocks): every verdict SIGNOFF PASS as
+    before, the core's and the four blocks' values identical, the buffer's 253 values within
+    1.0e-3 (relative) of the 200 ns run's: t_wake_code0 at ss_hot 0.841303 against 0.840469
+    us, at tt 0.763419 against 0.763322, every other within 6e-5; the run folders' times
+    summed 3,059 against 3,339 s (the span runs 477 against 564, the model 524 against 567,
+    startup 280 against 314). Not rerun with 400 ns: the crossings, `make box`, `make
+    spread100` and `make records` (their recorded figures are the 200 ns runs').
 83. The clone of 6664f76 (400 ns) still spent 12.1% over b4c5cda's beside it (3,268 against
-    2,916 CPU-s). The model bench's own time, profiled at tt on one worker (each ngspice
-    command timed): 65 operating points 26.4 s, 4,761 prints of delvto for the read-back
-    23.0 s (b4c5cda's 4,623 took 18.0 s), the transient 9.6, 7 readings of the deck 7.9.
-    A print took about 12 times as long with an operating point's plot current (17 prints
-    of 99 instances: 33 against 2.7 ms; the plot holds a vector of every node of the
-    extracted netlist). The read-back now prints with the constants' plot current and sets
-    the earlier plot back: prints 12.9 s, the bench 69.8 CPU-s against 77.0 before (that
-    run under Python's profiler), every line of its output and its parameter file the same
-    (the file byte for byte). Even so a print's time grows with the plots held (1.2 ms over
-    the first ten operating points of a reading, 5.2 over the last). Not taken: destroying
-    each operating point's plot once read, which would stop that growth; ngspice then names
-    the next plot after a destroyed one, and the session's check that an analysis made a
-    new plot rests on names not coming back. The pair after it: c3c8a4d 3,134 and b4c5cda
-    2,987 CPU-s, 4.9% over; then b4c5cda 3,264 and d2c9f18 3,391 CPU-s, 3.9% over (README,
-    "Results").
+    2,916 CPU-s). The model bench's own time, profiled at tt on one worker (extracted
+    blocks, each ngspice command timed): 65 operating points 26.4 s, 4,761 prints of delvto
+    for the read-back 23.0 s (b4c5cda's 4,623 took 18.0 s), the transient 9.6, 7 readings of
+    the deck 7.9. A print took about 12 times as long with an operating point's plot current
+    (17 prints of 99 instances: 33 against 2.7 ms; the plot holds a vector of every node of
+    the extracted netlist). The read-back now prints with the constants' plot current and
+    sets the earlier plot back: prints 12.9 s, the bench 69.8 CPU-s against 77.0 before
+    (that run under Python's profiler), every line of its output and its parameter file the
+    same (the file byte for byte). Even so a print's time grows with the plots held (1.2 ms
+    over the first ten operating points of a reading, 5.2 over the last). Not taken:
+    destroying each operating point's plot once read, which would stop that growth; ngspice
+    then names the next plot after a destroyed one, and tester/ngspice.py's check that an
+    analysis made a new plot (NgSpice.finish) rests on names not coming back. The pair after
+    it: c3c8a4d 3,134 and b4c5cda 2,987 CPU-s, 4.9% over; then b4c5cda 3,264 and d2c9f18
+    3,391 CPU-s, 3.9% over (README, "Results").
 
 ## The power-down mends
 
