@@ -28,7 +28,7 @@ HEADER = ["| figure | " + " | ".join(CORNERS) + " | limit |", "|---|" + "---|" *
 
 # row name, words, format, limit
 ROWS = [
-    ("settling", "settling of a 0.8 Vpp step to 0.4 mV (ns)", "{:.1f}", "<= 250"),
+    ("settling", "settling of a 0.8 Vpp step to 0.4 mV, trim code 0 (ns)", "{:.1f}", "<= 250"),
     ("static_gain_error", "static gain error (%)", "{:.3f}", "-0.1 to 0.1"),
     ("dc_gain", "open-loop DC gain, loaded (dB)", "{:.1f}", ">= 60"),
     ("pm_dm", "phase margin, differential loop (deg)", "{:.1f}", ">= 55"),

@@ -77,7 +77,7 @@ PASS is a sign-off.
 |---|---|---|---|---|---|
 | sampling-instant error over a 1 MS/s sequence, typical corner | at most 400 | 0.5 | uV | tt | met |
 | the same, every corner | at most 400 | 1.3 | uV | ss_hot | met |
-| 0.8 Vpp step to 0.1% (0.4 mV), 2 pF behind 200 ohm a side | at most 250 | 106.5 | ns | ss_hot | met |
+| 0.8 Vpp step to 0.1% (0.4 mV), 2 pF behind 200 ohm a side | at most 250 | 106.5 | ns | ss_hot, code 0 | met |
 | open-loop differential DC gain, loaded by the network | at least 60 | 70.7 | dB | ff_hot | met |
 | phase margin, differential loop | at least 55 | 67.4 | deg | ff_cold | met |
 | phase margin, common-mode loop | at least 45 | 60.7 | deg | ff_hot | met |
@@ -86,7 +86,7 @@ PASS is a sign-off.
 | pre-trim offset sigma (stretch) | at most 3000 | 1875 | uV | tt, 30 samples | met |
 | input-referred noise, 1 Hz to 10 MHz, codes 0, 63, 127 | at most 180 | 154.6 | uVrms | ss_hot | met |
 | supply current into avdd at 1.2 V (iref's 10 uA, the inputs' and vocm's currents not counted) | at most 480 | 424.8 | uA | tt | met |
-| start-up after a 10 us supply ramp, codes 0 and 127 | at most 20 | 11.48 | us | ss_cold | met |
+| start-up after a 10 us supply ramp, codes 0 and 127, to 10% of the settled output | at most 20 | 11.48 | us | ss_cold | met |
 | start-up with the inputs arriving after avdd (project's row) | at most 20 | 2.93 | us | ss_cold | met |
 | static gain error, settled levels of the step (project's row) | -0.1 to 0.1 | -0.060 | % | ff_hot | met |
 | distortion, 0.8 Vpp at 100 kHz, harmonics 2 to 5 (project's row) | at most -74 | -90.5 | dB | ss_hot | met |

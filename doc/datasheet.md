@@ -61,7 +61,7 @@ Extracted blocks, signoff run --release of 4bb46d3, 2026-12-25.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| settling of a 0.8 Vpp step to 0.4 mV (ns) | 101.0 | 96.2 | 106.5 | 87.2 | 98.6 | <= 250 |
+| settling of a 0.8 Vpp step to 0.4 mV, trim code 0 (ns) | 101.0 | 96.2 | 106.5 | 87.2 | 98.6 | <= 250 |
 | static gain error (%) | -0.042 | -0.043 | -0.058 | -0.035 | -0.060 | -0.1 to 0.1 |
 | open-loop DC gain, loaded (dB) | 73.9 | 73.6 | 71.2 | 75.4 | 70.7 | >= 60 |
 | phase margin, differential loop (deg) | 70.6 | 72.5 | 72.9 | 67.4 | 68.7 | >= 55 |
@@ -138,7 +138,10 @@ at any corner, and the loop's DC sign is negative at every corner (ac bench).
 The static gain error is the settled differential output over the differential input at
 the pins, less one, from the step bench with nominal resistors; it is negative at every
 corner. The output common mode is the settled output's CM after the step, against vocm =
-0.6 V.
+0.6 V. Start-up is timed from the start of the supply ramp until each output is within
+20 mV of 0.6 V and the differential output within 10% of its settled value (0.4 mV where
+that is wider, as at code 0, whose settled output is near zero). At code 127 the 0.4 mV
+band of the wake-up is reached later.
 
 ## Distortion and rejection
 
@@ -200,7 +203,7 @@ within 0.84 us at code 0 and within 2.88 us at code 127 at every corner (table a
 within 0.79 and 2.90 us at the crossings (ss MOS, bcs passives, 70 C; signoff sim of the
 wake bench, extracted blocks). When the bypass opens, the output moves by about 0.1 mV,
 inside the band. Powering up from the supply ramp with pd at avss is the start-up figure
-above.
+above, timed to its own band (Figures by corner).
 
 ![Wake-up from power-down, codes 0 and 127, tt and ss_hot](wake.png)
 
