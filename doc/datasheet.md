@@ -140,8 +140,12 @@ the pins, less one, from the step bench with nominal resistors; it is negative a
 corner. The output common mode is the settled output's CM after the step, against vocm =
 0.6 V. Start-up is timed from the start of the supply ramp until each output is within
 20 mV of 0.6 V and the differential output within 10% of its settled value (0.4 mV where
-that is wider, as at code 0, whose settled output is near zero). At code 127 the 0.4 mV
-band of the wake-up is reached later.
+that is wider, as at code 0, whose settled output is near zero). At code 127, whose
+settled output is about 22 mV, that band is about 2.2 mV wide, and the 0.4 mV band of the
+wake-up is reached later: 13.19 us at tt and 12.31 to 14.32 us at the five corners
+(extracted blocks; the start-up bench's code-127 records of .ci/run on 20484b0, whose
+10% figures are those of the table, read at a 0.4 mV band with the tester's settling
+functions; the bench itself does not time that band).
 
 ## Distortion and rejection
 
