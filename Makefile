@@ -5,7 +5,11 @@
 #                         each configuration in signoff/, whole, one after the other (tables in
 #                         build/signoff/NAME/spec/table.md)
 #   make test             the project's tests (pytest)
-#   make check            what CI runs (.ci/run): the tests, then the whole sign-off
+#   make check            what CI runs (.ci/run): the tests, the pending list, the layout
+#                         rules check (make rules), then the whole sign-off
+#   make rules            the kit's LU.b and M1.f to M5.f, in the form that signoff's run of
+#                         the kit's deck does not check, on every drawn block's GDS
+#                         (layout/rules.py; README, Known issues)
 #   make sim BENCH=step CORNER=tt    one bench at one corner, while designing
 #   make margins          Vds - Vdsat of every device at every corner, DC points 0.4, 0.6 and
 #                         0.8 V per side (DR3, DR8, DR13), recorded in doc/margins.md
@@ -32,7 +36,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: signoff test check pending sim margins plots tables box spread100 records layout layout-plot clean
+.PHONY: signoff test check pending rules sim margins plots tables box spread100 records layout layout-plot clean
 
 # The configurations run one after the other, each on all the machine's cores, printing
 # into build/NAME.signoff.log, shown whole once all have ended. Side by side, each took all
@@ -51,7 +55,10 @@ signoff: layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test pending signoff
+check: test pending rules signoff
+
+rules: layout
+	$(PYTHON) layout/rules.py $(BLOCKS:%=build/layout/%.gds)
 
 pending:
 	@echo "signoff/pending: what is not met or not built yet"; cat signoff/pending

@@ -216,13 +216,14 @@ foreach i [list 1 2 $last [expr {$last + 1}]] {
     grow s$i.R2 0.3
 }
 
-# shunt caps over the rows, each bottom plate on its own sense node
-put cn $cap 1.0 6.2
+# shunt caps over the rows, each bottom plate on its own sense node; the plates are
+# 14.1 um wide side by side over 14.1 um, so they keep M5.f's 0.6 um apart
+put cn $cap 0.9 6.2
 put cp $cap 15.6 6.2
 rect metal5 29.6 7.9 [expr {$xsensep + 0.35}] 9.1
 cut via4 $xsensep 8.5
-rect metal5 1.0 4.7 2.0 6.6
-rect metal5 1.0 4.7 [expr {$xsensen + 0.35}] 5.5
+rect metal5 0.9 4.7 1.9 6.6
+rect metal5 0.9 4.7 [expr {$xsensen + 0.35}] 5.5
 cut via4 $xsensen 5.1
 
 # top plates out on TopMetal1 tabs, down to metal4 beyond the bottom plates
@@ -233,7 +234,7 @@ proc topplate {x0 x} {
     cut via4 $x 21.7
 }
 topplate 16.4 17.25
-topplate 12.6 13.45
+topplate 12.5 13.35
 rect metal4 16.9 21.55 17.4 21.85
 set xoutp [x s1.R2]
 set xoutn [x s2.R2]
@@ -241,8 +242,8 @@ trunk $xoutp $ybottom 21.7 [list $ybottom]
 trunk $xoutn $ybottom 21.0 [list $ybottom 21.0]
 track $ybottom [expr {$xoutp - 0.15}] [expr {$xoutp + 0.15}]
 track $ybottom [expr {$xoutn - 0.15}] [expr {$xoutn + 0.15}]
-track 21.0 13.45 $xoutn
-trunk 13.45 21.0 21.7 [list 21.0]
+track 21.0 13.35 $xoutn
+trunk 13.35 21.0 21.7 [list 21.0]
 stripe p 20.8 0 $width
 rect metal1 0 5.95 0.3 20.8
 
@@ -324,7 +325,7 @@ proc pinlabel {net layer x y} {
     label $net c $layer
 }
 pinlabel outp metal4 17.25 21.7
-pinlabel outn metal4 13.45 21.7
+pinlabel outn metal4 13.35 21.7
 pinlabel vocm metal4 $xvocm 9.0
 pinlabel vcmfb metal4 $xvcmfb 33.6
 pinlabel vpc metal3 0.1 [y ca1.G0]

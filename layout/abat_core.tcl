@@ -534,7 +534,10 @@ proc arrayrow {r x0} {
     set top [expr {max($top, [drawcolumn $r $xsl 20 $sinkl 0 [list $chl tie] $xmid])}]
     set top [expr {max($top, [drawcolumn $r $xsr 20 $sinkr 0 [list tie $chr] $xmid])}]
     set top [expr {max($top, [drawcolumn $r $xcr 6 $casr 0.47 [list $chr $chnr]])}]
-    lappend arrayitems [list mid $xmid] [list mid [expr {$x + 0.3}]]
+    # substrate ties at the centre, at the row's right end and beside the left sink
+    # column, under the channel's metal3 trunks: the row's left edge lies 26 um from the
+    # column's far end, and LU.b wants every part of N+Activ within 20 um of a tie
+    lappend arrayitems [list mid $xmid] [list mid [expr {$x + 0.3}]] [list mid [expr {$xsl - 0.7}]]
     foreach chan [list $chnl $chl $chr $chnr] {
         dict for {net tx} $chan {lappend arrayitems [list trunk $net $tx]}
     }

@@ -12,7 +12,8 @@ whose step tracks the input pair's gm. It settles a 0.8 Vpp differential step to
 State: every block is transistors (hand-written SPICE in cells/) and every block is
 drawn: the core (stage 1 and the trim DAC, abat_core), the network, stage 2, the CMFB and
 the bias each have a short hand-placed Magic script in layout/ (`make layout`, picture in
-doc/abat_blocks_layout.png), pass DRC, LVS and C-only extraction in signoff, and every row
+doc/abat_blocks_layout.png), pass DRC, LVS and C-only extraction in signoff and the
+project's layout rules check (`make rules`, Known issues below), and every row
 simulates all five extracted, with estimated 10 fF loads on the nets between blocks until
 the macro's top (floorplan, pins, LEF) is drawn. Each drawn block has a short bench and
 row of its own (signoff/abat_blocks.toml). The benches that take many operating points
@@ -108,7 +109,8 @@ PASS is a sign-off.
 | bias lines' unit currents from nominal (block row) | at most 10 | 7.79 | % | ss_hot | met |
 
 The drawn blocks, each with zero DRC errors in the kit's deck, an LVS match and C-only
-extraction (signoff's area and wiring figures, same run):
+extraction (signoff's area and wiring figures, same run); `make rules` finds none of the
+kit's LU.b and M1.f to M5.f in any of them (Known issues):
 
 | block | size (um) | area (um2) | wiring (fF) |
 |---|---|---|---|
@@ -184,10 +186,34 @@ the buffer's 253 within 1.0e-3 (relative) of a plain run at 200 ns of the same c
 
 The datasheet (doc/datasheet.md) gives the same run's figures by corner.
 
+## Known issues
+
+What breaks the kit's rules or the project's own limits though the sign-off command does
+not show it stands here, by the name of the check and item it would have in signoff.
+Nothing is open under these names on this commit: `make rules` finds none of them.
+
+- tool: signoff's drc runs the kit's KLayout deck, which checks two of the kit's rules in
+  a form that does not see what these blocks draw. The project's own check,
+  layout/rules.py (`make rules`, run by `make check` before the sign-off), stands in for
+  these two rules only, on every drawn block's GDS; the deck's other rules are signoff's.
+  tests/test_rules.py holds its small cases and the two planted layout faults it must
+  find (tests/faults/layout_cmfb_plates_close.patch and layout_core_tie_gone.patch).
+  - abat_core:drc:abat_core/LU.b, every part of N+Activ outside NWell within 20 um of a
+    substrate tie: the deck passes a whole Activ shape once any part of it is in reach.
+    The sink array's left column of 20 um fingers has a tie at each end (the centre's,
+    and one beside the column under its channel's trunks); the right column's far ends
+    lie 17.8 um from the tie at the row's end.
+  - abat_blocks:drc:abat_cmfb/M5.f and abat_core:drc:abat_cmfb/M5.f, 0.6 um beside a
+    line wider than 10 um over a run of more than 10 um (M1.f to M4.f alike): the deck
+    finds a narrow line beside a wide plate, but not two wide plates facing each other.
+    The CMFB's two shunt-capacitor bottom plates (Metal5, 14.1 um square) face each
+    other 0.6 um apart.
+
 ## Commands
 
 Tools this project needs on the machine: ngspice 45 (program and shared library), Magic
-and KLayout (the blocks' GDS), the IHP SG13G2 kit in $PDK_ROOT, Python 3.11 with numpy, scipy, matplotlib and pytest, GNU
+and KLayout (the blocks' GDS), the IHP SG13G2 kit in $PDK_ROOT, Python 3.11 with numpy, scipy, matplotlib, pytest and
+klayout (the layout rules check), GNU
 make and patch, and **`signoff`**, the sign-off command (`signoff help`). Only a run whose
 last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
 is listed in signoff/pending.
@@ -198,7 +224,8 @@ is listed in signoff/pending.
 
       make signoff
 
-- The tests, as CI runs them (pytest, the pending list, then the whole sign-off):
+- The tests, as CI runs them (pytest, the pending list, the layout rules check
+  `make rules`, then the whole sign-off):
 
       make check
 
@@ -230,7 +257,8 @@ doc/records/ from the last whole run's parameter files, the box's and the 100 sa
   with its seeded operating points).
 - layout/: one Magic script a drawn block (abat_core.tcl, abat_fb.tcl, abat_stage2.tcl,
   abat_cmfb.tcl, abat_bias.tcl, each on the kit's generators), the GDS post-step (EXTBlock
-  over the poly resistors, nSD over rhigh) and the pictures' script.
+  over the poly resistors, nSD over rhigh), the layout rules check (rules.py, `make rules`)
+  and the pictures' script.
 - signoff/: abat.toml (the buffer) and abat_core.toml (the drawn core's span), each with
   its locked limits' copy (*.limits.toml), abat_blocks.toml (the four other drawn blocks,
   a short bench each), and pending (what is not met or not built).

@@ -335,9 +335,12 @@ one row, its error pair is a cross-coupled quad. The bias keeps its mirror units
 which the output CM's balance was set (design notes, note 61). The DAC's sink array alternates the a and b halves
 of every bit row by row, centres every half of bits 2 to 5 on the array and puts bits 0
 and 1 in the two rows either side of its centre, with a dummy at the array's pitch at
-each end of every column. The kit's rules LU.b (substrate ties within 20 um of N+) and
-the wide-metal spacings run in the kit's KLayout deck inside signoff's DRC; the project
-has no script of its own for them.
+each end of every column; substrate ties run between the two columns, beside the left
+column and at the row's right end. The kit's rules LU.b (every part of N+Activ within
+20 um of a substrate tie) and the wide-metal spacings M1.f to M5.f are checked by the
+project's layout/rules.py (`make rules`) on every drawn block, besides signoff's DRC,
+whose run of the kit's KLayout deck checks them in a form that misses some cases
+(README, Known issues).
 
 ![The five drawn blocks side by side](abat_blocks_layout.png)
 

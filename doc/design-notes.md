@@ -21,6 +21,12 @@ with the kit's models at one corner, outside signoff, made while designing.
   4u/3u.
 - A wide single finger does not scale in the kit's model (trim DAC notes below): fingers
   are kept at 6 um or less in the blocks where ratios matter.
+- The kit's KLayout deck, as signoff's drc runs it, checks LU.b per Activ shape (a shape
+  passes once any part of it lies within 20 um of a substrate tie) and M1.f to M5.f
+  against the metal's own wide part, which finds a narrow line beside a wide plate but
+  not two wide plates facing each other (the deck's expression on 14 um plates 0.5 um
+  apart, in KLayout 0.30.8 and in its 0.30.12 Python module). layout/rules.py checks both rules on every part and every pair
+  (`make rules`, README, Known issues).
 
 ## Design failures (cause, fix)
 
@@ -336,7 +342,8 @@ w=5u l=0.6u devices against 41 mV of V_R).
 ## Layout of the core
 
 layout/abat_core.tcl draws abat_core with the kit's Magic generators: the 63 DAC sink
-units in two columns either side of a substrate tie, each column's cells (the q mirror,
+units in two columns either side of a substrate tie (another tie runs beside the left
+column, so that every part of its fingers lies within LU.b's 20 um), each column's cells (the q mirror,
 the 32 rows of sink units, the reference units) with a dummy at the array's pitch at
 either end, a and b halves alternating row by row, the right column the left's order
 upside down, so that every half of bits 2 to 5 has its centroid on the array's centre
