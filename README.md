@@ -109,8 +109,11 @@ PASS is a sign-off.
 | bias lines' unit currents from nominal (block row) | at most 10 | 7.79 | % | ss_hot | met |
 
 The drawn blocks, each with zero DRC errors in the kit's deck, an LVS match and C-only
-extraction (signoff's area and wiring figures, same run); `make rules` finds none of the
-kit's LU.b and M1.f to M5.f in any of them (Known issues):
+extraction (signoff's area and wiring figures, same run). The present GDS has one
+substrate tie more in the core, beside the sink array's left column, and the CMFB's left
+shunt capacitor 0.1 um further from the right one, for the kit's LU.b and M5.f (Known
+issues): the same areas, and the core's wiring 1,894 fF (`.ci/run` of 89f45ce, where
+`make rules` found none of LU.b and M1.f to M5.f in any block):
 
 | block | size (um) | area (um2) | wiring (fF) |
 |---|---|---|---|

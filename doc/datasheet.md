@@ -324,6 +324,10 @@ core's configurations):
 | abat_cmfb | 38.9 x 39.6 | 1,540 | 210 |
 | sum | | 32,547 | |
 
+The present GDS differs from that run's by a substrate tie more in the core and the
+CMFB's left shunt capacitor 0.1 um further from the right one (the kit's LU.b and M5.f,
+below): the same areas, the core's extracted wiring 1,894 fF (`.ci/run` of 89f45ce).
+
 The sum is 0.033 mm2 before the top's routing, ring and pins, against the macro's budget
 of 0.04 mm2; the core alone is 1.6 times its own budget of 0.01 mm2. The network's four
 resistors are two segments each in one row, interleaved ABCD DCBA about one centroid with

@@ -419,8 +419,9 @@ while drawing (cause, fix):
     centre.
 
 Checked on the redrawn core (`signoff run signoff/abat_core.toml --only drc,lvs,pex`,
-2026-12-25): zero DRC errors in the kit's deck (LU.b among them), 148 devices and 20 ports
-matched, C-only extraction; the planted sign-wire fault still applies and is caught by LVS.
+2026-12-25): zero DRC errors in the kit's deck (LU.b among them, in the deck's per-shape
+form: Checks on the kit), 148 devices and 20 ports matched, C-only extraction; the
+planted sign-wire fault still applies and is caught by LVS.
 
 ## The drawn core in the buffer
 
