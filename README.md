@@ -181,7 +181,7 @@ design notes, notes 82 and 83 (the extracted netlist's 32 new MOS instances and 
 iterations of the first operating point).
 
 The layout rules check and the core's and the CMFB's layout mends for it (89f45ce; the
-commit after it documents only), against the architecture's budget of 5,000 CPU-s with
+commits after it documents only), against the architecture's budget of 5,000 CPU-s with
 the macro drawn, measured with `/usr/bin/time -v` on clean clones on 2026-12-26, one
 after the other: 89f45ce 5,089 CPU-s (767 s wall), then 3af49a8, the commit before the
 mends, 4,133 CPU-s (638 s), then c90fd23 4,396 CPU-s (685 s); each exit 0 with all three
