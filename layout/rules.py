@@ -27,7 +27,7 @@ METALS = {"M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 
 
 # the kit's values (design rules, Latch-up and Metal1 / Metal(n))
 TIE_REACH = 20.0      # LU.b, um
-WIDE = 10.0           # Mn.f: a line wider than this, um
+WIDE = 10.0           # Mn.f: a line this wide or wider, um (as the kit's deck takes it)
 RUN = 10.0            # Mn.f: over a parallel run of more than this, um
 WIDE_SPACE = 0.6      # Mn.f: the space it needs, um
 ROUND = 128           # sides of the polygon that stands for the reach's circle
@@ -46,8 +46,8 @@ def latchup(layout, cell):
     psd = region(layout, cell, PSD)
     nactiv = (activ - (psd + region(layout, cell, NSD_BLOCK))) & pwell
     ties = (activ & psd) & pwell
-    # The circle's corners lie on the reach, so its sides fall inside it by at most
-    # TIE_REACH (1 - cos(pi / ROUND)), 6 nm: a part the circle misses is out of reach.
+    # The polygon's corners lie on the reach's circle and its sides fall inside it by at
+    # most TIE_REACH (1 - cos(pi / ROUND)), 6 nm: the check is that much stricter at most.
     circle = db.Polygon([db.Point(round(TIE_REACH * um * math.cos(2 * math.pi * k / ROUND)),
                                   round(TIE_REACH * um * math.sin(2 * math.pi * k / ROUND)))
                          for k in range(ROUND)])

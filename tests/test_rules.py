@@ -36,32 +36,28 @@ def tie(x0, y0, x1, y1):
     return [(ACTIV, (x0, y0, x1, y1)), (PSD, (x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03))]
 
 
-def test_two_wide_plates_half_a_micron_apart_break_the_wide_space(tmp_path):
-    code, out = run(gds(tmp_path / "a.gds", [(METAL5, (0, 0, 14, 14)), (METAL5, (14.5, 0, 28.5, 14))]))
-    assert code == 1
-    assert "case/M5.f: 1 at (14.250, 7.000)" in out
+# wide-space cases: shapes, the exit code, and a line the output must hold
+WIDE_SPACE_CASES = {
+    "two wide plates 0.5 um apart break it":
+        ([(METAL5, (0, 0, 14, 14)), (METAL5, (14.5, 0, 28.5, 14))], 1,
+         "case/M5.f: 1 at (14.250, 7.000)"),
+    "two wide plates 0.6 um apart pass":
+        ([(METAL5, (0, 0, 14, 14)), (METAL5, (14.6, 0, 28.6, 14))], 0, "rules: 0 violations in 0 cells"),
+    "a narrow line beside a wide plate is found on metal2":
+        ([(METAL2, (0, 0, 12, 12)), (METAL2, (12.5, 0, 12.8, 12))], 1, "case/M2.f: 1"),
+    "a run of 10 um or less passes":
+        ([(METAL5, (0, 0, 14, 14)), (METAL5, (14.5, 4, 28.5, 14))], 0, "rules: 0 violations in 0 cells"),
+    "two narrow lines close together are not this rule":
+        ([(METAL5, (0, 0, 5, 14)), (METAL5, (5.5, 0, 10.5, 14))], 0, "rules: 0 violations in 0 cells"),
+}
 
 
-def test_two_wide_plates_0p6_apart_pass(tmp_path):
-    code, out = run(gds(tmp_path / "a.gds", [(METAL5, (0, 0, 14, 14)), (METAL5, (14.6, 0, 28.6, 14))]))
-    assert code == 0, out
-    assert "rules: 0 violations in 0 cells" in out
-
-
-def test_a_narrow_line_beside_a_wide_plate_is_found_on_metal2(tmp_path):
-    code, out = run(gds(tmp_path / "a.gds", [(METAL2, (0, 0, 12, 12)), (METAL2, (12.5, 0, 12.8, 12))]))
-    assert code == 1
-    assert "case/M2.f: 1" in out
-
-
-def test_a_run_of_10_um_or_less_passes(tmp_path):
-    code, out = run(gds(tmp_path / "a.gds", [(METAL5, (0, 0, 14, 14)), (METAL5, (14.5, 4, 28.5, 14))]))
-    assert code == 0, out
-
-
-def test_two_narrow_lines_close_together_are_not_this_rule(tmp_path):
-    code, out = run(gds(tmp_path / "a.gds", [(METAL5, (0, 0, 5, 14)), (METAL5, (5.5, 0, 10.5, 14))]))
-    assert code == 0, out
+@pytest.mark.parametrize("case", WIDE_SPACE_CASES)
+def test_wide_space(tmp_path, case):
+    shapes, want, line = WIDE_SPACE_CASES[case]
+    code, out = run(gds(tmp_path / "a.gds", shapes))
+    assert code == want, out
+    assert line in out
 
 
 def test_the_far_end_of_a_long_nplus_finger_is_out_of_reach(tmp_path):

@@ -112,8 +112,8 @@ The drawn blocks, each with zero DRC errors in the kit's deck, an LVS match and 
 extraction (signoff's area and wiring figures, same run). The present GDS has one
 substrate tie more in the core, beside the sink array's left column, and the CMFB's left
 shunt capacitor 0.1 um further from the right one, for the kit's LU.b and M5.f (Known
-issues): the same areas, and the core's wiring 1,894 fF (`.ci/run` of 89f45ce, where
-`make rules` found none of LU.b and M1.f to M5.f in any block):
+issues): the same areas, and the core's extracted wiring 1,894 fF (`.ci/run` of 89f45ce,
+where `make rules` found none of LU.b and M1.f to M5.f in any block):
 
 | block | size (um) | area (um2) | wiring (fF) |
 |---|---|---|---|
@@ -214,7 +214,7 @@ Nothing is open under these names on this commit: `make rules` finds none of the
     substrate tie: the deck passes a whole Activ shape once any part of it is in reach.
     The sink array's left column of 20 um fingers has a tie at each end (the centre's,
     and one beside the column under its channel's trunks); the right column's far ends
-    lie 17.8 um from the tie at the row's end.
+    lie 17.8 um from the tie at the row's end (read off 89f45ce's GDS).
   - abat_blocks:drc:abat_cmfb/M5.f and abat_core:drc:abat_cmfb/M5.f, 0.6 um beside a
     line wider than 10 um over a run of more than 10 um (M1.f to M4.f alike): the deck
     finds a narrow line beside a wide plate, but not two wide plates facing each other.
@@ -224,11 +224,11 @@ Nothing is open under these names on this commit: `make rules` finds none of the
 ## Commands
 
 Tools this project needs on the machine: ngspice 45 (program and shared library), Magic
-and KLayout (the blocks' GDS), the IHP SG13G2 kit in $PDK_ROOT, Python 3.11 with numpy, scipy, matplotlib, pytest and
-klayout (the layout rules check), GNU
-make and patch, and **`signoff`**, the sign-off command (`signoff help`). Only a run whose
-last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
-is listed in signoff/pending.
+and KLayout (the blocks' GDS), the IHP SG13G2 kit in $PDK_ROOT, Python 3.11 with numpy,
+scipy, matplotlib, pytest and klayout (the layout rules check), GNU make and patch, and
+**`signoff`**, the sign-off command (`signoff help`). Only a run whose last line is
+SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in
+signoff/pending.
 
 - The main job, the blocks' GDS and then the whole sign-off of every configuration in
   signoff/, one after the other, with its tables (build/signoff/NAME/spec/table.md), about

@@ -25,8 +25,8 @@ with the kit's models at one corner, outside signoff, made while designing.
   passes once any part of it lies within 20 um of a substrate tie) and M1.f to M5.f
   against the metal's own wide part, which finds a narrow line beside a wide plate but
   not two wide plates facing each other (the deck's expression on 14 um plates 0.5 um
-  apart, in KLayout 0.30.8 and in its 0.30.12 Python module). layout/rules.py checks both rules on every part and every pair
-  (`make rules`, README, Known issues).
+  apart, in KLayout 0.30.8 and in its 0.30.12 Python module). layout/rules.py checks both
+  rules on every part and every pair (`make rules`, README, Known issues).
 
 ## Design failures (cause, fix)
 
@@ -343,23 +343,24 @@ w=5u l=0.6u devices against 41 mV of V_R).
 
 layout/abat_core.tcl draws abat_core with the kit's Magic generators: the 63 DAC sink
 units in two columns either side of a substrate tie (another tie runs beside the left
-column, so that every part of its fingers lies within LU.b's 20 um), each column's cells (the q mirror,
-the 32 rows of sink units, the reference units) with a dummy at the array's pitch at
-either end, a and b halves alternating row by row, the right column the left's order
-upside down, so that every half of bits 2 to 5 has its centroid on the array's centre
-and bits 0 and 1 sit in the two rows either side of it (bit 1's halves facing each other
-across the tie below the centre, bit 0 and a dummy above); the
-rppd resistors folded beside the array (xrv in four 44.15 um bars to its left, xrf in
-eight 60.875 um bars to its right, a tie column between), then the NMOS rows: the input
-pair as a cross-coupled quad (ABBA / BAAB in two-finger units) with the level diode at
-its centre and the gm replica among the end dummies, beside it the interdigitated NMOS
-loads, and the tail units split about the tail resistor. Every PMOS sits in one n-well in
-four rows, the trim switches of each bit beside its pin inverter. Metal4 trunks are
-placed where their bands need the fewest track slots, except fa, fb, tail, xp and xn,
-which take the shortest tracks. The eleven side-switch nets (n0 to n5a, n1b to n5b) leave
-the array on metal5 jogs to trunks above their switches. The kit's rules LU.b and the wide-metal
-spacings are run by the kit's KLayout deck inside signoff's DRC; the project writes no
-script of its own for them.
+column, so that every part of its fingers lies within LU.b's 20 um), each column's cells
+(the q mirror, the 32 rows of sink units, the reference units) with a dummy at the
+array's pitch at either end, a and b halves alternating row by row, the right column the
+left's order upside down, so that every half of bits 2 to 5 has its centroid on the
+array's centre and bits 0 and 1 sit in the two rows either side of it (bit 1's halves
+facing each other across the tie below the centre, bit 0 and a dummy above); the rppd
+resistors folded beside the array (xrv in four 44.15 um bars to its left, xrf in eight
+60.875 um bars to its right, a tie column between), then the NMOS rows: the input pair as
+a cross-coupled quad (ABBA / BAAB in two-finger units) with the level diode at its centre
+and the gm replica among the end dummies, beside it the interdigitated NMOS loads, and
+the tail units split about the tail resistor. Every PMOS sits in one n-well in four rows,
+the trim switches of each bit beside its pin inverter. Metal4 trunks are placed where
+their bands need the fewest track slots, except fa, fb, tail, xp and xn, which take the
+shortest tracks. The eleven side-switch nets (n0 to n5a, n1b to n5b) leave the array on
+metal5 jogs to trunks above their switches. The kit's rules LU.b and the wide-metal
+spacings M1.f to M5.f are checked on every part and every pair by the project's
+layout/rules.py (`make rules`), besides signoff's DRC, whose run of the kit's deck checks
+them in a narrower form (Checks on the kit).
 
 | Version | Size | Area | Wiring | fa | fb | tail | xp | xn |
 |---|---|---|---|---|---|---|---|---|
