@@ -181,13 +181,14 @@ design notes, notes 82 and 83 (the extracted netlist's 32 new MOS instances and 
 iterations of the first operating point).
 
 The layout rules check and the core's and the CMFB's layout mends for it (89f45ce; the
-commits after it documents only), against the architecture's budget of 5,000 CPU-s with
-the macro drawn, measured with `/usr/bin/time -v` on clean clones on 2026-12-26, one
-after the other: 89f45ce 5,089 CPU-s (767 s wall), then 3af49a8, the commit before the
-mends, 4,133 CPU-s (638 s), then c90fd23 4,396 CPU-s (685 s); each exit 0 with all three
-configurations SIGNOFF PASS (339 tests passed on 89f45ce and c90fd23, 321 on 3af49a8).
-The simulations of 89f45ce and 3af49a8 wrote 69,230 and 69,221 points into their raw
-files, so the spread between the three is the machine's (note 55), not the mends'.
+commits after it change documents, comments and the check's tests only), against the
+architecture's budget of 5,000 CPU-s with the macro drawn, measured with `/usr/bin/time
+-v` on clean clones on 2026-12-26, one after the other: 89f45ce 5,089 CPU-s (767 s wall),
+then 3af49a8, the commit before the mends, 4,133 CPU-s (638 s), then c90fd23 4,396 CPU-s
+(685 s), and later e7ddd38 4,156 CPU-s (647 s); each exit 0 with all three configurations
+SIGNOFF PASS (339 tests passed on 89f45ce, c90fd23 and e7ddd38, 321 on 3af49a8). The
+simulations of 89f45ce and 3af49a8 wrote 69,230 and 69,221 points into their raw files,
+so the spread between the runs is the machine's (note 55), not the mends'.
 
 Release bars: the figures above are the release runs themselves (`signoff run CONFIG
 --release` of 4bb46d3), SIGNOFF PASS for all three configurations. The release runs of
